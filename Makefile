@@ -1,0 +1,33 @@
+PDK_ROOT ?= /opt/pdk
+KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CONFIG := signoff/steady_boost.toml
+
+.PHONY: all rtl converter test signoff deps clean
+
+all: rtl
+
+rtl: build/rtl/search.spice
+
+build/rtl/search.json: rtl/search.sv rtl/synth.ys
+	mkdir -p build/rtl
+	cp $(LIBERTY) build/rtl/cells.lib
+	TMPDIR=/tmp yosys -q -s rtl/synth.ys -l build/rtl/synth.log >/dev/null
+
+build/rtl/search.spice: build/rtl/search.json rtl/netlist.py
+	python3 rtl/netlist.py $< $(KIT_SPICE) $@
+
+deps:
+	python3 -c "import numpy, pytest" 2>/dev/null || python3 -m pip install -q numpy pytest
+
+converter: deps rtl
+	signoff sim $(CONFIG) converter --corner tt
+
+test: deps rtl
+	python3 -m pytest -q tests
+
+signoff: deps rtl
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,164 @@
+import os
+import subprocess
+import sys
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "cases"))
+sys.path.insert(0, os.path.join(HERE, "..", "measure"))
+
+import waveforms  # noqa: E402
+from cycles import MeasureError, crossings, mean, settling, worst_residual  # noqa: E402
+
+SCRIPT = os.path.join(HERE, "..", "measure", "converter.py")
+CODES = [8, 9, 10, 11, 12] + [11, 12] * 13 + [11]
+P_SOURCE = 0.06 * 0.06 / 212
+
+
+def run(path):
+    result = subprocess.run([sys.executable, SCRIPT, "--data", str(path)], capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            figures[name] = float(value)
+    return result.returncode, figures, result.stdout
+
+
+def measured(tmp_path, codes=CODES, residuals=None, **options):
+    residuals = residuals or {}
+    currents = [residuals.get(number, 0.1) for number in range(len(codes))]
+    path = tmp_path / "converter.dat"
+    waveforms.write(path, waveforms.converter(codes, currents, **options))
+    return run(path)
+
+
+def test_known_figures(tmp_path):
+    code, figures, _ = measured(tmp_path, residuals={26: 0.4})
+    assert code == 0
+    assert figures["efficiency_pct"] == pytest.approx(100 * (14.4 - 0.9 - 0.405) / (P_SOURCE * 1e6 - 0.6), abs=0.01)
+    assert figures["control_power_uw"] == pytest.approx(0.585, abs=1e-4)
+    assert figures["zcs_residual_pct"] == pytest.approx(5.0, abs=0.01)
+    assert figures["worst_residual_cycle"] == 26
+    assert figures["settle_cycles"] == 3
+    assert figures["vin_mv"] == pytest.approx(60, abs=1e-6)
+    assert figures["extracted_pct"] == pytest.approx(100, abs=1e-3)
+
+
+def test_rails_counted_apart(tmp_path):
+    # the control rail is subtracted from the output, the storage rail is not
+    code, figures, _ = measured(tmp_path, i_vctl=0.1e-6, i_vstctl=0.3e-6)
+    assert code == 0
+    assert figures["control_power_uw"] == pytest.approx(0.135 + 0.54, abs=1e-4)
+    assert figures["efficiency_pct"] == pytest.approx(100 * (14.4 - 0.9 - 0.135) / (P_SOURCE * 1e6 - 0.6), abs=0.01)
+
+
+@pytest.mark.parametrize("residuals, worst, cycle", [
+    ({30: 0.4, 26: 0.2}, 5.0, 30),
+    ({25: 0.2, 29: 0.4}, 5.0, 29),
+    ({25: -0.6, 29: 0.4}, 7.5, 25),
+    ({25: 0.4, 29: -0.6}, 7.5, 29),
+])
+def test_worst_residual_either_order_and_sign(tmp_path, residuals, worst, cycle):
+    code, figures, _ = measured(tmp_path, residuals=residuals)
+    assert code == 0
+    assert figures["zcs_residual_pct"] == pytest.approx(worst, abs=0.01)
+    assert figures["worst_residual_cycle"] == cycle
+
+
+def test_residual_before_window_ignored(tmp_path):
+    code, figures, _ = measured(tmp_path, residuals={10: 4.0})
+    assert figures["zcs_residual_pct"] == pytest.approx(1.25, abs=0.01)
+
+
+def test_drifting_storage_voids_window(tmp_path):
+    code, figures, output = measured(tmp_path, vst_slope=5.0)
+    assert code == 1
+    assert "efficiency_pct" not in figures and "zcs_residual_pct" not in figures
+    assert "void window" in output
+
+
+def test_slow_storage_drift_allowed(tmp_path):
+    code, figures, _ = measured(tmp_path, vst_slope=2.0)
+    assert code == 0
+    assert figures["vst_drift_mv"] == pytest.approx(2.8, abs=0.05)
+    assert "efficiency_pct" in figures
+
+
+@pytest.mark.parametrize("vin, void", [(0.07, True), (0.05, True), (0.064, False), (0.056, False)])
+def test_input_voltage_window(tmp_path, vin, void):
+    code, figures, _ = measured(tmp_path, vin=vin)
+    assert (code == 1) == void
+    assert ("efficiency_pct" not in figures) == void
+    assert figures["vin_mv"] == pytest.approx(vin * 1e3, abs=1e-6)
+
+
+def test_wide_dither_not_settled(tmp_path):
+    codes = CODES[:24] + [10, 11, 12, 11, 10, 11, 12, 11]
+    code, figures, output = measured(tmp_path, codes=codes)
+    assert "settle_cycles" not in figures
+    assert "not settled" in output
+
+
+def test_settled_from_start(tmp_path):
+    code, figures, _ = measured(tmp_path, codes=[8, 7] * 16)
+    assert figures["settle_cycles"] == 0
+
+
+def test_missing_file(tmp_path):
+    code, figures, output = run(tmp_path / "absent.dat")
+    assert code == 1 and not figures and "cannot read" in output
+
+
+def test_missing_column(tmp_path):
+    path = tmp_path / "converter.dat"
+    columns = waveforms.converter(CODES, [0.1] * 32)
+    waveforms.write(path, columns, drop=("istctl",))
+    code, figures, output = run(path)
+    assert code == 1 and not figures and "istctl" in output
+
+
+def test_garbled_line(tmp_path):
+    path = tmp_path / "converter.dat"
+    waveforms.write(path, waveforms.converter(CODES, [0.1] * 32))
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    code, figures, _ = run(path)
+    assert code == 1 and not figures
+
+
+def test_short_run(tmp_path):
+    code, figures, output = measured(tmp_path, codes=CODES[:20], residuals={})
+    assert code == 1 and "whole cycles" in output
+
+
+def test_crossing_direction():
+    time = [0.0, 1.0, 2.0, 3.0]
+    value = [0.0, 2.0, 2.0, 0.0]
+    assert list(crossings(__import__("numpy").array(time), __import__("numpy").array(value), 1.0)) == [0.5]
+    assert list(crossings(__import__("numpy").array(time), __import__("numpy").array(value), 1.0, rising=False)) == [2.5]
+
+
+def test_mean_of_ramp():
+    import numpy as np
+    time = np.array([0.0, 4.0])
+    assert mean(time, np.array([0.0, 4.0]), 1.0, 3.0) == pytest.approx(2.0)
+    with pytest.raises(MeasureError):
+        mean(time, np.array([0.0, 4.0]), 1.0, 5.0)
+
+
+def test_settling_band():
+    assert settling([8, 9, 7, 6, 7, 6, 7, 6, 7, 6, 7]) == 2
+    assert settling([8, 9, 8, 6, 7, 6, 7, 6, 7, 6, 7]) == 3
+    assert settling([8, 6, 7, 8, 6, 7, 8, 6, 7]) is None
+    with pytest.raises(MeasureError):
+        settling([])
+
+
+def test_worst_residual_needs_peak():
+    with pytest.raises(MeasureError):
+        worst_residual([(3, (0.0, 0.1))])
+    with pytest.raises(MeasureError):
+        worst_residual([])
