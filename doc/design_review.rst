@@ -1,0 +1,100 @@
+Design review findings
+======================
+
+The plan was reviewed before any circuit existed, and a second review of the plan added cases S1 to S3.
+Each finding below was worked through by hand against the plan. The last column names the bench or test that covers it and says when that is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Resetting both attenuator outputs while the nMOS conducts stores vst on the reference side, so every cycle reads early and the code runs to 15.
+     - serious
+     - The attenuators are reset to vcm while qp is high, when sw equals vst, released at the end of qp, and the comparator is strobed a fixed delay after the pMOS gate rises.
+     - sampler bench (sw stepped by plus and minus 5 mV about vst through the real reset and strobe sequence); core_yield and zcs_residual in the converter bench
+   * - R2
+     - Power-up with storage charged leaves the level shifter and one-shot in an undefined state, and a pMOS left on rings storage into the input.
+     - serious
+     - switch_p powers up with the pMOS off, and the bias ready flag holds pulse_n, oneshot and the search in reset with both switches off.
+     - switch_p bench (power-up case); the power-up bench with vctl ramps of 10 us and 1 ms is not built yet and is listed as pending
+   * - R3
+     - Delays set by a poly resistor and a MIM capacitor spread by +27% and -23% over the corners, so τN and the one-shot step move too far.
+     - serious
+     - Thin-oxide MOS timing capacitors in inversion, thresholds and currents from one reference, τN and the one-shot within 10%, a 20 ns middle step, a bias trim as the fallback.
+     - pulse_n and oneshot benches at tt; the input voltage and extracted share printed by the converter bench; zcs_residual at every corner
+   * - R4
+     - The undamped ring after turn-off carries current into the next cycle and forces a fine time step over the whole run.
+     - serious
+     - A damper of about 1.2 kohm from sw to vin, closed from after the sample until the clock edge, and tmax set in every deck.
+     - switch_n bench (sw settles to vin after the damper closes); converter run time recorded in the README
+   * - R5
+     - A one-shot range of 300 to 660 ns covers only 38 to 82 mV of input, and the dead-time taps stop at 8 ns.
+     - serious
+     - One-shot table from 110 to 950 ns with a fine middle, dead-time taps to 16 ns, a low-input guard that blocks the pMOS, a 0.75 uW controller target.
+     - oneshot bench over all 16 codes; the model sweep and the search bench's code-0 case are not built yet and are listed as pending
+   * - R6
+     - A 260 kohm load lets storage drift from 1.80 V towards 2.0 V over the run, so the zero-current point moves and settling fails.
+     - serious
+     - A stiff load of 2 kohm returned to a source 16 mV below vstore, and a window that is void when the cycle-averaged vst moves by more than 5 mV.
+     - converter bench; measurement unit tests with a drifting storage voltage
+   * - R7
+     - The first run-time budget needed about 200 CPU minutes in indivisible blocks.
+     - serious
+     - The damper of R4, faults aimed at short benches, a short model bench apart from the agreement bench, and a timed slow_cold run before bench minutes are set.
+     - CI wall time and converter run times recorded in the README
+   * - R8
+     - A 4 um by 1 um input pair takes 2.4 mV of the offset budget alone.
+     - minor
+     - An 8 um by 2 um input pair.
+     - core_yield
+   * - R9
+     - A late pMOS turn-on costs more in silicon than in ngspice, because the drain's vertical PNP sends body-diode current to the substrate.
+     - minor
+     - The dead-time table is biased late by at most 1 ns, and the model reports the substrate loss apart.
+     - the decoder table in the search logic; the model is not built yet
+   * - R10
+     - Taking the mean of the two rail powers halves the controller figure.
+     - minor
+     - Controller power is the sum of the window means on vctl and vst_ctl.
+     - measurement unit tests with different known powers on the two rails
+   * - R11
+     - A strobe timed from qp moves with the level-shifter delay.
+     - minor
+     - The strobe follows the pMOS gate rising through vst/2 by a fixed delay.
+     - sampler bench at tt; the slow_cold run of that bench is not done yet
+   * - R12
+     - A select change at the clock edge can fire the one-shot while the nMOS is on.
+     - minor
+     - The dead-time trigger is gated with qn low.
+     - deadtime bench (select changed while qn is high); converter bench
+   * - R13
+     - The switches see about 2.5 V when sw overshoots storage by a diode drop.
+     - minor
+     - None in the circuit. The damper removes the negative swing, and the datasheet states the overshoot as a reliability caveat.
+     - datasheet, not written yet
+   * - R14
+     - At 15 mV input only 1.06 uW comes in, so the stretch row needs a controller below about 0.8 uW.
+     - minor
+     - The 0.75 uW controller target of R5.
+     - control_power in the converter bench; model_low_input is not built yet
+   * - S1
+     - The low-input guard, once it blocks the pMOS, keeps it blocked after the input recovers, because no strobe comes and the latch keeps "late".
+     - serious
+     - The search has a block output to the one-shot. After four blocked cycles one trial cycle runs at code 0, and only its fresh sample decides whether to block again.
+     - search bench on the kit's cell transistors (block rises at code 0 and falls after four cycles)
+   * - S2
+     - With high resistors and fast oxide together the timing spreads by 1.18, and a 16 ns step table dithers between codes that leave 23% of the peak at turn-off.
+     - serious
+     - Codes 2 to 14 step by 20 ns from 360 to 600 ns, which covers spreads of 0.82 to 1.18.
+     - oneshot bench at tt; the run at that crossing is not done yet and is listed as pending
+   * - S3
+     - Efficiency is divided by the power actually drawn, so a short τN that lifts the input to 80 mV loses 11% of the available power unseen.
+     - serious
+     - The measurement voids the window when the mean input voltage lies outside 54 to 66 mV.
+     - measurement unit tests at 50, 56, 64 and 70 mV
