@@ -9,6 +9,10 @@ vctl_source vctl_in 0 {vdd}
 
 .include board.inc
 
+* the weak-inversion timing and the cell latches need gear and a tight reltol;
+* trapezoidal steps of a few ns flipped flops and shortened the one-shot
+.option method=gear reltol=1e-4
+
 * stiff load, 2 kohm to a source 16 mV below vstore
 vm_load vst load_top 0
 rload load_top load_return 2k
@@ -19,7 +23,7 @@ vload load_return 0 {vstore - 0.016}
 .save v(code0) v(code1) v(code2) v(code3)
 
 * 32 whole cycles after the first clock edge at 50 us
-.tran 1n 6.455m 0 200n uic
+.tran 1n 6.455m 0 1u uic
 
 .control
 run

@@ -9,13 +9,15 @@ vctl_source vctl 0 pwl(0 0 10u {vdd})
 vstctl_source vst_ctl 0 {vstore}
 xbias nbias pbias vcm ready vctl 0 bias
 
-* one-shot: a trigger every 2.5 us from 40 us, the code one step higher each time
-vtrig trig_in 0 pulse(0 {vdd} 40u 2n 2n 1.8u 2.5u)
+* one-shot: a trigger every 10 us from 40 us, the code one step higher each time
+* nbias needs a few microseconds to recover from each pulse, so closer triggers
+* would read long
+vtrig trig_in 0 pulse(0 {vdd} 40u 2n 2n 1.8u 10u)
 rtrig trig_in trig 1k
-vcode0 code0_in 0 pulse(0 {vdd} 42.15u 2n 2n 2.5u 5u)
-vcode1 code1_in 0 pulse(0 {vdd} 44.65u 2n 2n 5u 10u)
-vcode2 code2_in 0 pulse(0 {vdd} 49.65u 2n 2n 10u 20u)
-vcode3 code3_in 0 pulse(0 {vdd} 59.65u 2n 2n 20u 40u)
+vcode0 code0_in 0 pulse(0 {vdd} 46u 2n 2n 10u 20u)
+vcode1 code1_in 0 pulse(0 {vdd} 56u 2n 2n 20u 40u)
+vcode2 code2_in 0 pulse(0 {vdd} 76u 2n 2n 40u 80u)
+vcode3 code3_in 0 pulse(0 {vdd} 116u 2n 2n 80u 160u)
 rcode0 code0_in code0 1k
 rcode1 code1_in code1 1k
 rcode2 code2_in code2 1k
@@ -50,7 +52,9 @@ xsamp sw vst_ctl qp_s gate_up vcm early done vctl 0 sampler
 cearly early 0 5f
 
 .save v(qp) v(early) v(trig)
-.tran 1n 68u 0 20n uic
+* the one-shot reads short with long steps, so the step is capped at 5 ns
+.option method=gear reltol=1e-4
+.tran 1n 202u 0 5n uic
 
 .control
 run
@@ -112,7 +116,7 @@ if valid > 0
   let k = 0
   while k < 16
     let tau = width[k]
-    echo "tau_code$&k""_ns = $&tau"
+    echo "tau_code$&k = $&tau"
     let k = k + 1
   end
   echo "min_step_ns = $&min_step"

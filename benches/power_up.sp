@@ -9,8 +9,12 @@ vctl_source vctl_in 0 pwl(0 0 10u {vdd})
 
 .include board.inc
 
+* the weak-inversion timing and the cell latches need gear and a tight reltol;
+* trapezoidal steps of a few ns flipped flops and shortened the one-shot
+.option method=gear reltol=1e-4
+
 .save v(vst) i(vm_l) v(vctl) v(xdut.ready)
-.tran 1n 460u 0 200n uic
+.tran 1n 460u 0 1u uic
 
 .control
 run

@@ -26,6 +26,8 @@ csel2 sel2 0 3f
 cblock block 0 5f
 
 .save v(code0) v(code1) v(code2) v(code3) v(block) v(sel0) v(sel1) v(sel2) v(vctl) i(vm_ctl)
+* gear, as in the converter: trapezoidal steps have flipped cell latches
+.option method=gear reltol=1e-4
 .tran 1n 41u 0 20n
 
 .control
@@ -43,7 +45,7 @@ let expsel  = vector(6)
 compose times   values 3u 7u 11u 27u 29u 37u
 compose expcode values 8 10 8 0 0 0
 compose expblk  values 0 0 0 0 1 0
-compose expsel  values 2 1 2 7 7 7
+compose expsel  values 4 4 4 7 7 7
 let errors = 0
 let k = 0
 while k < 6

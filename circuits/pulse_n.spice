@@ -76,11 +76,14 @@ xdmn1 damp clk dmid1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.36
 xdmn2 dmid1 ready dmid2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xdmn3 dmid2 ddet2 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
-* qn_late falling-edge delay, set by the channel length of these two inverters
-xlat1p late1 qn vctl vctl sky130_fd_pr__pfet_01v8 w=0.42 l=1.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlat1n late1 qn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlat2p late2 late1 vctl vctl sky130_fd_pr__pfet_01v8 w=0.42 l=1.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlat2n late2 late1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* qn_late falling-edge delay
+* kept short, because the one-shot and the pmos driver add only about 1.5 ns to
+* the dead-time tap while the nmos driver takes about 1.7 ns; longer channels here
+* turned the pmos on with the nmos still conducting
+xlat1p late1 qn vctl vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlat1n late1 qn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlat2p late2 late1 vctl vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlat2n late2 late1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * qn_late = ready and (qn or delayed qn)
 * ready also holds qn_late low while the delay chain powers up

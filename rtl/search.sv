@@ -50,18 +50,20 @@ module search #(
   end
 
   // dead-time tap for each one-shot code
+  // taps 0 to 7 delay the trigger by 2.0, 3.0, 3.5, 4.0, 4.5, 5.0, 8.0 and 16 ns;
+  // the pmos gate then falls 1.6 ns later and sw needs 2.6 ns plus 28.5 pC over
+  // the peak current to reach storage, so each entry is the shortest tap that is
+  // not early. codes 1 to 4 have no tap within 1 ns late and take the one up to
+  // 0.55 ns early, because the next tap is 2.4 ns late.
   always_comb begin
     unique case (code)
-      4'd0:           sel = 3'd7;
-      4'd1:           sel = 3'd6;
-      4'd2, 4'd3:     sel = 3'd5;
-      4'd4, 4'd5:     sel = 3'd4;
-      4'd6, 4'd7:     sel = 3'd3;
-      4'd8, 4'd9:     sel = 3'd2;
-      4'd10, 4'd11,
-      4'd12, 4'd13,
-      4'd14:          sel = 3'd1;
-      default:        sel = 3'd0;
+      4'd0:                         sel = 3'd7;
+      4'd1:                         sel = 3'd6;
+      4'd2, 4'd3, 4'd4, 4'd5,
+      4'd6, 4'd7:                   sel = 3'd5;
+      4'd8, 4'd9, 4'd10, 4'd11:     sel = 3'd4;
+      4'd12, 4'd13, 4'd14:          sel = 3'd3;
+      default:                      sel = 3'd1;
     endcase
   end
 
