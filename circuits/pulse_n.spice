@@ -40,16 +40,55 @@ xqnn2 qn detb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xqnbp qnb qn vctl vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xqnbn qnb qn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* tau_n timer, two unit mirrors into the ramp node
-xtsrc1 tsrc pbias vctl vctl sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtsrc2 tsrc pbias vctl vctl sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tau_n timer
+* the ramp and the threshold are both made from the unit current, so tau_n follows
+* the resistor and the gate oxide and not the bias current or a device threshold
+xtsrc tsrc pbias vctl vctl sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtsw ramp qnb tsrc vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* long channel keeps hot leakage off the frozen ramp after the trip
 xtrst ramp enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * gate on vctl, so the channel stays inverted over the whole ramp
-xtcap ramp vctl ramp vss sky130_fd_pr__nfet_01v8 w=10.6 l=10.6 ad=3.074 as=3.074 pd=21.78 ps=21.78
-* trips at the nbias level, same size as the bias diode
-xtdet det ramp vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtcap ramp vctl ramp vss sky130_fd_pr__nfet_01v8 w=12.3 l=12.3 ad=3.567 as=3.567 pd=25.18 ps=25.18
+
+* ramp head start
+* inj climbs to vctl at one unit within a few us and lifts the ramp by vctl*cinj/cramp.
+* the head start is worth vctl*cinj/iu, which grows as the unit current falls, and it
+* cancels the comparator lag and most of the remaining corner spread.
+* it is not taken from tsrc because xtsw stops passing charge once tsrc is a pmos vth above 0 V
+xisrc isrc pbias vctl vctl sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xisw inj qnb isrc vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* cleared with the ramp, not at the trip, so the ramp is not kicked below vref as qn falls
+xirst inj enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xicap ramp inj sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+
+* threshold
+* four units in 0.8 of the bias resistor, about 235 mV at tt. it runs only while qn is high,
+* and vref falls to 0 V after the trip, which leaves the frozen ramp above it
+xrsrc1 rsrc pbias vctl vctl sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrsrc2 rsrc pbias vctl vctl sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrsrc3 rsrc pbias vctl vctl sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrsrc4 rsrc pbias vctl vctl sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrsw vref qnb rsrc vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrref vref vss vss sky130_fd_pr__res_high_po_0p35 l=2952
+
+* comparator tail
+* eight units while qn is high keep the lag near 0.7 us. a trickle of about 2 nA while en
+* is high holds the decision after the trip, so det stays low until clk falls
+xcmain cmain pbias vctl vctl sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcmsw ctail qnb cmain vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xchold chold pbias vctl vctl sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xchsw ctail enb chold vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* input pair and mirror
+* wide pmos pair with wells on the tail, for headroom above a 206 mV threshold at 1.25 V
+xcin1 cla ramp ctail ctail sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcin2 clb vref ctail ctail sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcda cla cla vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcdb clb cla vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcrst clb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* second stage
+* small gate keeps clb light, same w/l as the mirror at a quarter of its current
+xtdet det clb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtload detsrc pbias vctl vctl sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * pull-up released after the trip, so det holds low with no bistable state and no current
 xtldrun det qnb detsrc vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
