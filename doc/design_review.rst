@@ -22,12 +22,12 @@ Each finding below was worked through by hand against the plan. The last column 
      - Power-up with storage charged leaves the level shifter and one-shot in an undefined state, and a pMOS left on rings storage into the input.
      - serious
      - switch_p powers up with the pMOS off, and the bias ready flag holds pulse_n, oneshot and the search in reset with both switches off.
-     - switch_p bench (power-up case); the power-up bench with vctl ramps of 10 us and 1 ms is not built yet and is listed as pending
+     - switch_p bench (power-up case); power_up bench with a 10 us ramp at the three corners, summarised in the power-up note; the 1 ms ramp is not built yet and is listed as pending
    * - R3
      - Delays set by a poly resistor and a MIM capacitor spread by +27% and -23% over the corners, so τN and the one-shot step move too far.
      - serious
      - Thin-oxide MOS timing capacitors in inversion, thresholds and currents from one reference, τN and the one-shot within 10%, a 20 ns middle step, a bias trim as the fallback.
-     - pulse_n and oneshot benches at tt; the input voltage and extracted share printed by the converter bench; zcs_residual at every corner
+     - tau_n row on the pulse_n bench at the three corners (the threshold is now the bias current in a poly resistor); oneshot bench; the input voltage and extracted share printed by the converter bench; zcs_residual at every corner
    * - R4
      - The undamped ring after turn-off carries current into the next cycle and forces a fine time step over the whole run.
      - serious

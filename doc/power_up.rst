@@ -12,18 +12,18 @@ The bias raises ready, the one-shot stays re-armed only by a fresh trigger, and 
      - Largest inductor current (mA)
      - ready after the ramp starts (us)
    * - tt
-     - 0.079
-     - 7.79
-     - 19.5
+     - 0.086
+     - 7.90
+     - 17.4
    * - slow_cold
      - 0.022
-     - 9.83
-     - 26.4
+     - 8.02
+     - 24.2
    * - fast_hot
-     - 0.233
-     - 6.13
-     - 15.5
+     - 0.180
+     - 7.60
+     - 14.0
 
-The largest current in each run is the peak of the first ordinary nMOS cycle, which is highest at slow_cold because τN is longest there.
+The largest current in each run is the peak of the first ordinary nMOS cycle after ready.
 Limits are 18 mV of storage and 10 mA.
 The 1 ms ramp has not been run.
