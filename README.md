@@ -23,7 +23,25 @@ Steady-Boost is a boost converter IP for thermoelectric harvesting on SKY130. It
 
 Figures come from `signoff sim` runs of the benches named below, on the schematic netlists at the typical corner (tt, 1.35 V, 25 °C), unless the row says otherwise. No block is drawn yet, so no figure comes from an extracted layout, and no model exists yet.
 
-RESULTS_TABLE
+| Figure | Value | Limit | Run | View |
+|---|---|---|---|---|
+| Efficiency at 60 mV, tt | 92.4% | at least 72% | converter, tt | schematic |
+| Efficiency, slow_cold and fast_hot | 84.6% and 86.8% | at least 62% | converter, slow_cold and fast_hot | schematic |
+| Residual current at pMOS turn-off, worst of the last 8 cycles | 7.96% at tt, 42.5% at slow_cold, 58.9% at fast_hot | below 8% | converter, each corner | schematic (unmet at two corners, pending) |
+| Settling from code 8 | not settled at any corner | within 24 cycles | converter, each corner | schematic (unmet, pending) |
+| Controller power, both rails, tt | 0.200 µW (0.171 µW vctl, 0.029 µW vst_ctl) | at most 1.2 µW | converter, tt | schematic |
+| Input voltage and extracted share of 16.98 µW, tt | 59.4 mV, 99.9% | | converter, tt | schematic |
+| τN at tt, slow_cold, fast_hot | 13.67, 13.90, 13.06 µs | 12.33 to 15.07 µs | pulse_n | schematic |
+| One-shot at tt, codes 0, 8 and 15 | 110.1, 481.4, 950.7 ns, monotonic, middle step 20.0 ns | monotonic | oneshot | schematic |
+| Dead-time taps at tt, sel 0 to 7 | 2.0, 3.0, 3.5, 4.0, 4.5, 5.0, 8.0, 16.0 ns | | deadtime | schematic |
+| Sampler bit, sw 5 mV above and below storage | 1 and 0 at every corner | 1 and 0 | sampler, each corner | schematic |
+| Timing-core yield at slow_cold, 1.25 V | 17 of 17 samples good, offsets from -4.5 to 7.5 mV (the 40-sample run is CI's) | 38 of 40 | core_yield, slow_cold, samples 1 to 17 | schematic |
+| Bias start-up | 7.5 µs | at most 100 µs | bias_startup, tt | schematic |
+| Damper settling to 10 mV | 83, 259, 196 ns at tt, slow_cold, fast_hot | below 1000 ns | switch_n, each corner | schematic |
+| Power-up, storage lost and largest inductor current | at most 0.18 mV and 8.0 mA over the corners | 18 mV, 10 mA | power_up, each corner | schematic |
+| Search logic on the kit's cell transistors | no missed checkpoint at any corner with 2 ns clock edges | none | search, each corner | schematic |
+
+The efficiency figures are met at every corner, but the search code jumps by several steps at some clock edges (see the note on slow clock edges in doc/failures/), so the run does not settle and the residual window at slow_cold and fast_hot holds cycles far from zero current. The model agreement, the model's low-input figure, the search logic's self-checking bench and its OpenROAD flow are not built yet.
 
 ## Set-up and use
 
@@ -54,4 +72,4 @@ The model, the layout of the timing core, the OpenROAD flow of the search logic 
 
 ## Run times
 
-RUN_TIMES
+Each converter run simulates 6.455 ms (32 whole cycles) on one thread with gear integration. The three corner runs of the results above took 34.5 min (tt), 33.2 min (slow_cold) and 31.3 min (fast_hot) of wall time, side by side on this 8-core machine, and they are the longest benches of the sign-off. One core_yield sample at slow_cold takes about 2.7 min. CI_TIME
