@@ -35,8 +35,8 @@ Figures come from `signoff sim` runs of the benches named below, on the schemati
 | One-shot at tt, codes 0, 8 and 15 | 110.1, 481.4, 950.7 ns, monotonic, middle step 20.0 ns | monotonic | oneshot | schematic |
 | Dead-time taps at tt, sel 0 to 7 | 2.0, 3.0, 3.5, 4.0, 4.5, 5.0, 8.0, 16.0 ns | | deadtime | schematic |
 | Sampler bit, sw 5 mV above and below storage | 1 and 0 at every corner | 1 and 0 | sampler, each corner | schematic |
-| Timing-core yield at slow_cold, 1.25 V | 17 of 17 samples good, offsets from -4.5 to 7.5 mV (the 40-sample run is CI's) | 38 of 40 | core_yield, slow_cold, samples 1 to 17 | schematic |
-| Bias start-up | 7.5 µs | at most 100 µs | bias_startup, tt | schematic |
+| Timing-core yield at slow_cold, 1.25 V | 40 of 40 samples good | 38 of 40 | core_yield, slow_cold, 40 samples, in the CI run of the sign-off | schematic |
+| Bias start-up | 7.5 µs at tt, at most 9.1 µs over the corners | at most 100 µs | bias_startup, each corner | schematic |
 | Damper settling to 10 mV | 83, 259, 196 ns at tt, slow_cold, fast_hot | below 1000 ns | switch_n, each corner | schematic |
 | Power-up, storage lost and largest inductor current | at most 0.18 mV and 8.0 mA over the corners | 18 mV, 10 mA | power_up, each corner | schematic |
 | Search logic on the kit's cell transistors | no missed checkpoint at any corner with 2 ns clock edges | none | search, each corner | schematic |
@@ -72,4 +72,4 @@ The model, the layout of the timing core, the OpenROAD flow of the search logic 
 
 ## Run times
 
-Each converter run simulates 6.455 ms (32 whole cycles) on one thread with gear integration. The three corner runs of the results above took 34.5 min (tt), 33.2 min (slow_cold) and 31.3 min (fast_hot) of wall time, side by side on this 8-core machine, and they are the longest benches of the sign-off. One core_yield sample at slow_cold takes about 2.7 min. CI_TIME
+Each converter run simulates 6.455 ms (32 whole cycles) on one thread with gear integration. The three corner runs of the results above took 34.5 min (tt), 33.2 min (slow_cold) and 31.3 min (fast_hot) of wall time, side by side on this 8-core machine, and they are the longest benches of the sign-off. One core_yield sample at slow_cold takes about 2.7 min. The slow_cold converter run was timed before the bench's limit was set to 90 minutes. The last CI run on a clean clone (`bash .ci/run`, empty HOME, all configurations) took 2931 s of wall time on 8 cores, and its sign-off verdict was SIGNOFF OPEN with every failed row listed in signoff/pending; its figures are those of the table above.
