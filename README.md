@@ -72,4 +72,4 @@ The model, the layout of the timing core, the OpenROAD flow of the search logic 
 
 ## Run times
 
-Each converter run simulates 6.455 ms (32 whole cycles) on one thread with gear integration. The three corner runs of the results above took 34.5 min (tt), 33.2 min (slow_cold) and 31.3 min (fast_hot) of wall time, side by side on this 8-core machine, and they are the longest benches of the sign-off. One core_yield sample at slow_cold takes about 2.7 min. The slow_cold converter run was timed before the bench's limit was set to 90 minutes. The last CI run on a clean clone (`bash .ci/run`, empty HOME, all configurations) took 2931 s of wall time on 8 cores, and its sign-off verdict was SIGNOFF OPEN with every failed row listed in signoff/pending; its figures are those of the table above.
+Each converter run simulates 6.455 ms (32 whole cycles) on one thread with gear integration. The three corner runs of the results above took 34.5 min (tt), 33.2 min (slow_cold) and 31.3 min (fast_hot) of wall time, side by side on this 8-core machine, and they are the longest benches of the sign-off. One core_yield sample at slow_cold takes about 2.7 min. The slow_cold converter run was timed before the bench's limit was set to 90 minutes. The two CI runs on a clean clone (`bash .ci/run`, empty HOME, all configurations) took 2931 s and 2632 s of wall time on 8 cores, and each sign-off verdict was SIGNOFF OPEN with every failed row listed in signoff/pending; their figures are those of the table above.
