@@ -19,11 +19,12 @@ rload load_top load_return 2k
 vload load_return 0 {vstore - 0.016}
 
 .save v(clk) v(vin) i(vm_gen) i(vm_cin) i(vm_l) v(vst) i(vm_load) i(vm_store)
-.save v(vctl) i(vm_ctl) v(vst_ctl) i(vm_stctl) v(xdut.xswp.gate)
+.save v(vctl) i(vm_ctl) v(vst_ctl) i(vm_stctl) v(xdut.xswp.gate) v(sw) v(xdut.early)
 .save v(code0) v(code1) v(code2) v(code3)
 
-* 32 whole cycles after the first clock edge at 50 us
-.tran 1n 6.455m 0 1u uic
+* 14 whole cycles after the first clock edge at 50 us, enough for the walk from code 8
+* and a window of 8 settled cycles at every corner
+.tran 1n 2.855m 0 1u uic
 
 .control
 run
@@ -40,6 +41,8 @@ let ictl = i(vm_ctl)
 let vstctl = v(vst_ctl)
 let istctl = i(vm_stctl)
 let gate = v(xdut.xswp.gate)
+let sw = v(sw)
+let early = v(xdut.early)
 let code0 = v(code0)
 let code1 = v(code1)
 let code2 = v(code2)
@@ -47,7 +50,7 @@ let code3 = v(code3)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata converter.dat clk vin igen icin il vst iload istore vctl ictl vstctl istctl gate code0 code1 code2 code3
+wrdata converter.dat clk vin igen icin il vst iload istore vctl ictl vstctl istctl gate sw early code0 code1 code2 code3
 rusage time
 .endc
 .end

@@ -4,16 +4,19 @@ import argparse
 import os
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from cycles import (MeasureError, at, available_power, crossings, cycle_edges, code_of,  # noqa: E402
                     efficiency, mean, read_wrdata, settling, worst_residual)
 
 COLUMNS = ["time", "clk", "vin", "igen", "icin", "il", "vst", "iload", "istore",
-           "vctl", "ictl", "vstctl", "istctl", "gate", "code0", "code1", "code2", "code3"]
+           "vctl", "ictl", "vstctl", "istctl", "gate", "sw", "early", "code0", "code1", "code2", "code3"]
 
 VST_DRIFT_LIMIT = 5e-3
 VIN_RANGE = (54e-3, 66e-3)
+STROBE_WINDOW = 200e-9
 
 
 def analyse(data, cycles, window, open_voltage, resistance):
@@ -55,18 +58,48 @@ def analyse(data, cycles, window, open_voltage, resistance):
     p_vctl = power("vctl", "ictl")
     p_vstctl = power("vstctl", "istctl")
 
+    # the pmos gate falls through half the storage voltage at turn-on and rises through it at turn-off
+    gate = data["gate"] - data["vst"] / 2
+    above = data["sw"] - data["vst"]
+    gate_falls = crossings(time, gate, 0.0, rising=False)
+    gate_rises = crossings(time, gate, 0.0, rising=True)
+    sw_arrivals = crossings(time, above, 0.0, rising=True)
+    early_changes = np.concatenate((crossings(time, data["early"], vdd / 2, rising=True),
+                                    crossings(time, data["early"], vdd / 2, rising=False)))
+
     turn_offs = []
+    leads = []
+    shortfalls = []
+    blocked = 0
+    disturbances = 0
     for index in range(cycles - window, cycles):
         begin, end = edges[index], edges[index + 1]
         inside = (time >= begin) & (time <= end)
         peak = float(max(data["il"][inside].max(), 0.0))
-        # the gate of the pMOS rises through half the storage voltage at turn-off
-        gate = data["gate"] - data["vst"] / 2
-        rises = [t for t in crossings(time, gate, 0.0, rising=True) if begin < t < end]
+        rises = [t for t in gate_rises if begin < t < end]
+        changes = [t for t in early_changes if begin < t < end]
         if not rises:
-            raise MeasureError(f"cycle {index} has no pMOS turn-off")
+            blocked += 1
+            disturbances += len(changes)
+            continue
+        disturbances += sum(1 for t in changes if not rises[0] <= t <= rises[0] + STROBE_WINDOW)
         turn_offs.append((index, (peak, at(time, data["il"], rises[0]))))
-    residual, worst_cycle = worst_residual(turn_offs)
+        falls = [t for t in gate_falls if begin < t < rises[0]]
+        arrivals = [t for t in sw_arrivals if begin < t < rises[0]]
+        if not falls or not arrivals:
+            raise MeasureError(f"cycle {index} has no pMOS turn-on or no rise of sw to storage")
+        leads.append(arrivals[0] - falls[0])
+        shortfalls.append(-at(time, above, falls[0]))
+
+    figures["blocked_cycles"] = blocked
+    figures["early_disturbances"] = disturbances
+    if turn_offs:
+        residual, worst_cycle = worst_residual(turn_offs)
+        figures["turn_on_early_ns"] = max(0.0, max(leads)) * 1e9
+        figures["sw_below_vst_mv"] = max(0.0, max(shortfalls)) * 1e3
+        figures["body_diode_ns"] = max(0.0, -min(leads)) * 1e9
+    else:
+        void.append("every cycle of the window is blocked")
 
     figures["vin_mv"] = vin * 1e3
     figures["source_power_uw"] = p_source * 1e6
@@ -75,17 +108,18 @@ def analyse(data, cycles, window, open_voltage, resistance):
     figures["vctl_power_uw"] = p_vctl * 1e6
     figures["vst_ctl_power_uw"] = p_vstctl * 1e6
     figures["vst_drift_mv"] = drift * 1e3
+    settled = settling(codes)
+    if settled is None:
+        messages.append("not settled: the last cycles span more than two codes")
+        void.append("the code has not settled")
+    else:
+        figures["settle_cycles"] = settled
+
     if not void:
         figures["efficiency_pct"] = efficiency(p_load, p_store, p_vctl, p_source, p_input_cap)
         figures["zcs_residual_pct"] = residual
         figures["worst_residual_cycle"] = worst_cycle
     messages += [f"void window: {reason}" for reason in void]
-
-    settled = settling(codes)
-    if settled is None:
-        messages.append("not settled: the last cycles span more than two codes")
-    else:
-        figures["settle_cycles"] = settled
     messages.append("codes " + " ".join(str(code) for code in codes))
     return figures, messages
 

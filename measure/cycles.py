@@ -41,11 +41,15 @@ def read_wrdata(path, wanted):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path} holds a value that is not finite")
-    columns = {name: data[:, index] for index, name in enumerate(names)}
-    time = columns[wanted[0].lower()]
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError(f"{path}: time does not rise strictly")
-    return {name: columns[name.lower()] for name in wanted}
+    time = data[:, names.index(wanted[0].lower())]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time falls back")
+    # ngspice can write two rows at one breakpoint; the later row stands
+    keep = np.append(np.diff(time) > 0, True)
+    data = data[keep]
+    if len(data) < 2:
+        raise MeasureError(f"{path} holds fewer than two distinct time points")
+    return {name: data[:, names.index(name.lower())] for name in wanted}
 
 
 def crossings(time, value, level, rising=True):

@@ -67,6 +67,57 @@ def test_worst_residual_either_order_and_sign(tmp_path, residuals, worst, cycle)
     assert figures["worst_residual_cycle"] == cycle
 
 
+def test_turn_on_timing_default(tmp_path):
+    code, figures, _ = measured(tmp_path)
+    assert code == 0
+    assert figures["body_diode_ns"] == pytest.approx(1.0, abs=0.01)
+    assert figures["turn_on_early_ns"] == 0
+    assert figures["sw_below_vst_mv"] == 0
+    assert figures["blocked_cycles"] == 0
+    assert figures["early_disturbances"] == 0
+
+
+@pytest.mark.parametrize("leads, early, below, diode", [
+    ({25: 1.0, 29: 0.4}, 1.0, 1740 / 4.0, 1.0),
+    ({25: 0.4, 29: 1.0}, 1.0, 1740 / 4.0, 1.0),
+    ({25: -2.0, 29: 0.5}, 0.5, 1740 * 0.5 / 3.5, 2.0),
+    ({25: 0.5, 29: -2.0}, 0.5, 1740 * 0.5 / 3.5, 2.0),
+])
+def test_turn_on_timing_either_order(tmp_path, leads, early, below, diode):
+    # sw ramps from the input to storage over 3 ns plus the lead, starting 3 ns before the gate falls
+    code, figures, _ = measured(tmp_path, sw_lead_ns=leads)
+    assert code == 0
+    assert figures["turn_on_early_ns"] == pytest.approx(early, abs=0.01)
+    assert figures["sw_below_vst_mv"] == pytest.approx(below, rel=0.01)
+    assert figures["body_diode_ns"] == pytest.approx(diode, abs=0.01)
+
+
+def test_blocked_cycles_counted(tmp_path):
+    code, figures, _ = measured(tmp_path, blocked=(27, 28))
+    assert code == 0
+    assert figures["blocked_cycles"] == 2
+    assert figures["early_disturbances"] == 0
+
+
+def test_blocked_window(tmp_path):
+    code, figures, output = measured(tmp_path, blocked=range(24, 32))
+    assert code == 1
+    assert figures["blocked_cycles"] == 8
+    assert "zcs_residual_pct" not in figures and "efficiency_pct" not in figures
+    assert "blocked" in output
+
+
+@pytest.mark.parametrize("glitches, count", [((), 0), ((26,), 2), ((10, 26, 30), 4)])
+def test_early_disturbances(tmp_path, glitches, count):
+    code, figures, _ = measured(tmp_path, glitches=glitches)
+    assert figures["early_disturbances"] == count
+
+
+def test_early_disturbance_in_blocked_cycle(tmp_path):
+    code, figures, _ = measured(tmp_path, blocked=(26,), glitches=(26,))
+    assert figures["early_disturbances"] == 2
+
+
 def test_residual_before_window_ignored(tmp_path):
     code, figures, _ = measured(tmp_path, residuals={10: 4.0})
     assert figures["zcs_residual_pct"] == pytest.approx(1.25, abs=0.01)
@@ -97,7 +148,8 @@ def test_input_voltage_window(tmp_path, vin, void):
 def test_wide_dither_not_settled(tmp_path):
     codes = CODES[:24] + [10, 11, 12, 11, 10, 11, 12, 11]
     code, figures, output = measured(tmp_path, codes=codes)
-    assert "settle_cycles" not in figures
+    assert code == 1
+    assert "settle_cycles" not in figures and "efficiency_pct" not in figures
     assert "not settled" in output
 
 
@@ -127,6 +179,51 @@ def test_garbled_line(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     code, figures, _ = run(path)
     assert code == 1 and not figures
+
+
+def edit_rows(path, change):
+    lines = path.read_text().splitlines()
+    change(lines)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_repeated_time_keeps_later_row(tmp_path):
+    path = tmp_path / "converter.dat"
+    waveforms.write(path, waveforms.converter(CODES, [0.1] * 32))
+    _, reference, _ = run(path)
+
+    def repeat(lines):
+        # a copy of row 600 with its time and a wrong storage current, then the true row again
+        words = lines[600].split()
+        bad = words[:8] + ["1e-3"] + words[9:]
+        lines[600:600] = [" ".join(bad)]
+    edit_rows(path, repeat)
+    code, figures, _ = run(path)
+    assert code == 0
+    assert figures["efficiency_pct"] == pytest.approx(reference["efficiency_pct"], abs=1e-9)
+
+
+def test_repeated_time_later_row_wins():
+    from cycles import read_wrdata
+    import tempfile
+    with tempfile.TemporaryDirectory() as folder:
+        path = os.path.join(folder, "rows.dat")
+        with open(path, "w") as handle:
+            handle.write("time v\n0 1\n1 2\n1 5\n2 3\n")
+        data = read_wrdata(path, ["time", "v"])
+    assert list(data["time"]) == [0, 1, 2]
+    assert list(data["v"]) == [1, 5, 3]
+
+
+def test_time_falling_back_refused(tmp_path):
+    path = tmp_path / "converter.dat"
+    waveforms.write(path, waveforms.converter(CODES, [0.1] * 32))
+
+    def swap(lines):
+        lines[600], lines[601] = lines[601], lines[600]
+    edit_rows(path, swap)
+    code, figures, output = run(path)
+    assert code == 1 and not figures and "falls back" in output
 
 
 def test_short_run(tmp_path):

@@ -1,6 +1,10 @@
-Search code jumps several steps on a slow clock edge
-====================================================
+Cell latches flipped by the first step of an event
+==================================================
 
-The converter runs (schematic) moved the code from 8 to 0, 7 to 2 or 1 to 8 at single clock edges, at tt as well as at the other corners, so the final band spans three or more codes and the residual window holds cycles far from zero current.
-The search bench at fast_hot reproduces it when its 2 ns clock edges are slowed to 5 ns (one missed checkpoint) and to 20 ns (six). In the 20 ns case the D input, the master and the slave node of one flop all jumped within a single 0.44 ns step while its buffered clock was still low, which a flop cannot do, and the same 20 ns bench steps through the right codes (8, 9, 10, 9) with reltol 1e-5 or 1e-6 instead of 1e-4. The jumps are therefore a wrong solution of the integration over the slow edge, not a fault of the logic.
-Not fixed yet. The converter bench still runs with reltol 1e-4 and 5 ns clock edges; the next step is a converter run with a tighter reltol or with a clock input that has hysteresis, so that the cells switch in a short window. The settling and residual rows stay listed until then.
+The converter runs (schematic) moved the search code by several steps at single cycles, at tt as well as at the other corners, and the sampler's early output toggled about 1 us before nMOS turn-off.
+The search bench at fast_hot reproduces it with slow clock edges: with 20 ns edges one flop's D input, master and slave node jumped together within a single 0.44 ns step while its buffered clock was still low.
+In the 3-cycle converter at tt the flips came at 12.93 us and 13.35 us after the clock edge, in the first step of about 1 to 4 ns that followed an idle step of about 400 ns.
+The truncation-error check compares each charge with its two previous points, so a latch that lands in its other state within a short step after a long one looks like a smooth change and is accepted, and ngspice's default charge tolerance (1e-14 C) lies above the charge of a cell's internal node in any case.
+The converter and power-up benches now carry a time-step guard in the board network: a source connected to nothing whose breakpoints lie 20, 10 and 5 ns before each clock edge and every 50 ns from 11.5 to 15.5 us after the rising edge, which covers nMOS turn-off, pMOS turn-off and the sample at every corner.
+The same 3-cycle converter at tt then stepped 8, 7, 6 and 7 with no jump, at the same cost per cycle (about 1,730 accepted points a cycle against 1,450).
+A charge tolerance of 1e-16 C gave the same codes at twice the cost and is not used.

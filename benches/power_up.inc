@@ -1,0 +1,37 @@
+.include board.inc
+
+* the weak-inversion timing and the cell latches need gear and a tight reltol;
+* trapezoidal steps of a few ns flipped flops and shortened the one-shot
+.option method=gear reltol=1e-4
+
+.save v(vst) i(vm_l) v(vctl) v(xdut.ready)
+
+.control
+run
+let vst_min = -1
+let il_max = -1
+let il_min = 1
+meas tran vst_min min v(vst)
+meas tran il_max max i(vm_l)
+meas tran il_min min i(vm_l)
+let ready_time = -1
+meas tran ready_time when v(xdut.ready)=$&vdd/2 rise=1
+if vst_min > 0
+  let loss_mv = ($&vstore - vst_min)*1e3
+  echo "storage_loss_mv = $&loss_mv"
+else
+  echo "error: storage voltage not measured"
+end
+if il_max > -1
+  let il_peak_ma = 1e3*max(abs(il_max), abs(il_min))
+  echo "il_peak_ma = $&il_peak_ma"
+else
+  echo "error: inductor current not measured"
+end
+if ready_time > 0
+  let ready_us = ready_time*1e6
+  echo "ready_us = $&ready_us"
+else
+  echo "error: ready never rose"
+end
+.endc
