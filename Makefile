@@ -2,8 +2,9 @@ PDK_ROOT ?= /opt/pdk
 KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CONFIG := signoff/steady_boost.toml
+PYTHON_EXE ?= python3
 
-.PHONY: all rtl converter test signoff deps clean
+.PHONY: all rtl layout pictures converter test signoff deps clean
 
 all: rtl
 
@@ -16,6 +17,14 @@ build/rtl/search.json: rtl/search.sv rtl/synth.ys
 
 build/rtl/search.spice: build/rtl/search.json rtl/netlist.py
 	python3 rtl/netlist.py $< $(KIT_SPICE) $@
+
+layout: build/layout/deadtime.gds build/layout/sampler.gds
+
+build/layout/%.gds: layout/timing_core.py circuits/%.spice
+	$(PYTHON_EXE) layout/timing_core.py $*
+
+pictures: layout
+	$(PYTHON_EXE) layout/pictures.py deadtime sampler
 
 deps:
 	python3 -c "import numpy, pytest" 2>/dev/null || python3 -m pip install -q numpy pytest

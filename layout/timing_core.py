@@ -1,0 +1,206 @@
+import os
+import re
+import sys
+
+import klayout.db as db
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "npc": (95, 20), "li": (67, 20), "mcon": (67, 44),
+    "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "met2.label": (69, 5),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+    "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20),
+}
+
+# contacted source and drain length, wide enough that the gate stub fits
+# between the source and drain stubs
+SD = 0.48
+GAP = 0.27
+STUB = 0.26
+TRACK_TOP = -1.0
+TRACK_PITCH = 0.42
+
+
+def nm(value):
+    return int(round(value * 200)) * 5
+
+
+def parse(name):
+    text = open(os.path.join(ROOT, "circuits", name + ".spice")).read()
+    text = re.sub(r"\n\+", " ", text)
+    devices, ports = [], []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt":
+            ports = words[2:]
+        elif words[0].startswith("x"):
+            values = dict(word.split("=") for word in words if "=" in word)
+            plain = [word for word in words if "=" not in word]
+            model = plain[-1]
+            devices.append({"name": words[0], "nets": plain[1:-1], "model": model,
+                            "w": float(values["w"]), "l": float(values["l"])})
+    return ports, devices
+
+
+class Drawing:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.pins = []
+        self.x = 0.0
+
+    def box(self, layer, x1, y1, x2, y2):
+        index = self.layout.layer(*LAYERS[layer])
+        self.cell.shapes(index).insert(db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
+
+    def square(self, layer, cx, cy, size):
+        self.box(layer, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
+
+    # contact column
+    def column(self, cx, y1, y2, net):
+        """licons along a diffusion or tap strip from y1 to y2, li over them, and a met1 stub down"""
+        count = max(1, int((y2 - y1 - 0.12 - 0.17) / 0.34 + 1e-6) + 1)
+        start = (y1 + y2) / 2 - (count - 1) * 0.17
+        for n in range(count):
+            self.square("licon", cx, start + n * 0.34, 0.17)
+        li_bottom, li_top = start - 0.17, start + (count - 1) * 0.34 + 0.17
+        self.box("li", cx - 0.085, li_bottom, cx + 0.085, li_top)
+        self.mcons(cx, li_bottom, li_top)
+        self.pins.append((net, cx, li_top - 0.02))
+
+    def mcons(self, cx, y1, y2):
+        count = max(1, int((y2 - y1 - 0.17) / 0.36 + 1e-6) + 1)
+        start = (y1 + y2) / 2 - (count - 1) * 0.18
+        for n in range(count):
+            self.square("mcon", cx, start + n * 0.36, 0.17)
+
+    # transistor
+    def mos(self, device, height):
+        w, l = device["w"], device["l"]
+        drain, gate, source = device["nets"][:3]
+        x0 = self.x
+        self.box("diff", x0, 0, x0 + 2 * SD + l, w)
+        self.box("poly", x0 + SD, -0.17, x0 + SD + l, w + 0.13)
+        gx = x0 + SD + l / 2
+        self.box("poly", gx - 0.135, -0.5, gx + 0.135, -0.17)
+        self.box("npc", gx - 0.185, -0.52, gx + 0.185, -0.15)
+        self.square("licon", gx, -0.335, 0.17)
+        self.box("li", gx - 0.085, -0.505, gx + 0.085, -0.165)
+        self.square("mcon", gx, -0.335, 0.17)
+        self.pins.append((gate, gx, -0.19))
+        self.column(x0 + 0.145, 0, w, source)
+        self.column(x0 + 2 * SD + l - 0.145, 0, w, drain)
+        self.x = x0 + 2 * SD + l + GAP
+        return x0, self.x - GAP
+
+    # substrate or well tap
+    def tap(self, net, height):
+        x0 = self.x
+        self.box("tap", x0, 0, x0 + 0.41, max(height, 0.41))
+        self.column(x0 + 0.205, 0, max(height, 0.41), net)
+        self.x = x0 + 0.41 + GAP
+        return x0, x0 + 0.41
+
+    # one well or substrate group
+    def group(self, items, kind):
+        height = max(0.41, *[item["w"] for item in items if isinstance(item, dict)])
+        first = self.x
+        implant = {"n": ("nsdm", "psdm"), "p": ("psdm", "nsdm")}[kind]
+        for item in items:
+            if isinstance(item, dict):
+                x1, x2 = self.mos(item, height)
+                layer = implant[0]
+            else:
+                x1, x2 = self.tap(item, height)
+                layer = implant[1]
+            self.box(layer, x1 - GAP / 2, -0.135, x2 + GAP / 2, height + 0.135)
+        if kind == "p":
+            self.box("nwell", first - 0.18 - GAP / 2, -0.18, self.x - GAP / 2 + 0.18, height + 0.18)
+        self.x += 1.2
+
+    # routing channel
+    def channel(self, ports, first=()):
+        """one met2 track a net, tracks shared by nets that do not overlap"""
+        nets = {}
+        for net, x, y in self.pins:
+            nets.setdefault(net, []).append((x, y))
+        # nets named in first take the tracks nearest the devices
+        spans = sorted((net not in first, min(x for x, _ in pins) - 0.16, max(x for x, _ in pins) + 0.16, net) for net, pins in nets.items())
+        ends = []
+        label = self.layout.layer(*LAYERS["met2.label"])
+        for _, left, right, net in spans:
+            track = next((n for n, end in enumerate(ends) if end + 0.3 <= left), len(ends))
+            if track == len(ends):
+                ends.append(right)
+            ends[track] = right
+            yt = TRACK_TOP - track * TRACK_PITCH
+            self.box("met2", left, yt - 0.13, right, yt + 0.13)
+            for x, y in nets[net]:
+                self.box("met1", x - STUB / 2, yt - 0.16, x + STUB / 2, y + 0.08)
+                self.square("via1", x, yt, 0.15)
+            if net in ports:
+                self.cell.shapes(label).insert(db.Text(net, nm(left + 0.1), nm(yt)))
+        missing = [port for port in ports if port not in nets]
+        if missing:
+            sys.exit(f"ports with no pin: {missing}")
+
+    def write(self):
+        folder = os.path.join(ROOT, "build", "layout")
+        os.makedirs(folder, exist_ok=True)
+        self.layout.write(os.path.join(folder, self.cell.name + ".gds"))
+
+
+def segments(devices, plan, every=5):
+    """the plan's groups of device names, with a tap at each end and after every few devices"""
+    found = {device["name"]: device for device in devices}
+    groups = []
+    for kind, names in plan:
+        net = "vss" if kind == "n" else found[names[0]]["nets"][3]
+        items = []
+        for n, name in enumerate(names):
+            if n % every == 0:
+                items.append(net)
+            items.append(found.pop(name))
+        groups.append((items + [net], kind))
+    if found:
+        sys.exit(f"devices not placed: {sorted(found)}")
+    return groups
+
+
+def deadtime():
+    ports, devices = parse("deadtime")
+    names = {device["name"] for device in devices}
+
+    def stage(kind, numbers):
+        return [name for n in numbers for name in (f"xs{n}{kind}", f"xcs{n}" * (kind == "n"), f"xf{n}{kind}") if name in names]
+
+    def mux(kind, *groups):
+        return [f"xm{group}{half}{kind}" for group in groups for half in "ab"]
+
+    # stages in pairs on each side of a well edge, each pair with its first
+    # multiplexer level, so the slow nodes and the taps stay short
+    plan = [
+        ("n", ["xqninvn"] + stage("n", [1, 2]) + mux("n", "00")),
+        ("p", ["xqninvp"] + stage("p", [1, 2]) + mux("p", "00") + stage("p", [3, 4]) + mux("p", "01")),
+        ("n", stage("n", [3, 4]) + mux("n", "01") + stage("n", [5, 6]) + mux("n", "02")),
+        ("p", stage("p", [5, 6]) + mux("p", "02") + stage("p", [7, 8]) + mux("p", "03")),
+        ("n", stage("n", [7, 8]) + mux("n", "03", "10", "11", "2") + ["xselinv0n", "xselinv1n", "xselinv2n", "xg1n", "xg2n", "xoutn"]),
+        ("p", mux("p", "10", "11", "2") + ["xselinv0p", "xselinv1p", "xselinv2p", "xg1p", "xg2p", "xoutp"]),
+    ]
+    drawing = Drawing("deadtime")
+    for items, kind in segments(devices, plan):
+        drawing.group(items, kind)
+    drawing.channel(ports, [f"slow{n}" for n in range(1, 9)])
+    drawing.write()
+
+
+CELLS = {"deadtime": deadtime}
+
+if __name__ == "__main__":
+    for name in sys.argv[1:] or CELLS:
+        CELLS[name]()
