@@ -62,8 +62,10 @@ meas tran ebigminus find v(early) at=9.9u
 if eplus > -1 and eminus > -1
   let early_plus = eplus gt half
   let early_minus = eminus gt half
+  let bits_right = early_plus - early_minus
   echo "early_plus = $&early_plus"
   echo "early_minus = $&early_minus"
+  echo "bits_right = $&bits_right"
 else
   echo "error: early not found in the 5 mv cycles"
 end

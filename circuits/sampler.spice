@@ -8,10 +8,23 @@ xq2p qpd qpb vctl vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=
 
 * attenuators
 * about 0.54 with the input gate, and the mim stands the 2.5 v overshoot of sw
-xcst sw xs sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xcsb xs vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcrt vst_ctl xr sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xcrb xr vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* four units each, interdigitated in the layout
+xcst0 sw xs sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcst1 sw xs sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcst2 sw xs sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcst3 sw xs sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcsb0 xs vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcsb1 xs vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcsb2 xs vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcsb3 xs vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcrt0 vst_ctl xr sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcrt1 vst_ctl xr sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcrt2 vst_ctl xr sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcrt3 vst_ctl xr sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcrb0 xr vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcrb1 xr vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcrb2 xr vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcrb3 xr vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * reset level shifter
 * vcm is too far above vss and too close to vctl for a switch driven from vctl,

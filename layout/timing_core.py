@@ -52,7 +52,9 @@ class Drawing:
         self.layout.dbu = 0.001
         self.cell = self.layout.create_cell(name)
         self.pins = []
+        self.units = []
         self.x = 0.0
+        self.top = TRACK_TOP
 
     def box(self, layer, x1, y1, x2, y2):
         index = self.layout.layer(*LAYERS[layer])
@@ -71,7 +73,7 @@ class Drawing:
         li_bottom, li_top = start - 0.17, start + (count - 1) * 0.34 + 0.17
         self.box("li", cx - 0.085, li_bottom, cx + 0.085, li_top)
         self.mcons(cx, li_bottom, li_top)
-        self.pins.append((net, cx, li_top - 0.02))
+        self.pins.append((net, cx, li_top - 0.02, "met1"))
 
     def mcons(self, cx, y1, y2):
         count = max(1, int((y2 - y1 - 0.17) / 0.36 + 1e-6) + 1)
@@ -92,7 +94,7 @@ class Drawing:
         self.square("licon", gx, -0.335, 0.17)
         self.box("li", gx - 0.085, -0.505, gx + 0.085, -0.165)
         self.square("mcon", gx, -0.335, 0.17)
-        self.pins.append((gate, gx, -0.19))
+        self.pins.append((gate, gx, -0.19, "met1"))
         self.column(x0 + 0.145, 0, w, source)
         self.column(x0 + 2 * SD + l - 0.145, 0, w, drain)
         self.x = x0 + 2 * SD + l + GAP
@@ -120,31 +122,103 @@ class Drawing:
                 layer = implant[1]
             self.box(layer, x1 - GAP / 2, -0.135, x2 + GAP / 2, height + 0.135)
         if kind == "p":
-            self.box("nwell", first - 0.18 - GAP / 2, -0.18, self.x - GAP / 2 + 0.18, height + 0.18)
+            self.box("nwell", first - 0.18 - GAP / 2, -0.21, self.x - GAP / 2 + 0.18, height + 0.21)
         self.x += 1.2
+
+    # guard ring
+    def ring(self, groups):
+        """a substrate tap ring, on tap and li only, around the groups"""
+        left = self.x
+        self.x += 1.0
+        for items, kind in groups:
+            self.group(items, kind)
+        right = self.x - 0.2
+        self.x = right + 0.41 + 1.2
+        height = max(item["w"] for items, _ in groups for item in items if isinstance(item, dict))
+        bottom, top = -1.2, height + 0.81
+        sides = [(left, bottom, right + 0.41, bottom + 0.41), (left, top - 0.41, right + 0.41, top),
+                 (left, bottom, left + 0.41, top), (right, bottom, right + 0.41, top)]
+        for x1, y1, x2, y2 in sides:
+            self.box("tap", x1, y1, x2, y2)
+            upright = x2 - x1 < y2 - y1
+            if upright:
+                self.box("li", x1 + 0.12, y1, x2 - 0.12, y2)
+            else:
+                self.box("li", x1, y1 + 0.12, x2, y2 - 0.12)
+            # the upright sides leave the corners to the others' contacts
+            along = (y2 - y1 if upright else x2 - x1) - (1.2 if upright else 0)
+            count = int((along - 0.41) / 0.6) + 1
+            for n in range(count):
+                offset = 0.205 + n * 0.6 + (0.6 if upright else 0)
+                cx, cy = ((x1 + x2) / 2, y1 + offset) if upright else (x1 + offset, (y1 + y2) / 2)
+                self.square("licon", cx, cy, 0.17)
+        self.box("psdm", left - 0.125, bottom - 0.125, right + 0.535, bottom + 0.535)
+        # the ring's implant meets the groups' own, to avoid narrow gaps
+        self.box("psdm", left - 0.125, height + 0.135, right + 0.535, top + 0.125)
+        self.box("psdm", left - 0.125, bottom - 0.125, left + 1.0 - GAP / 2, top + 0.125)
+        self.box("psdm", right - 0.125, bottom - 0.125, right + 0.535, top + 0.125)
+        self.square("mcon", left + 0.205, bottom + 0.205, 0.17)
+        self.pins.append(("vss", left + 0.205, bottom + 0.27, "met1"))
+        self.top = min(self.top, bottom - 0.8)
+
+    # mim capacitor units below the channel
+    def capacitors(self, units, x):
+        """units as (top plate, bottom plate, side), left to right from x"""
+        for top, bottom, side in units:
+            self.units.append((x, top, bottom, side))
+            self.pins.append((bottom, x + 0.365, None, "met3"))
+            self.pins.append((top, x + side / 2 + 0.14, None, "met4"))
+            x += side + 0.28 + 1.2
+
+    def unit(self, x, ytop, side):
+        plate = side + 0.28
+        self.box("met3", x, ytop - plate, x + plate, ytop)
+        self.box("capm", x + 0.14, ytop - 0.14 - side, x + 0.14 + side, ytop - 0.14)
+        self.box("met4", x + 0.24, ytop - 0.04 - side, x + 0.04 + side, ytop - 0.24)
+        count = int((side - 0.6 - 0.2) / 0.8) + 1
+        start = x + 0.14 + side / 2 - (count - 1) * 0.4
+        for i in range(count):
+            for j in range(count):
+                self.square("via3", start + i * 0.8, ytop - 0.14 - side / 2 - (count - 1) * 0.4 + j * 0.8, 0.2)
 
     # routing channel
     def channel(self, ports, first=()):
         """one met2 track a net, tracks shared by nets that do not overlap"""
         nets = {}
-        for net, x, y in self.pins:
-            nets.setdefault(net, []).append((x, y))
+        for net, x, y, layer in self.pins:
+            nets.setdefault(net, []).append((x, y, layer))
         # nets named in first take the tracks nearest the devices
-        spans = sorted((net not in first, min(x for x, _ in pins) - 0.16, max(x for x, _ in pins) + 0.16, net) for net, pins in nets.items())
+        spans = sorted((net not in first, min(pin[0] for pin in pins) - 0.2, max(pin[0] for pin in pins) + 0.2, net) for net, pins in nets.items())
         ends = []
         label = self.layout.layer(*LAYERS["met2.label"])
+        placed = []
         for _, left, right, net in spans:
             track = next((n for n, end in enumerate(ends) if end + 0.3 <= left), len(ends))
             if track == len(ends):
                 ends.append(right)
             ends[track] = right
-            yt = TRACK_TOP - track * TRACK_PITCH
+            yt = self.top - track * TRACK_PITCH
+            placed.append((net, left, right, yt))
+        ytop = min(yt for *_, yt in placed) - 1.5
+        for net, left, right, yt in placed:
             self.box("met2", left, yt - 0.13, right, yt + 0.13)
-            for x, y in nets[net]:
-                self.box("met1", x - STUB / 2, yt - 0.16, x + STUB / 2, y + 0.08)
-                self.square("via1", x, yt, 0.15)
+            for x, y, layer in nets[net]:
+                if layer == "met1":
+                    self.box("met1", x - STUB / 2, yt - 0.16, x + STUB / 2, y + 0.08)
+                    self.square("via1", x, yt, 0.15)
+                    continue
+                self.box("met2", x - 0.185, yt - 0.14, x + 0.185, yt + 0.14)
+                self.square("via2", x, yt, 0.2)
+                if layer == "met3":
+                    self.box("met3", x - 0.165, ytop, x + 0.165, yt + 0.165)
+                else:
+                    self.box("met3", x - 0.19, yt - 0.32, x + 0.19, yt + 0.32)
+                    self.square("via3", x, yt, 0.2)
+                    self.box("met4", x - 0.2, ytop - 0.3, x + 0.2, yt + 0.165)
             if net in ports:
                 self.cell.shapes(label).insert(db.Text(net, nm(left + 0.1), nm(yt)))
+        for x, _, _, side in self.units:
+            self.unit(x, ytop, side)
         missing = [port for port in ports if port not in nets]
         if missing:
             sys.exit(f"ports with no pin: {missing}")
@@ -199,7 +273,53 @@ def deadtime():
     drawing.write()
 
 
-CELLS = {"deadtime": deadtime}
+def sampler():
+    ports, devices = parse("sampler")
+
+    # the input pair in four fingers each, common centroid, with a dummy at each end
+    pair = {device["name"]: device for device in devices if device["name"] in ("xinp", "xinm")}
+    devices = [device for device in devices if device["name"] not in pair]
+    fingers = []
+    for n, name in enumerate(["xinp", "xinm", "xinm", "xinp", "xinp", "xinm", "xinm", "xinp"]):
+        fingers.append(f"{name}{n}")
+        devices.append(dict(pair[name], name=f"{name}{n}", w=pair[name]["w"] / 4))
+    for name in ("xpairdummy0", "xpairdummy1"):
+        devices.append({"name": name, "nets": ["vss"] * 4, "model": "sky130_fd_pr__nfet_01v8", "w": 2, "l": 2})
+
+    plan = [
+        ("n", ["xq1n", "xq2n", "xh1n", "xh2n", "xrs", "xrr", "xvcmcap"]),
+        ("p", ["xh1p", "xh2p"]),
+        ("n", ["xc1n", "xc2n", "xc3n", "xc4n", "xc5n", "xg1na", "xg1nb", "xg2n", "xg3n"]),
+        ("p", ["xq1p", "xq2p", "xc1p", "xc2p", "xc3p", "xc4p", "xc5p", "xg1pa", "xg1pb", "xg2p", "xg3p"]),
+        ("n", ["xtail", "xpairdummy0"] + fingers + ["xpairdummy1", "xlnp", "xlnm"]),
+        ("p", ["xlpp", "xlpm", "xpdp", "xpdm", "xpop", "xpom"]),
+        ("n", ["xom1n", "xop1n", "xe1na", "xe1nb", "xe2na", "xe2nb", "xd1na", "xd1nb", "xd2na", "xd2nb", "xd2nc"]),
+        ("p", ["xom1p", "xop1p", "xe1pa", "xe1pb", "xe2pa", "xe2pb", "xd1pa", "xd1pb", "xd2pa", "xd2pb", "xd2pc"]),
+    ]
+    groups = segments([device for device in devices if "fet" in device["model"]], plan)
+    drawing = Drawing("sampler")
+    for items, kind in groups[:4]:
+        drawing.group(items, kind)
+    drawing.ring(groups[4:6])
+    for items, kind in groups[6:]:
+        drawing.group(items, kind)
+
+    # attenuator units, interdigitated so that each capacitor's centroid is the array's
+    caps = {device["name"]: device for device in devices if "cap_mim" in device["model"]}
+    order = ["xcst", "xcrt", "xcsb", "xcrb", "xcrb", "xcsb", "xcrt", "xcst"] * 2
+    units = [("vss", "vss", 5)]
+    used = {}
+    for name in order:
+        used[name] = used.get(name, -1) + 1
+        device = caps[f"{name}{used[name]}"]
+        units.append((device["nets"][0], device["nets"][1], device["w"]))
+    units.append(("vss", "vss", 5))
+    drawing.capacitors(units, 2.0)
+    drawing.channel(ports)
+    drawing.write()
+
+
+CELLS = {"deadtime": deadtime, "sampler": sampler}
 
 if __name__ == "__main__":
     for name in sys.argv[1:] or CELLS:
