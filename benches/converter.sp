@@ -19,7 +19,7 @@ rload load_top load_return 2k
 vload load_return 0 {vstore - 0.016}
 
 .save v(clk) v(vin) i(vm_gen) i(vm_cin) i(vm_l) v(vst) i(vm_load) i(vm_store)
-.save v(vctl) i(vm_ctl) v(vst_ctl) i(vm_stctl) v(xdut.xswp.gate) v(sw) v(xdut.early)
+.save v(vctl) i(vm_ctl) v(vst_ctl) i(vm_stctl) v(xdut.xswp.gate) v(xdut.qp) v(sw) v(xdut.early)
 .save v(code0) v(code1) v(code2) v(code3)
 
 * 14 whole cycles after the first clock edge at 50 us, enough for the walk from code 8
@@ -41,6 +41,7 @@ let ictl = i(vm_ctl)
 let vstctl = v(vst_ctl)
 let istctl = i(vm_stctl)
 let gate = v(xdut.xswp.gate)
+let qp = v(xdut.qp)
 let sw = v(sw)
 let early = v(xdut.early)
 let code0 = v(code0)
@@ -50,7 +51,7 @@ let code3 = v(code3)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata converter.dat clk vin igen icin il vst iload istore vctl ictl vstctl istctl gate sw early code0 code1 code2 code3
+wrdata converter.dat clk vin igen icin il vst iload istore vctl ictl vstctl istctl gate qp sw early code0 code1 code2 code3
 rusage time
 .endc
 .end

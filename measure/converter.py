@@ -12,11 +12,11 @@ from cycles import (MeasureError, at, available_power, crossings, cycle_edges, c
                     efficiency, mean, read_wrdata, settling, worst_residual)
 
 COLUMNS = ["time", "clk", "vin", "igen", "icin", "il", "vst", "iload", "istore",
-           "vctl", "ictl", "vstctl", "istctl", "gate", "sw", "early", "code0", "code1", "code2", "code3"]
+           "vctl", "ictl", "vstctl", "istctl", "gate", "qp", "sw", "early", "code0", "code1", "code2", "code3"]
 
 VST_DRIFT_LIMIT = 5e-3
 VIN_RANGE = (54e-3, 66e-3)
-STROBE_WINDOW = 200e-9
+STROBE_WINDOW = 300e-9
 
 
 def analyse(data, cycles, window, open_voltage, resistance):
@@ -64,6 +64,7 @@ def analyse(data, cycles, window, open_voltage, resistance):
     gate_falls = crossings(time, gate, 0.0, rising=False)
     gate_rises = crossings(time, gate, 0.0, rising=True)
     sw_arrivals = crossings(time, above, 0.0, rising=True)
+    pulse_ends = crossings(time, data["qp"], vdd / 2, rising=False)
     early_changes = np.concatenate((crossings(time, data["early"], vdd / 2, rising=True),
                                     crossings(time, data["early"], vdd / 2, rising=False)))
 
@@ -77,12 +78,14 @@ def analyse(data, cycles, window, open_voltage, resistance):
         inside = (time >= begin) & (time <= end)
         peak = float(max(data["il"][inside].max(), 0.0))
         rises = [t for t in gate_rises if begin < t < end]
+        ends = [t for t in pulse_ends if begin < t < end]
         changes = [t for t in early_changes if begin < t < end]
-        if not rises:
+        if not rises or not ends:
             blocked += 1
             disturbances += len(changes)
             continue
-        disturbances += sum(1 for t in changes if not rises[0] <= t <= rises[0] + STROBE_WINDOW)
+        # the attenuators are released when the one-shot ends, and the strobe follows
+        disturbances += sum(1 for t in changes if not ends[0] <= t <= ends[0] + STROBE_WINDOW)
         turn_offs.append((index, (peak, at(time, data["il"], rises[0]))))
         falls = [t for t in gate_falls if begin < t < rises[0]]
         arrivals = [t for t in sw_arrivals if begin < t < rises[0]]

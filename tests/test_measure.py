@@ -2,6 +2,7 @@ import os
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -111,6 +112,19 @@ def test_blocked_window(tmp_path):
 def test_early_disturbances(tmp_path, glitches, count):
     code, figures, _ = measured(tmp_path, glitches=glitches)
     assert figures["early_disturbances"] == count
+
+
+def test_decision_before_gate_crossing_allowed(tmp_path):
+    # at a fast corner the strobe can come before the gate has risen through vst/2
+    path = tmp_path / "converter.dat"
+    columns = waveforms.converter(CODES, [0.1] * 32)
+    time = columns["time"]
+    turn_off = waveforms.FIRST_EDGE + 27 * waveforms.PERIOD + waveforms.TAU_N + 3e-9 + waveforms.TAU_P
+    moved = (time > turn_off - 10e-9) & (time < turn_off + 31e-9)
+    columns["early"] = np.where(moved, waveforms.VDD - columns["early"], columns["early"])
+    waveforms.write(path, columns)
+    code, figures, _ = run(path)
+    assert figures["early_disturbances"] == 0
 
 
 def test_early_disturbance_in_blocked_cycle(tmp_path):

@@ -21,7 +21,8 @@ def converter(codes, residuals_ma, peak_ma=8.0, vin=0.06, vst=1.8, vst_slope=0.0
     assert len(residuals_ma) == cycles
     sw_lead_ns = sw_lead_ns or {}
     stop = FIRST_EDGE + cycles * PERIOD + 5e-6
-    events = {"clk": [(0, 0)], "il": [(0, 0)], "gate": [(0, 1.8)], "sw": [(0, vin)], "early": [(0, 0)]}
+    events = {"clk": [(0, 0)], "il": [(0, 0)], "gate": [(0, 1.8)], "sw": [(0, vin)], "early": [(0, 0)],
+              "qp": [(0, 0)]}
     bits = {bit: [(0, 0)] for bit in range(4)}
     for number, code in enumerate(codes):
         edge = FIRST_EDGE + number * PERIOD
@@ -44,6 +45,8 @@ def converter(codes, residuals_ma, peak_ma=8.0, vin=0.06, vst=1.8, vst_slope=0.0
         events["gate"] += [(turn_on - 1e-9, 1.8), (turn_on + 1e-9, 0),
                            (turn_off - 1e-9, 0), (turn_off + 1e-9, 1.8)]
         storage = vst + vst_slope * reach
+        events["qp"] += [(turn_on - 4e-9, 0), (turn_on - 3e-9, VDD),
+                         (turn_off - 16e-9, VDD), (turn_off - 15e-9, 0)]
         events["sw"] += [(edge + TAU_N, vin), (reach, storage), (reach + 0.5e-9, storage + 0.02),
                          (turn_off + 20e-9, storage + 0.02), (turn_off + 40e-9, vin)]
         decision = VDD if code % 2 else 0.0
@@ -77,6 +80,7 @@ def converter(codes, residuals_ma, peak_ma=8.0, vin=0.06, vst=1.8, vst_slope=0.0
         "gate": wave(events["gate"]),
         "sw": wave(events["sw"]),
         "early": wave(events["early"]),
+        "qp": wave(events["qp"]),
         "code0": wave(bits[0]),
         "code1": wave(bits[1]),
         "code2": wave(bits[2]),
