@@ -1,8 +1,8 @@
-sampler offset: sw stepped about storage in 1 mV steps through the real reset and strobe
+sampler offset: sw stepped about storage through the real reset and strobe
 .option num_threads=1
 .param mc_mm_switch=1
-.param tstart=200n tcycle=300n tqp=150n cycles=33
-.param dfirst=-16m dstep=1m
+.param tstart=200n tcycle=300n tqp=150n
+.param cycles=17 dfirst=-16m dstep=2m
 * the strobe rises about 170 ns into each cycle, where the ramp takes its value
 .param tread={tstart+170n}
 .param tstop={tstart+cycles*tcycle}
@@ -22,7 +22,7 @@ rgu gudrv gate_up 1k
 
 * switching node
 * sw leaves storage 1 ns after qp has fallen, by the ramp value, and comes back
-* before the next reset, so the step rises 1 mV a cycle
+* before the next reset, so the step grows by dstep every cycle
 vramp ramp 0 pwl(0 {dfirst} {tread} {dfirst} {tread+(cycles-1)*tcycle} {dfirst+(cycles-1)*dstep})
 vstep step 0 pulse(0 1 {tstart+tqp+5n} 3n 3n 100n {tcycle})
 bsw swdrv 0 v = {vstore} + v(ramp)*v(step)
@@ -42,70 +42,108 @@ xldp doneload done vlogic vlogic sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 a
 .csparam vdd={vdd}
 .csparam tstart={tstart}
 .csparam tcycle={tcycle}
-.csparam cycles={cycles}
-.csparam dfirst={dfirst}
-.csparam dstep={dstep}
 .tran 0.1n {tstop} 0 0.5n
 
 .control
-run
 let half = vdd/2
 
-* one decision per cycle
-let tlast = -1
-meas tran tlast when v(done)=$&half rise=$&cycles
-let decided = tlast gt 0
-
-* bits, read 90 ns after qp falls
-let bits = vector(cycles)
-let found = 1
-let k = 0
-while k < cycles
-  let t = tstart + k*tcycle + 240n
-  let b = -1
-  meas tran b find v(early) at=$&t
-  if b < -0.5
-    let found = 0
+* coarse sweep of 2 mV steps over 16 mV each side, then 0.2 mV steps about
+* the coarse transition on the same sample
+let cycles = 17
+let first = -16m
+let step = 2m
+let valid = 1
+let inside = 1
+let offset = 0
+let pass = 0
+while pass < 2
+  if pass eq 0
+    run
+  else
+    alterparam cycles = $&cycles
+    alterparam dfirst = $&first
+    alterparam dstep = $&step
+    reset
+    let tstop = tstart + cycles*tcycle
+    tran 0.1n $&tstop 0 0.5n
   end
-  let bits[k] = b gt half
-  let k = k + 1
-end
 
-* the bit must turn from 0 to 1 once
-let rises = 0
-let falls = 0
-let first = -1
-let k = 1
-while k < cycles
-  if bits[k] > bits[k-1]
-    let rises = rises + 1
-    if first < 0
-      let first = k
+  * one decision per cycle
+  let tlast = -1
+  meas tran tlast when v(done)=$&half rise=$&cycles
+  if tlast < 0
+    let valid = 0
+  end
+
+  * bits, read 90 ns after qp falls
+  let bits = vector(cycles)
+  let k = 0
+  while k < cycles
+    let t = tstart + k*tcycle + 240n
+    let b = -1
+    meas tran b find v(early) at=$&t
+    if b < -0.5
+      let valid = 0
     end
+    let bits[k] = b gt half
+    let k = k + 1
   end
-  if bits[k] < bits[k-1]
-    let falls = falls + 1
-  end
-  let k = k + 1
-end
 
-if found > 0 and decided > 0 and falls eq 0
+  * the bit must turn from 0 to 1 once
+  let rises = 0
+  let falls = 0
+  let edge = -1
+  let k = 1
+  while k < cycles
+    if bits[k] > bits[k-1]
+      let rises = rises + 1
+      let edge = k
+    end
+    if bits[k] < bits[k-1]
+      let falls = falls + 1
+    end
+    let k = k + 1
+  end
+  if falls > 0 or rises > 1
+    let valid = 0
+  end
+
   if rises eq 1
-    let offset_mv = (dfirst + (first - 0.5)*dstep)*1e3
+    let offset = first + (edge - 0.5)*step
   else
     * no transition inside the sweep, so only a bound is known
-    if bits[0] > 0
-      let offset_mv = (dfirst - 0.5*dstep)*1e3
-    else
-      let offset_mv = (dfirst + (cycles - 0.5)*dstep)*1e3
+    let inside = 0
+    if pass > 0
+      echo "fine sweep missed the coarse transition"
+      let valid = 0
     end
+    if bits[0] > 0
+      let offset = first - 0.5*step
+    else
+      let offset = first + (cycles - 0.5)*step
+    end
+  end
+
+  if inside < 1 or valid < 1
+    let pass = 2
+  else
+    let first = offset - 2m
+    let step = 0.2m
+    let cycles = 21
+    let pass = pass + 1
+  end
+end
+
+if valid > 0
+  let offset_mv = offset*1e3
+  let offset_abs_mv = abs(offset_mv)
+  if inside < 1
     echo "offset outside the sweep, bound printed"
   end
-  let offset_abs_mv = abs(offset_mv)
   echo "offset_mv = $&offset_mv"
   echo "offset_abs_mv = $&offset_abs_mv"
 else
-  echo "error: sampler bits missing or not ordered (found $&found, decided $&decided, falls $&falls)"
+  echo "error: sampler decisions missing or not ordered"
 end
 .endc
 .end
