@@ -4,7 +4,7 @@ LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_
 CONFIG := signoff/steady_boost.toml
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl layout pictures converter test signoff deps clean
+.PHONY: all rtl layout pictures converter test signoff crossings deps clean
 
 all: rtl
 
@@ -37,6 +37,13 @@ test: deps rtl
 
 signoff: deps rtl
 	signoff run $(CONFIG)
+
+# block benches at the crossings of the ranges, kept out of CI
+CROSSING_BENCHES := bias_startup pulse_n oneshot deadtime switch_n switch_p sampler search
+CROSSING_CORNERS := ss_cold,ff_hot_low,ff_passives_high,ss_passives_low
+
+crossings: deps rtl
+	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 2 --out build/crossings
 
 clean:
 	rm -rf build spec
