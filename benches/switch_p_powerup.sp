@@ -25,11 +25,10 @@ rvcm vcmdrv vcm 100k
 xsampler sw vst_ctl on gate_up vcm early done vctl 0 sampler
 
 .save v(xdut.gate) v(xdut.lsb)
-.csparam vstore={vstore}
 .tran 1n 12u 0 5n
 
 .control
-let worst = -1e6
+let worst = 1e6
 let lsbworst = -1e6
 
 * 10 us ramp, then the same sample with a 1 ms ramp
@@ -39,9 +38,9 @@ meas tran gmin min v(xdut.gate)
 let lsbmax = -99
 meas tran lsbmax max v(xdut.lsb)
 if gmin > -10 and lsbmax > -10
-  let worst = (vstore - gmin)*1e3
+  let worst = gmin
   let lsbworst = lsbmax*1e6
-  echo "gate_drop_fast_mv = $&worst"
+  echo "gate_min_fast_v = $&gmin"
   echo "lsb_peak_fast_uv = $&lsbworst"
 end
 
@@ -52,18 +51,17 @@ let gslow = -99
 let lsbslow = -99
 meas tran gslow min v(xdut.gate)
 meas tran lsbslow max v(xdut.lsb)
-if gslow > -10 and lsbslow > -10 and worst > -1e5
-  let slow = (vstore - gslow)*1e3
+if gslow > -10 and lsbslow > -10 and worst < 1e5
   let lsbslowuv = lsbslow*1e6
-  echo "gate_drop_slow_mv = $&slow"
+  echo "gate_min_slow_v = $&gslow"
   echo "lsb_peak_slow_uv = $&lsbslowuv"
-  if slow > worst
-    let worst = slow
+  if gslow < worst
+    let worst = gslow
   end
   if lsbslowuv > lsbworst
     let lsbworst = lsbslowuv
   end
-  echo "gate_drop_mv = $&worst"
+  echo "gate_min_v = $&worst"
   echo "lsb_peak_uv = $&lsbworst"
 else
   echo "error: pmos gate not measured on both ramps"
