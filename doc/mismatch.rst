@@ -1,0 +1,123 @@
+Mismatch
+========
+
+Three short benches hold the blocks whose function rests on matched devices to the kit's mismatch models.
+Each one sets the kit's mismatch switch (``mc_mm_switch``) in the deck, and signoff gives sample N the seed N, so the samples of every run below are seeds 1 to 30.
+Every matched device is its own instance, because copies made with ``m`` share one draw.
+Every figure comes from the schematic view.
+
+Benches
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Circuit
+     - Figure
+     - Time a sample
+   * - pulse_n_mismatch
+     - pulse_n with the real bias and its next stages, clock through 1 kohm, on-time of the second cycle
+     - ``tau_n_us``
+     - 27 s
+   * - sampler_offset
+     - sampler with qp and gate_up in the order and spacing that switch_p gives them, sw stepped away from storage 1 ns after qp falls, search logic inputs as load
+     - ``offset_mv`` and ``offset_abs_mv``
+     - 22 s
+   * - switch_p_powerup
+     - switch_p with storage at 1.8 V, vctl ramped from 0 V over 10 us and then over 1 ms on the same sample, sampler as the load on gate_up
+     - ``gate_min_v``, and ``lsb_peak_uv`` beside it
+     - 13 s
+
+The sampler offset is the step of sw against storage at which the bit turns from late to early.
+The bench first steps sw by 2 mV a cycle from -16 mV to +16 mV, then repeats the sweep in 0.2 mV steps over 2 mV each side of the transition, on the same sample, so the offset is resolved to 0.1 mV.
+Qp is 150 ns long, near the shortest one-shot code, so the 300 ns cycles keep each sample short.
+A sample whose bits are not ordered, or whose fine sweep misses the coarse transition, prints an error and fails.
+An offset beyond the coarse sweep is printed as its bound (16.5 mV), which fails the row.
+
+The power-on state of switch_p is judged on the pMOS gate, which must stay within 0.1 V of storage over both ramps.
+The level shifter node that the power-on hold keeps low (``lsb``) is printed beside it, because the gate does not move at all and only ``lsb`` shows what the mismatch does.
+In the sampler bench vcm comes from a 0.8 V source through 100 kohm, as in the sampler block bench, because an error of vcm is common to both attenuators.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Samples
+     - Mean
+     - Sigma
+     - Worst sample
+     - Limit
+     - Result
+   * - τN (us)
+     - tt
+     - 30
+     - 13.58
+     - 0.95
+     - 16.31 (seed 15), lowest 11.49 (seed 23)
+     - 12.33 to 15.07
+     - missed, 4 of 30 outside (seeds 9, 15, 23, 27)
+   * - sampler offset (mV)
+     - tt
+     - 30
+     - 0.63
+     - 2.59
+     - 6.9 (seed 24)
+     - magnitude under 15, and mean ± 3 sigma within ±15
+     - met
+   * - pMOS gate during power-up (V)
+     - tt
+     - 30
+     - 1.800
+     - 0
+     - 1.800
+     - at least 1.7
+     - met
+   * - ``lsb`` peak during power-up (uV)
+     - tt
+     - 30
+     - 3.15
+     - 0.85
+     - 5.58 (seed 13)
+     -
+     -
+   * - pMOS gate during power-up (V)
+     - slow_cold
+     - 30
+     - 1.800
+     - 0
+     - 1.800
+     - at least 1.7
+     - met
+   * - ``lsb`` peak during power-up (uV)
+     - slow_cold
+     - 30
+     - 10.31
+     - 3.09
+     - 17.13 (seed 13)
+     -
+     -
+
+The pMOS gate sits at storage through both ramps in every sample, to the precision of the printout.
+The highest ``lsb`` of every sample comes on the 10 us ramp (below 1 uV on the 1 ms ramp), and even at slow_cold it is five orders of magnitude below the trip point of the driver that follows.
+
+The runs were:
+
+.. code-block:: sh
+
+   signoff sim signoff/steady_boost.toml pulse_n_mismatch --corner tt --samples 30 -j 2
+   signoff sim signoff/steady_boost.toml sampler_offset --corner tt --samples 30 -j 2
+   signoff sim signoff/steady_boost.toml switch_p_powerup --corner tt,slow_cold --samples 30 -j 1
+
+τN spread
+---------
+
+The nMOS on-time spreads by 7% (one sigma), which is more than the ±10% window can hold over 30 samples.
+The nominal pulse_n bench gives 13.67 us at tt, so the mean is not moved, only the spread.
+The ramp current of the timer comes from one 2 um by 2 um pMOS unit (xtsrc) in weak inversion, and the threshold from four such units into the bias resistor, so a few millivolts of threshold mismatch between them move the ratio of the two currents by several percent.
+This is an estimate from the device sizes and has not been separated by a run.
+The units that set τN must be larger, or τN must be trimmed, before this row can be met.
