@@ -103,7 +103,7 @@ Results
      -
 
 The pMOS gate sits at storage through both ramps in every sample, to the precision of the printout.
-The highest ``lsb`` of every sample comes on the 10 us ramp (below 1 uV on the 1 ms ramp), and even at slow_cold it is five orders of magnitude below the trip point of the driver that follows.
+The highest ``lsb`` of every sample comes on the 10 us ramp (below 1 uV on the 1 ms ramp), and even at slow_cold it is more than four orders of magnitude below the trip point of the driver that follows.
 
 The runs were:
 
@@ -112,6 +112,8 @@ The runs were:
    signoff sim signoff/steady_boost.toml pulse_n_mismatch --corner tt --samples 30 -j 2
    signoff sim signoff/steady_boost.toml sampler_offset --corner tt --samples 30 -j 2
    signoff sim signoff/steady_boost.toml switch_p_powerup --corner tt,slow_cold --samples 30 -j 1
+
+The sampler run was repeated with the spread row in place and gave the same 30 offsets, with the mean ± 3 sigma at -7.15 mV and 8.41 mV.
 
 τN spread
 ---------
