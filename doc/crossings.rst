@@ -1,0 +1,167 @@
+Crossings of the ranges
+=======================
+
+The three sign-off corners tie the process to one end of the supply and temperature ranges and to one end of the passives.
+Each block's shortest bench is also run at four crossings that the specification's ranges allow, outside CI:
+
+- ss_cold: ss transistors, 1.25 V, -20 C, typical resistors and capacitors.
+- ff_hot_low: ff transistors, 1.25 V, 85 C, typical resistors and capacitors.
+- ff_passives_high: ff transistors with high resistors and capacitors, at 1.5 V and 85 C. This is the harder case for these passives, because the bias current is at its smallest while transistor leakage is at its largest.
+- ss_passives_low: ss transistors with low resistors and capacitors, at 1.25 V and -20 C. This is the harder case for these passives, because the bias current is at its largest while the mirrors and switches have the least headroom.
+
+The corners are defined in the crossings configuration, which includes the sign-off configuration so that the benches and rows are the same, and ``make crossings`` runs every bench at every crossing into build/crossings.
+The results below come from the schematic view with the following command, which is the make target's command on one core:
+
+.. code-block:: sh
+
+   signoff sim crossings/crossings.toml bias_startup pulse_n oneshot deadtime switch_n switch_p sampler search \
+       --corner ss_cold,ff_hot_low,ff_passives_high,ss_passives_low --samples 0 -j 1 --out build/crossings
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Figure
+     - Limit
+     - ss_cold
+     - ff_hot_low
+     - ff_passives_high
+     - ss_passives_low
+   * - bias
+     - start-up (us)
+     - at most 100
+     - 8.05
+     - 7.41
+     - 7.63
+     - 6.92
+   * - bias
+     - bias current (nA)
+     -
+     - 18.82
+     - 21.11
+     - 18.96
+     - 22.23
+   * - pulse_n
+     - τN (us)
+     - 12.33 to 15.07
+     - 12.76
+     - 15.19 (missed)
+     - 16.25 (missed)
+     - 11.30 (missed)
+   * - pulse_n
+     - damp low before qn rises
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - oneshot
+     - monotonic over 16 codes
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - oneshot
+     - codes 0, 8 and 15 (ns)
+     -
+     - 112.8, 460.7, 869.7
+     - 98.5, 444.4, 886.1
+     - 116.9, 559.4, 1102.6
+     - 95.4, 389.8, 738.8
+   * - oneshot
+     - leakage (nW)
+     -
+     - 0.08
+     - 112.1
+     - 213.1
+     - 0.08
+   * - deadtime
+     - taps sel 0 and sel 7 (ns)
+     -
+     - 3.90, 23.50
+     - 1.63, 15.18
+     - 1.12, 10.92
+     - 3.90, 23.50
+   * - deadtime
+     - leakage (nW)
+     -
+     - 0.08
+     - 185.0
+     - 354.3
+     - 0.08
+   * - switch_n
+     - damper settling (ns)
+     - at most 1000
+     - 258.9
+     - 147.4
+     - 195.9
+     - 258.9
+   * - switch_n
+     - on-resistance (ohm)
+     -
+     - 0.287
+     - 0.345
+     - 0.265
+     - 0.287
+   * - switch_p
+     - pMOS gate during power-up (V)
+     -
+     - 1.80
+     - 1.80
+     - 1.80
+     - 1.80
+   * - switch_p
+     - on-resistance (ohm)
+     -
+     - 2.70
+     - 4.89
+     - 4.89
+     - 2.70
+   * - sampler
+     - bit with sw 5 mV above and below storage
+     - 1 and 0
+     - 1 and 0
+     - 1 and 0
+     - 1 and 0
+     - 1 and 0
+   * - sampler
+     - strobe delay (ns)
+     -
+     - 19.77
+     - 10.33
+     - 6.06
+     - 19.77
+   * - search
+     - missed checkpoints
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - search
+     - idle power (nW)
+     -
+     - 61.96
+     - 71.21
+     - 107.92
+     - 61.96
+
+Note that deadtime, switch_n, switch_p and the search logic contain no kit resistor or capacitor, so they give the same figures at ss_cold and ss_passives_low.
+
+Every block works at every crossing, and every row is met except τN, which misses its window at three crossings.
+τN follows the high-resistance poly and the gate oxide of the timer capacitor, and the head start that cancels the comparator lag was tuned at the sign-off corners, where slow transistors meet high passives and fast transistors low ones.
+With the passives against the transistors the two no longer cancel, and τN moves by +19% at ff_passives_high and -18% at ss_passives_low.
+At ff_hot_low it is 0.8% above its upper limit with typical passives.
+
+Worst crossing for the converter
+--------------------------------
+
+ff_passives_high is expected to be the worst crossing for the converter as a whole, although the converter has not been run there.
+Its τN of 16.25 us lowers the input resistance from 212 ohm to about 150 ohm, which leaves about 3% of the available power in the source.
+The dead-time taps are at their shortest (1.1 to 10.9 ns against 2.0 to 16.0 ns at tt), while the rise of sw that they must cover is set by the inductor current and the node capacitance and barely moves, so the pMOS turns on early and discharges storage into sw.
+The leakage of the one-shot, the dead-time delay and the search logic adds up to about 0.7 uW, against 17 uW from the source, and the pMOS on-resistance is 4.9 ohm against 2.6 ohm at tt.
+ss_passives_low loses more to the source match (τN of 11.3 us gives about 310 ohm, which leaves about 4% in the source), but its leakage is negligible and its late dead-time taps cost only body-diode conduction in ngspice.
