@@ -28,7 +28,7 @@ vnload vctl nsink 0
 xpload psrc pbias vctl vctl sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vpload psrc 0 0
 
-.save v(ready) v(qn)
+.save v(qn)
 .csparam vdd={vdd}
 .csparam tclk={tclk}
 .csparam period={period}
