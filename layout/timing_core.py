@@ -50,7 +50,17 @@ class Drawing:
     def __init__(self, name):
         self.layout = db.Layout()
         self.layout.dbu = 0.001
-        self.cell = self.layout.create_cell(name)
+        self.name = name
+        self.top_cell = self.layout.create_cell(name)
+        self.rows = []
+        self.cell = None
+        self.row()
+
+    # rows, each with its own channel below it
+    def row(self):
+        if self.cell is not None:
+            self.rows.append((self.cell, self.pins, self.units, self.top))
+        self.cell = self.layout.create_cell(f"{self.name}_row{len(self.rows)}")
         self.pins = []
         self.units = []
         self.x = 0.0
@@ -181,52 +191,105 @@ class Drawing:
             for j in range(count):
                 self.square("via3", start + i * 0.8, ytop - 0.14 - side / 2 - (count - 1) * 0.4 + j * 0.8, 0.2)
 
-    # routing channel
-    def channel(self, ports, first=()):
-        """one met2 track a net, tracks shared by nets that do not overlap"""
-        nets = {}
-        for net, x, y, layer in self.pins:
-            nets.setdefault(net, []).append((x, y, layer))
-        # nets named in first take the tracks nearest the devices
-        spans = sorted((net not in first, min(pin[0] for pin in pins) - 0.2, max(pin[0] for pin in pins) + 0.2, net) for net, pins in nets.items())
-        ends = []
+    # routing channels and trunks
+    def finish(self, ports, statics=(), last=(), first=()):
+        """routes each row in its own channel and joins the rows on met3 trunks"""
+        self.rows.append((self.cell, self.pins, self.units, self.top))
+        nets = []
+        for _, pins, _, _ in self.rows:
+            nets.append({})
+            for net, x, y, layer in pins:
+                nets[-1].setdefault(net, []).append((x, y, layer))
+
+        # a trunk for each net in more than one row, clear of the others and of the capacitor pins
+        used = [x for row in nets for pins in row.values() for x, _, layer in pins if layer != "met1"]
+        edge = min(x for row in nets for pins in row.values() for x, _, _ in pins) - 1.2
+        shared = sorted({net for row in nets for net in row if sum(net in other for other in nets) > 1}, key=lambda net: (net not in statics, net))
+        trunks = {}
+        for net in shared:
+            if net in statics:
+                x = edge
+                edge -= 0.8
+            else:
+                spans = [(min(x for x, _, _ in row[net]), max(x for x, _, _ in row[net])) for row in nets if net in row]
+                middle = (max(left for left, _ in spans) + min(right for _, right in spans)) / 2
+                steps = (0.4 * ((n + 1) // 2) * (-1) ** n for n in range(400))
+                x = next(middle + step for step in steps if all(abs(middle + step - other) >= 0.8 for other in used))
+            used.append(x)
+            trunks[net] = x
+
         label = self.layout.layer(*LAYERS["met2.label"])
-        placed = []
-        for _, left, right, net in spans:
-            track = next((n for n, end in enumerate(ends) if end + 0.3 <= left), len(ends))
-            if track == len(ends):
-                ends.append(right)
-            ends[track] = right
-            yt = self.top - track * TRACK_PITCH
-            placed.append((net, left, right, yt))
-        ytop = min(yt for *_, yt in placed) - 1.5
-        for net, left, right, yt in placed:
-            self.box("met2", left, yt - 0.13, right, yt + 0.13)
-            for x, y, layer in nets[net]:
-                if layer == "met1":
-                    self.box("met1", x - STUB / 2, yt - 0.16, x + STUB / 2, y + 0.08)
-                    self.square("via1", x, yt, 0.15)
-                    continue
-                self.box("met2", x - 0.185, yt - 0.14, x + 0.185, yt + 0.14)
-                self.square("via2", x, yt, 0.2)
-                if layer == "met3":
-                    self.box("met3", x - 0.165, ytop, x + 0.165, yt + 0.165)
-                else:
-                    self.box("met3", x - 0.19, yt - 0.32, x + 0.19, yt + 0.32)
-                    self.square("via3", x, yt, 0.2)
-                    self.box("met4", x - 0.2, ytop - 0.3, x + 0.2, yt + 0.165)
-            if net in ports:
-                self.cell.shapes(label).insert(db.Text(net, nm(left + 0.1), nm(yt)))
-        for x, _, _, side in self.units:
-            self.unit(x, ytop, side)
-        missing = [port for port in ports if port not in nets]
+        labelled = set()
+        landings = {}
+        for number, (cell, pins, units, top) in enumerate(self.rows):
+            self.cell = cell
+            row = nets[number]
+            spans = []
+            for net, found in row.items():
+                xs = [x for x, _, _ in found] + ([trunks[net]] if net in trunks else [])
+                spans.append((2 if net in last else net in statics, min(xs) - 0.2, max(xs) + 0.2, net))
+            # nets in first share one span on the nearest tracks, in their order
+            together = [span for span in spans if span[3] in first and span[3] not in statics]
+            if together:
+                left, right = min(span[1] for span in together), max(span[2] for span in together)
+                spans = [span if span[3] not in first else (-1, *span[1:]) for span in spans if span not in together]
+                spans += [(-1, left, right, net) for *_, net in together]
+            ends = []
+            placed = []
+            for _, left, right, net in sorted(spans, key=lambda span: (span[0], first.index(span[3]) if span[3] in first else 0, span[1])):
+                track = next((n for n, end in enumerate(ends) if end + 0.3 <= left), len(ends))
+                if track == len(ends):
+                    ends.append(right)
+                ends[track] = right
+                placed.append((net, left, right, top - track * TRACK_PITCH))
+            ytop = min(yt for *_, yt in placed) - 2.0
+            for net, left, right, yt in placed:
+                self.box("met2", left, yt - 0.13, right, yt + 0.13)
+                for x, y, layer in row[net]:
+                    if layer == "met1":
+                        self.box("met1", x - STUB / 2, yt - 0.16, x + STUB / 2, y + 0.08)
+                        self.square("via1", x, yt, 0.15)
+                        continue
+                    self.box("met2", x - 0.185, yt - 0.14, x + 0.185, yt + 0.14)
+                    self.square("via2", x, yt, 0.2)
+                    if layer == "met3":
+                        self.box("met3", x - 0.165, ytop, x + 0.165, yt + 0.165)
+                    else:
+                        self.box("met3", x - 0.19, yt - 0.32, x + 0.19, yt + 0.32)
+                        self.square("via3", x, yt, 0.2)
+                        self.box("met4", x - 0.2, ytop - 0.3, x + 0.2, yt + 0.165)
+                if net in trunks:
+                    self.box("met2", trunks[net] - 0.185, yt - 0.14, trunks[net] + 0.185, yt + 0.14)
+                    self.square("via2", trunks[net], yt, 0.2)
+                    landings.setdefault(net, []).append((number, yt))
+                if net in ports and net not in labelled:
+                    labelled.add(net)
+                    cell.shapes(label).insert(db.Text(net, nm(left + 0.1), nm(yt)))
+            for x, _, _, side in units:
+                self.unit(x, ytop, side)
+
+        # rows stacked downwards, 0.8 um apart
+        offsets = []
+        bottom = 0.0
+        for number, (cell, *_) in enumerate(self.rows):
+            box = cell.bbox()
+            offset = 0.0 if number == 0 else bottom - 0.8 - box.top * 0.001
+            offsets.append(offset)
+            bottom = offset + box.bottom * 0.001
+            self.top_cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Vector(0, nm(offset)))))
+        self.cell = self.top_cell
+        for net, x in trunks.items():
+            ys = [offsets[number] + yt for number, yt in landings[net]]
+            self.box("met3", x - 0.165, min(ys) - 0.165, x + 0.165, max(ys) + 0.165)
+        self.top_cell.flatten(-1, True)
+        missing = [port for port in ports if not any(port in row for row in nets)]
         if missing:
             sys.exit(f"ports with no pin: {missing}")
 
     def write(self):
         folder = os.path.join(ROOT, "build", "layout")
         os.makedirs(folder, exist_ok=True)
-        self.layout.write(os.path.join(folder, self.cell.name + ".gds"))
+        self.layout.write(os.path.join(folder, self.name + ".gds"))
 
 
 def segments(devices, plan, every=5):
@@ -248,28 +311,34 @@ def segments(devices, plan, every=5):
 
 def deadtime():
     ports, devices = parse("deadtime")
-    names = {device["name"] for device in devices}
 
-    def stage(kind, numbers):
-        return [name for n in numbers for name in (f"xs{n}{kind}", f"xcs{n}" * (kind == "n"), f"xf{n}{kind}") if name in names]
+    def stage(kind, number):
+        return [name for name in (f"xs{number}{kind}", f"xcs{number}" * (kind == "n"), f"xf{number}{kind}") if name in {device["name"] for device in devices}]
 
     def mux(kind, *groups):
         return [f"xm{group}{half}{kind}" for group in groups for half in "ab"]
 
-    # stages in pairs on each side of a well edge, each pair with its first
-    # multiplexer level, so the slow nodes and the taps stay short
-    plan = [
-        ("n", ["xqninvn"] + stage("n", [1, 2]) + mux("n", "00")),
-        ("p", ["xqninvp"] + stage("p", [1, 2]) + mux("p", "00") + stage("p", [3, 4]) + mux("p", "01")),
-        ("n", stage("n", [3, 4]) + mux("n", "01") + stage("n", [5, 6]) + mux("n", "02")),
-        ("p", stage("p", [5, 6]) + mux("p", "02") + stage("p", [7, 8]) + mux("p", "03")),
-        ("n", stage("n", [7, 8]) + mux("n", "03", "10", "11", "2") + ["xselinv0n", "xselinv1n", "xselinv2n", "xg1n", "xg2n", "xoutn"]),
-        ("p", mux("p", "10", "11", "2") + ["xselinv0p", "xselinv1p", "xselinv2p", "xg1p", "xg2p", "xoutp"]),
+    # a row for each pair of stages, with the first multiplexer level at their
+    # taps and the later levels in the rows between their inputs
+    rows = [
+        [("n", ["xqninvn"] + stage("n", 1)), ("p", ["xqninvp"] + stage("p", 1) + stage("p", 2)),
+         ("n", stage("n", 2) + mux("n", "00", "10")), ("p", mux("p", "00", "10"))],
+        [("n", stage("n", 3)), ("p", stage("p", 3) + stage("p", 4)),
+         ("n", stage("n", 4) + mux("n", "01", "2") + ["xg1n", "xg2n", "xoutn"]), ("p", mux("p", "01", "2") + ["xg1p", "xg2p", "xoutp"])],
+        [("n", stage("n", 5)), ("p", stage("p", 5) + stage("p", 6)),
+         ("n", stage("n", 6) + mux("n", "02", "11")), ("p", mux("p", "02", "11"))],
+        [("n", stage("n", 7)), ("p", stage("p", 7) + stage("p", 8)),
+         ("n", stage("n", 8) + mux("n", "03") + ["xselinv0n", "xselinv1n", "xselinv2n"]), ("p", mux("p", "03") + ["xselinv0p", "xselinv1p", "xselinv2p"])],
     ]
+    groups = segments(devices, [group for row in rows for group in row])
     drawing = Drawing("deadtime")
-    for items, kind in segments(devices, plan):
-        drawing.group(items, kind)
-    drawing.channel(ports, [f"slow{n}" for n in range(1, 9)])
+    for number, row in enumerate(rows):
+        if number:
+            drawing.row()
+        for items, kind in groups[:len(row)]:
+            drawing.group(items, kind)
+        groups = groups[len(row):]
+    drawing.finish(ports, ["vss", "vctl"] + [f"sel{n}{suffix}" for n in range(3) for suffix in ("", "b")])
     drawing.write()
 
 
@@ -286,22 +355,33 @@ def sampler():
     for name in ("xpairdummy0", "xpairdummy1"):
         devices.append({"name": name, "nets": ["vss"] * 4, "model": "sky130_fd_pr__nfet_01v8", "w": 2, "l": 2})
 
+    # reset, then the strobe chain with the done latch, then the strongarm with
+    # its output stages above the attenuators
     plan = [
-        ("n", ["xq1n", "xq2n", "xh1n", "xh2n", "xrs", "xrr", "xvcmcap"]),
+        ("p", ["xq1p", "xq2p"]),
+        ("n", ["xq1n", "xq2n", "xh1n", "xh2n", "xrs", "xrr"]),
         ("p", ["xh1p", "xh2p"]),
-        ("n", ["xc1n", "xc2n", "xc3n", "xc4n", "xc5n", "xg1na", "xg1nb", "xg2n", "xg3n"]),
-        ("p", ["xq1p", "xq2p", "xc1p", "xc2p", "xc3p", "xc4p", "xc5p", "xg1pa", "xg1pb", "xg2p", "xg3p"]),
+        ("n", ["xvcmcap"]),
+        ("n", ["xc1n", "xc2n"]),
+        ("p", ["xc1p", "xc2p", "xc3p", "xc4p"]),
+        ("n", ["xc3n", "xc4n", "xc5n", "xg1na", "xg1nb", "xg2n", "xg3n"]),
+        ("p", ["xc5p", "xg1pa", "xg1pb", "xg2p", "xg3p", "xd1pa", "xd1pb", "xd2pa", "xd2pb", "xd2pc"]),
+        ("n", ["xd1na", "xd1nb", "xd2na", "xd2nb", "xd2nc"]),
         ("n", ["xtail", "xpairdummy0"] + fingers + ["xpairdummy1", "xlnp", "xlnm"]),
         ("p", ["xlpp", "xlpm", "xpdp", "xpdm", "xpop", "xpom"]),
-        ("n", ["xom1n", "xop1n", "xe1na", "xe1nb", "xe2na", "xe2nb", "xd1na", "xd1nb", "xd2na", "xd2nb", "xd2nc"]),
-        ("p", ["xom1p", "xop1p", "xe1pa", "xe1pb", "xe2pa", "xe2pb", "xd1pa", "xd1pb", "xd2pa", "xd2pb", "xd2pc"]),
+        ("n", ["xom1n", "xop1n", "xe1na", "xe1nb", "xe2na", "xe2nb"]),
+        ("p", ["xom1p", "xop1p", "xe1pa", "xe1pb", "xe2pa", "xe2pb"]),
     ]
     groups = segments([device for device in devices if "fet" in device["model"]], plan)
     drawing = Drawing("sampler")
     for items, kind in groups[:4]:
         drawing.group(items, kind)
-    drawing.ring(groups[4:6])
-    for items, kind in groups[6:]:
+    drawing.row()
+    for items, kind in groups[4:9]:
+        drawing.group(items, kind)
+    drawing.row()
+    drawing.ring(groups[9:11])
+    for items, kind in groups[11:]:
         drawing.group(items, kind)
 
     # attenuator units, interdigitated so that each capacitor's centroid is the array's
@@ -315,7 +395,9 @@ def sampler():
         units.append((device["nets"][0], device["nets"][1], device["w"]))
     units.append(("vss", "vss", 5))
     drawing.capacitors(units, 2.0)
-    drawing.channel(ports)
+    # the attenuator outputs take the tracks farthest from the strongarm, behind
+    # the supplies, to avoid a kick from tail or the latch that reads as offset
+    drawing.finish(ports, ["vss", "vctl", "vst_ctl"], ["xs", "xr", "sw"], ["vctl", "dm", "outp", "outm", "dp", "vss"])
     drawing.write()
 
 
