@@ -396,7 +396,10 @@ def sampler():
     units.append(("vss", "vss", 5))
     drawing.capacitors(units, 2.0)
     # the attenuator outputs take the tracks farthest from the strongarm, behind
-    # the supplies, to avoid a kick from tail or the latch that reads as offset
+    # the supplies, to avoid a kick from tail or the latch that reads as offset.
+    # the pair and latch nodes share one span between vctl and vss, so that each
+    # side sees the same neighbours, because 2 fF between outp and outm is an
+    # offset of more than 5 mv
     drawing.finish(ports, ["vss", "vctl", "vst_ctl"], ["xs", "xr", "sw"], ["vctl", "dm", "outp", "outm", "dp", "vss"])
     drawing.write()
 
