@@ -2,6 +2,7 @@ Design review findings
 ======================
 
 The plan was reviewed before any circuit existed, and a second review of the plan added cases S1 to S3.
+Cases S4 to S10 come from the review of the first whole circuit on transistors.
 Each finding below was worked through by hand against the plan. The last column names the bench or test that covers it and says when that is not built yet.
 
 .. list-table::
@@ -98,3 +99,38 @@ Each finding below was worked through by hand against the plan. The last column 
      - serious
      - The measurement voids the window when the mean input voltage lies outside 54 to 66 mV.
      - measurement unit tests at 50, 56, 64 and 70 mV
+   * - S4
+     - Long converter runs moved the search code by two to four steps at single cycles (12 in the first cycle after reset, 7 to 2 later), and so never settled.
+     - serious
+     - A latch that lands in its other state within the first short step after a long idle step is accepted by ngspice's truncation-error check. The board network of the converter and power-up benches carries a time-step guard with breakpoints before each clock edge and every 50 ns from 11.5 to 15.5 us after the rising edge. The integration options are still set in each long deck, not once in the configuration.
+     - converter bench at the three corners (settling and zcs_residual); the note on latch flips in doc/failures/; the same converter at tt with tolerances and guard steps ten times tighter is described in the converter run note
+   * - S5
+     - The 32-cycle converter took 31 to 68 minutes a corner, and CI took 44 to 49 minutes on 8 cores, so it would not land on 2 cores.
+     - serious
+     - The converter runs 14 cycles, which shows the walk from code 8 and a window of 8 settled cycles at every corner. The whole of CI is not yet within 150 CPU-minutes.
+     - converter run times and CI times in the README
+   * - S6
+     - The one-shot width depends on how soon the previous trigger came and on the maximum time step, because the shared nbias sags under the 25-unit sink.
+     - serious
+     - Not mended in the circuits of this revision; listed as pending.
+     - oneshot bench, once the width-shift figure is added
+   * - S7
+     - The sampler bit toggled about 1 us before nMOS turn-off in a converter run at tt, which a blocked cycle would keep.
+     - minor
+     - The toggle came in the window where the latch flips of S4 came, and has not been seen since the time-step guard. The measurement counts every change of the bit outside the 300 ns after the one-shot ends. The cause was not confirmed from the sampler's inner nodes.
+     - sampler_disturbance row on the converter bench at the three corners
+   * - S8
+     - Codes 1 to 4 take a dead-time tap up to 0.55 ns early.
+     - minor
+     - The measurement prints, over the settled window, how long the pMOS gate falls before sw reaches storage, how far below storage sw is then, and the longest body-diode conduction before turn-on.
+     - dead_time_early row (at most 0.5 ns) on the converter bench at the three corners
+   * - S9
+     - Power-up had been run with a 10 us control-rail ramp only.
+     - serious
+     - A second power-up bench ramps the control rail over 1 ms. The input capacitor charges towards the open-circuit voltage while the converter waits for ready, so the first cycle's peak current is the largest of the run.
+     - power_up_slow_storage and power_up_slow_current rows at the three corners
+   * - S10
+     - ngspice can write two rows with the same time at a breakpoint, and the measurement refused the whole file.
+     - minor
+     - The later of two rows with one time is kept, and only a time that falls back is refused.
+     - measurement unit tests with a repeated and a falling time

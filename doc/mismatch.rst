@@ -64,9 +64,9 @@ Results
    * - sampler offset (mV)
      - tt
      - 30
-     - 0.63
-     - 2.59
-     - 6.9 (seed 24)
+     - -0.47
+     - 2.42
+     - 5.7 (seed 18)
      - magnitude under 15, and mean ± 3 sigma within ±15
      - met
    * - pMOS gate during power-up (V)
@@ -113,7 +113,7 @@ The runs were:
    signoff sim signoff/steady_boost.toml sampler_offset --corner tt --samples 30 -j 2
    signoff sim signoff/steady_boost.toml switch_p_powerup --corner tt,slow_cold --samples 30 -j 1
 
-The sampler run was repeated with the spread row in place and gave the same 30 offsets, with the mean ± 3 sigma at -7.15 mV and 8.41 mV.
+The sampler figures come from the run after each attenuator capacitor was split into four units for the drawn cell, with the mean ± 3 sigma at -7.74 mV and 6.79 mV. Before the split the same bench gave 0.63 ± 2.59 mV with a worst sample of 6.9 mV.
 
 τN spread
 ---------
