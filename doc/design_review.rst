@@ -112,12 +112,12 @@ Each finding below was worked through by hand against the plan. The last column 
    * - S6
      - The one-shot width depends on how soon the previous trigger came and on the maximum time step, because the shared nbias sags under the 25-unit sink.
      - serious
-     - Not mended in the circuits of this revision; listed as pending.
-     - oneshot bench, once the width-shift figure is added
+     - The overlap dummy on the sink is now driven from the inverse of qp, so it returns the sink's charge at expiry as well as at the start, and every deselected timing unit is held at vss instead of floating.
+     - one_shot_recovery row on the oneshot_recovery bench (codes 0, 8 and 15, triggers 1.5 us and 200 us apart, steps of 1 ns and 20 ns) at the three corners
    * - S7
      - The sampler bit toggled about 1 us before nMOS turn-off in a converter run at tt, which a blocked cycle would keep.
      - minor
-     - The toggle came in the window where the latch flips of S4 came, and has not been seen since the time-step guard. The measurement counts every change of the bit outside the 300 ns after the one-shot ends. The cause was not confirmed from the sampler's inner nodes.
+     - The measurement counts every change of the bit outside the 300 ns after the one-shot ends. A converter run at fast_hot with the sampler's inner nodes saved showed the cause: the done latch and the bit latch flipped with no input, as the search flops did in S4, even with the time-step guard. Not mended; the row stays open.
      - sampler_disturbance row on the converter bench at the three corners
    * - S8
      - Codes 1 to 4 take a dead-time tap up to 0.55 ns early.

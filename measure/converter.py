@@ -20,6 +20,8 @@ STROBE_WINDOW = 300e-9
 
 
 def analyse(data, cycles, window, open_voltage, resistance):
+    if not 0 < window <= cycles:
+        raise MeasureError(f"a window of {window} cycles does not fit a run of {cycles}")
     time = data["time"]
     vdd = float(data["vctl"][-1])
     edges = cycle_edges(time, data["clk"], vdd / 2)

@@ -240,6 +240,15 @@ def test_time_falling_back_refused(tmp_path):
     assert code == 1 and not figures and "falls back" in output
 
 
+def test_window_longer_than_run(tmp_path):
+    path = tmp_path / "converter.dat"
+    waveforms.write(path, waveforms.converter(CODES[:6], [0.1] * 6))
+    result = subprocess.run([sys.executable, SCRIPT, "--data", str(path), "--cycles", "6"],
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "does not fit" in result.stdout and "Traceback" not in result.stderr
+
+
 def test_short_run(tmp_path):
     code, figures, output = measured(tmp_path, codes=CODES[:20], residuals={})
     assert code == 1 and "whole cycles" in output
