@@ -160,8 +160,13 @@ At ff_hot_low it is 0.8% above its upper limit with typical passives.
 Worst crossing for the converter
 --------------------------------
 
-ff_passives_high is expected to be the worst crossing for the converter as a whole, although the converter has not been run there.
+ff_passives_high was chosen as the worst crossing for the converter as a whole from the block figures below, and the converter was then run there once.
 Its τN of 16.25 us lowers the input resistance from 212 ohm to about 150 ohm, which leaves about 3% of the available power in the source.
 The dead-time taps are at their shortest (1.1 to 10.9 ns against 2.0 to 16.0 ns at tt), while the rise of sw that they must cover is set by the inductor current and the node capacitance and barely moves, so the pMOS turns on early and discharges storage into sw.
 The leakage of the one-shot, the dead-time delay and the search logic adds up to about 0.7 uW, against 17 uW from the source, and the pMOS on-resistance is 4.9 ohm against 2.6 ohm at tt.
 ss_passives_low loses more to the source match (τN of 11.3 us gives about 310 ohm, which leaves about 4% in the source), but its leakage is negligible and its late dead-time taps cost only body-diode conduction in ngspice.
+
+The converter run at ff_passives_high (``signoff sim crossings/crossings.toml converter --corner ff_passives_high``, schematic, 14 cycles) did not settle.
+Its τN of 16.25 us held the input at 50.2 mV, outside the 54 to 66 mV in which the efficiency is judged, so the window is void, and the code walked 8, 5, 6, 7, 6, 5, 4, 5, 4, 5, 4, 3, 2, 3 while the input capacitor discharged towards its new level.
+The first step, from 8 to 5, came where nMOS turn-off at 16.25 us lay outside the time-step guard of the board network, which then ended 15.5 us after the clock edge; the guard now reaches 17.5 us, and the run has not been repeated since.
+The pMOS turned on up to 0.42 ns before sw reached storage, 644 mV below it, and the controller drew 0.58 uW.

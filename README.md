@@ -21,27 +21,50 @@ Steady-Boost is a boost converter IP for thermoelectric harvesting on SKY130. It
 
 ## Results
 
-Figures come from `signoff sim` runs of the benches named below, on the schematic netlists at the typical corner (tt, 1.35 V, 25 °C), unless the row says otherwise. No block is drawn yet, so no figure comes from an extracted layout, and no model exists yet.
+Every figure below is from the schematic view unless its row says extracted. No figure comes from a model, because the model is not built yet. The converter rows are judged over the last 8 of 14 cycles, after the code has settled, at 60 mV input. The datasheet is not written yet, so this table is the reference for now.
+
+### Converter
+
+Converter bench, `signoff sim signoff/steady_boost.toml converter --corner CORNER`, schematic, with the revision of this README.
+
+| Figure | tt | slow_cold | fast_hot | Limit |
+|---|---|---|---|---|
+| Efficiency | @EFF_TT@ | @EFF_SC@ | @EFF_FH@ | at least 72% at tt, 62% at every corner (80% stretch at tt) |
+| Residual current at pMOS turn-off, worst cycle | @RES_TT@ | @RES_SC@ | @RES_FH@ | below 8% |
+| Settling from code 8 (first cycle in the final band) | @SET_TT@ | @SET_SC@ | @SET_FH@ | within 24 cycles |
+| Codes, cycle by cycle | @CODES_TT@ | @CODES_SC@ | @CODES_FH@ | one- or two-code band |
+| Controller power, both rails | @CTL_TT@ | @CTL_SC@ | @CTL_FH@ | at most 1.2 µW at tt |
+| Input voltage, share of the available 16.98 µW extracted | @VIN_TT@ | @VIN_SC@ | @VIN_FH@ | 54 to 66 mV for a valid window |
+| pMOS turn-on before sw reaches storage, worst | @EARLY_TT@ | @EARLY_SC@ | @EARLY_FH@ | at most 0.5 ns (project row) |
+| Body-diode conduction before turn-on, worst | @DIODE_TT@ | @DIODE_SC@ | @DIODE_FH@ | |
+| Sampler bit changes outside the strobe | @DIST_TT@ | @DIST_SC@ | @DIST_FH@ | none (project row, open) |
+| Wall time of the run (8-core machine, shared) | @WALL_TT@ | @WALL_SC@ | @WALL_FH@ | |
+
+The sampler bit still changes outside its strobe in some cycles, because the sampler's done and bit latches flip in the simulator with no input (see the note on sampler latch flips in doc/failures/). The same converter at tt with every tolerance and step ten times tighter gave the same code sequence and an efficiency 0.02 points lower (doc/converter_runs.rst).
+
+### Blocks, mismatch and power-up
 
 | Figure | Value | Limit | Run | View |
 |---|---|---|---|---|
-| Efficiency at 60 mV, tt | 92.4% | at least 72% | converter, tt | schematic |
-| Efficiency, slow_cold and fast_hot | 84.6% and 86.8% | at least 62% | converter, slow_cold and fast_hot | schematic |
-| Residual current at pMOS turn-off, worst of the last 8 cycles | 7.96% at tt, 42.5% at slow_cold, 58.9% at fast_hot | below 8% | converter, each corner | schematic (unmet at two corners, pending) |
-| Settling from code 8 | not settled at any corner | within 24 cycles | converter, each corner | schematic (unmet, pending) |
-| Controller power, both rails, tt | 0.200 µW (0.171 µW vctl, 0.029 µW vst_ctl) | at most 1.2 µW | converter, tt | schematic |
-| Input voltage and extracted share of 16.98 µW, tt | 59.4 mV, 99.9% | | converter, tt | schematic |
 | τN at tt, slow_cold, fast_hot | 13.67, 13.90, 13.06 µs | 12.33 to 15.07 µs | pulse_n | schematic |
-| One-shot at tt, codes 0, 8 and 15 | 110.1, 481.4, 950.7 ns, monotonic, middle step 20.0 ns | monotonic | oneshot | schematic |
+| τN over 30 mismatch samples at tt | 13.58 ± 0.95 µs, 4 of 30 outside | every sample 12.33 to 15.07 µs (project row, open) | pulse_n_mismatch, 30 samples | schematic |
+| One-shot at tt, codes 0, 8 and 15 | 109.6, 482.5, 952.4 ns, monotonic, middle step 20.0 ns | monotonic | oneshot | schematic |
+| One-shot width against trigger spacing and time step | 0.20% at tt, slow_cold and fast_hot | at most 0.5% | oneshot_recovery | schematic |
 | Dead-time taps at tt, sel 0 to 7 | 2.0, 3.0, 3.5, 4.0, 4.5, 5.0, 8.0, 16.0 ns | | deadtime | schematic |
-| Sampler bit, sw 5 mV above and below storage | 1 and 0 at every corner | 1 and 0 | sampler, each corner | schematic |
-| Timing-core yield at slow_cold, 1.25 V | 40 of 40 samples good | 38 of 40 | core_yield, slow_cold, 40 samples, in the CI run of the sign-off | schematic |
+| Dead-time taps at tt, sel 0 to 7, drawn cell | 4.8, 6.7, 7.9, 9.1, 10.6, 11.8, 16.1, 26.0 ns, in rising order at every corner | rising order | deadtime_taps in signoff/deadtime.toml | extracted |
+| Sampler bit, sw 5 mV above and below storage | 1 and 0 at every corner | 1 and 0 | sampler | schematic, and extracted in signoff/sampler.toml |
+| Sampler offset over 30 mismatch samples at tt | -0.47 ± 2.42 mV, worst 5.7 mV | under 15 mV | sampler_offset, 30 samples | schematic |
+| Timing-core yield at slow_cold, 1.25 V | 40 of 40 samples good | 38 of 40 | core_yield, 40 samples | schematic |
+| pMOS gate during power-up, 30 mismatch samples at tt and slow_cold | 1.80 V in every sample | at least 1.7 V | switch_p_powerup | schematic |
 | Bias start-up | 7.5 µs at tt, at most 9.1 µs over the corners | at most 100 µs | bias_startup, each corner | schematic |
 | Damper settling to 10 mV | 83, 259, 196 ns at tt, slow_cold, fast_hot | below 1000 ns | switch_n, each corner | schematic |
-| Power-up, storage lost and largest inductor current | at most 0.18 mV and 8.0 mA over the corners | 18 mV, 10 mA | power_up, each corner | schematic |
-| Search logic on the kit's cell transistors | no missed checkpoint at any corner with 2 ns clock edges | none | search, each corner | schematic |
+| Power-up over 10 µs, storage lost and largest inductor current | @PU_FAST@ | 18 mV, 10 mA | power_up, each corner | schematic |
+| Power-up over 1 ms, storage lost and largest inductor current | @PU_SLOW@ | 18 mV, 10 mA | power_up_slow, each corner | schematic |
+| Search logic on the kit's cell transistors | no missed checkpoint at any corner | none | search, each corner | schematic |
 
-The efficiency figures are met at every corner, but the search code jumps by several steps at some clock edges (see the note on slow clock edges in doc/failures/), so the run does not settle and the residual window at slow_cold and fast_hot holds cycles far from zero current. The model agreement, the model's low-input figure, the search logic's self-checking bench and its OpenROAD flow are not built yet.
+Mismatch runs and their spreads are in doc/mismatch.rst, the block benches at the crossings of the ranges in doc/crossings.rst, and the power-up runs in doc/power_up.rst. At three crossings τN leaves its window, and the converter did not settle at the worst crossing; both stay open in signoff/pending.
+
+The dead-time delay and the sampler are drawn (doc/layout_deadtime.png and doc/layout_sampler.png) and pass DRC, LVS and their rows on the extracted netlists at every corner, but their extracted delays are about twice the schematic's, so the converter and core_yield still simulate the schematics. The one-shot is not drawn. The model agreement, the model's low-input figure, the search logic's self-checking bench and its OpenROAD flow are not built yet.
 
 ## Set-up and use
 
@@ -52,9 +75,9 @@ Two commands do all the set-up on a fresh machine, from the root of a clone:
 | `make converter` | installs the Python packages, synthesises the search logic and runs the whole converter at the typical corner, printing its figures |
 | `make test` | installs the Python packages, synthesises the search logic and runs the unit tests of the measurement code and the netlister |
 
-`make signoff` runs the whole sign-off of signoff/steady_boost.toml, as CI does. `.ci/run` installs what CI needs, runs `make test` and then `signoff run` on every configuration in signoff/.
+`make signoff` runs the whole sign-off of signoff/steady_boost.toml. `make layout` draws the dead-time delay and the sampler into build/layout/ with the Python named by PYTHON_EXE, which must have the klayout module, and `make pictures` renews their pictures in doc/. `make crossings` runs the block benches at the crossings of the ranges, which CI does not run. `.ci/run` installs what CI needs, runs `make test` and `make layout`, and then `signoff run` on every configuration in signoff/ (steady_boost, deadtime and sampler).
 
-The project needs these tools on the machine: ngspice, Yosys with read_slang, Python 3 with NumPy and pytest, the sky130A kit under $PDK_ROOT, and `signoff`, the sign-off command of this machine. `signoff run` judges every row of the locked limits and the project's own rows, and its last line is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
+The project needs these tools on the machine: ngspice, Yosys with read_slang, Magic and Netgen, Python 3 with NumPy, pytest and the klayout module, the sky130A kit under $PDK_ROOT, and `signoff`, the sign-off command of this machine. `signoff run` judges every row of the locked limits and the project's own rows, and its last line is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
 
 ## Files
 
@@ -62,14 +85,16 @@ The project needs these tools on the machine: ngspice, Yosys with read_slang, Py
 |---|---|
 | circuits/ | one SPICE subcircuit per block, and the top level steady_boost.spice |
 | rtl/ | search logic in SystemVerilog, its Yosys script and the netlister that maps it to the kit's cell subcircuits |
-| benches/ | ngspice decks: converter, core_yield, bias_startup, power_up and one block bench per block |
+| benches/ | ngspice decks: converter, core_yield, bias_startup, power_up, power_up_slow, the mismatch benches and one block bench per block; board.inc holds the source, inductor, storage, clock and time-step guard that the converter and power-up benches share |
 | measure/ | cycle measurement run after the converter bench |
-| signoff/ | the configuration, the copy of the locked limits and the pending list |
-| tests/ | unit tests, with synthetic waveforms in tests/cases/ |
-| doc/ | design review table, design failure notes in doc/failures/ |
+| layout/ | the klayout.db script that draws the dead-time delay and the sampler, and the script that draws their pictures |
+| signoff/ | the models configuration, the analog configurations of the drawn cells, the copy of the locked limits and the pending list |
+| crossings/ | the configuration of the crossings of the ranges, kept out of CI |
+| tests/ | unit tests, with synthetic waveforms in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | design review table, mismatch, crossings, power-up and converter run notes, layout pictures, design failure notes in doc/failures/ |
 
-The model, the layout of the timing core, the OpenROAD flow of the search logic and the datasheet are not built yet; signoff/pending lists them.
+The model, the drawn one-shot, the OpenROAD flow of the search logic and the datasheet are not built yet; signoff/pending lists them.
 
 ## Run times
 
-Each converter run simulates 6.455 ms (32 whole cycles) on one thread with gear integration. The three corner runs of the results above took 34.5 min (tt), 33.2 min (slow_cold) and 31.3 min (fast_hot) of wall time, side by side on this 8-core machine, and they are the longest benches of the sign-off. One core_yield sample at slow_cold takes about 2.7 min. The slow_cold converter run was timed before the bench's limit was set to 90 minutes. The two CI runs on a clean clone (`bash .ci/run`, empty HOME, all configurations) took 2931 s and 2632 s of wall time on 8 cores, and each sign-off verdict was SIGNOFF OPEN with every failed row listed in signoff/pending; their figures are those of the table above.
+Each converter run simulates 2.855 ms (14 whole cycles) on one thread with gear integration and the time-step guard. The three corner runs of the table above took @WALL_ALL@ of wall time side by side on this 8-core machine, which was shared with other runs. One core_yield sample at slow_cold takes about 1 min, and one power_up_slow run about 17 min. @CI_TIMES@
