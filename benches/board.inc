@@ -30,26 +30,20 @@ rrst rst_in rst_n 1k
 xdut sw vin vst vst_ctl vctl 0 clk rst_n code0 code1 code2 code3 steady_boost
 
 * time-step guard
-* breakpoints just before each clock edge and every 50 ns from 10.5 to 17.5 us after the
-* rising edge, which holds nMOS turn-off, pMOS turn-off and the sample at every corner and
-* crossing. after a long idle step the first short step of an event could leave a cell
-* latch in its other state unseen by the truncation-error check, so the steps into these
-* events are kept short. nothing is connected to it
+* breakpoints just before each clock edge and every 50 ns across nMOS turn-off, pMOS
+* turn-off and the sample. after a long idle step the first short step of an event
+* could leave a cell latch in its other state unseen by the truncation-error check,
+* so the steps into these events are kept short. nothing is connected to it
 vguard guard 0 pwl(
-+ 0n 0m 80n 1m 90n 0m 95n 1m 10600n 0m 10650n 1m 10700n 0m 10750n 1m 10800n 0m 10850n 1m
-+ 10900n 0m 10950n 1m 11000n 0m 11050n 1m 11100n 0m 11150n 1m 11200n 0m 11250n 1m 11300n 0m 11350n 1m
-+ 11400n 0m 11450n 1m 11500n 0m 11550n 1m 11600n 0m 11650n 1m 11700n 0m 11750n 1m 11800n 0m 11850n 1m
-+ 11900n 0m 11950n 1m 12000n 0m 12050n 1m 12100n 0m 12150n 1m 12200n 0m 12250n 1m 12300n 0m 12350n 1m
-+ 12400n 0m 12450n 1m 12500n 0m 12550n 1m 12600n 0m 12650n 1m 12700n 0m 12750n 1m 12800n 0m 12850n 1m
-+ 12900n 0m 12950n 1m 13000n 0m 13050n 1m 13100n 0m 13150n 1m 13200n 0m 13250n 1m 13300n 0m 13350n 1m
-+ 13400n 0m 13450n 1m 13500n 0m 13550n 1m 13600n 0m 13650n 1m 13700n 0m 13750n 1m 13800n 0m 13850n 1m
-+ 13900n 0m 13950n 1m 14000n 0m 14050n 1m 14100n 0m 14150n 1m 14200n 0m 14250n 1m 14300n 0m 14350n 1m
-+ 14400n 0m 14450n 1m 14500n 0m 14550n 1m 14600n 0m 14650n 1m 14700n 0m 14750n 1m 14800n 0m 14850n 1m
-+ 14900n 0m 14950n 1m 15000n 0m 15050n 1m 15100n 0m 15150n 1m 15200n 0m 15250n 1m 15300n 0m 15350n 1m
-+ 15400n 0m 15450n 1m 15500n 0m 15550n 1m 15600n 0m 15650n 1m 15700n 0m 15750n 1m 15800n 0m 15850n 1m
-+ 15900n 0m 15950n 1m 16000n 0m 16050n 1m 16100n 0m 16150n 1m 16200n 0m 16250n 1m 16300n 0m 16350n 1m
-+ 16400n 0m 16450n 1m 16500n 0m 16550n 1m 16600n 0m 16650n 1m 16700n 0m 16750n 1m 16800n 0m 16850n 1m
-+ 16900n 0m 16950n 1m 17000n 0m 17050n 1m 17100n 0m 17150n 1m 17200n 0m 17250n 1m 17300n 0m 17350n 1m
-+ 17400n 0m 17450n 1m 17500n 0m 17550n 1m 17600n 0m 100085n 0m 100095n 1m 100100n 0m 200000n 0m
++ 0n 0m 80n 1m 90n 0m 95n 1m 11600n 0m 11650n 1m 11700n 0m 11750n 1m 11800n 0m
++ 11850n 1m 11900n 0m 11950n 1m 12000n 0m 12050n 1m 12100n 0m 12150n 1m 12200n 0m 12250n 1m
++ 12300n 0m 12350n 1m 12400n 0m 12450n 1m 12500n 0m 12550n 1m 12600n 0m 12650n 1m 12700n 0m
++ 12750n 1m 12800n 0m 12850n 1m 12900n 0m 12950n 1m 13000n 0m 13050n 1m 13100n 0m 13150n 1m
++ 13200n 0m 13250n 1m 13300n 0m 13350n 1m 13400n 0m 13450n 1m 13500n 0m 13550n 1m 13600n 0m
++ 13650n 1m 13700n 0m 13750n 1m 13800n 0m 13850n 1m 13900n 0m 13950n 1m 14000n 0m 14050n 1m
++ 14100n 0m 14150n 1m 14200n 0m 14250n 1m 14300n 0m 14350n 1m 14400n 0m 14450n 1m 14500n 0m
++ 14550n 1m 14600n 0m 14650n 1m 14700n 0m 14750n 1m 14800n 0m 14850n 1m 14900n 0m 14950n 1m
++ 15000n 0m 15050n 1m 15100n 0m 15150n 1m 15200n 0m 15250n 1m 15300n 0m 15350n 1m 15400n 0m
++ 15450n 1m 15500n 0m 15550n 1m 15600n 0m 100085n 0m 100095n 1m 100100n 0m 200000n 0m
 + ) r=0 td=49.9u
 rguard guard 0 1g
