@@ -32,8 +32,8 @@ xnbdec vss nbias vss vss sky130_fd_pr__nfet_01v8 w=15 l=15 ad=4.35 as=4.35 pd=30
 xsink sinkd nbias vss vss sky130_fd_pr__nfet_01v8 w=25 l=2 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xsinksw ramp en sinkd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * qpb falls as sinkd rises and rises as the ramp collapses at expiry, so this overlap
-* cancels both drain steps of the sink as they happen. the expiry step must not wait
-* for trig to fall, or nbias is still recovering when the next pulse starts
+* cancels both drain steps of the sink as they happen. driven from enb, it left the
+* expiry step on nbias until trig fell, and a pulse within a few us of the last read short
 xsinkdum qpb nbias qpb vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * trip detector
@@ -92,8 +92,8 @@ xc15invp c15 c15b vctl vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 xc15invn c15 c15b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * deselected units held at vss
-* a floating unit discharges through the leakage of its open switch while the ramp sits
-* at 0 V, and at fast_hot the next pulse then depends on how long ago the last one was.
+* a floating unit drifts through the leakage of its open switch while the ramp sits at 0 V,
+* which moved the next pulse by 1.5% at fast_hot when triggers came 1.5 us apart.
 * the binary holds follow the bit weight like the switches, so every unit carries the same load
 xholdb0 rb0 code0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xholdb1 rb1 code1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
