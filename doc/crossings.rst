@@ -168,5 +168,5 @@ ss_passives_low loses more to the source match (τN of 11.3 us gives about 310 o
 
 The converter run at ff_passives_high (``signoff sim crossings/crossings.toml converter --corner ff_passives_high``, schematic, 14 cycles) did not settle.
 Its τN of 16.25 us held the input at 50.2 mV, outside the 54 to 66 mV in which the efficiency is judged, so the window is void, and the code walked 8, 5, 6, 7, 6, 5, 4, 5, 4, 5, 4, 3, 2, 3 while the input capacitor discharged towards its new level.
-The first step, from 8 to 5, came where nMOS turn-off at 16.25 us lay outside the time-step guard of the board network, which then ended 15.5 us after the clock edge; the guard now reaches 17.5 us, and the run has not been repeated since.
+The first step, from 8 to 5, came where nMOS turn-off at 16.25 us lies outside the time-step guard of the board network, which ends 15.5 us after the clock edge. A guard reaching 17.5 us was tried, but the converter at tt with it and a revised one-shot lost a search latch to the simulator, so it was not kept.
 The pMOS turned on up to 0.42 ns before sw reached storage, 644 mV below it, and the controller drew 0.58 uW.

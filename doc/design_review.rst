@@ -112,8 +112,8 @@ Each finding below was worked through by hand against the plan. The last column 
    * - S6
      - The one-shot width depends on how soon the previous trigger came and on the maximum time step, because the shared nbias sags under the 25-unit sink.
      - serious
-     - The overlap dummy on the sink is now driven from the inverse of qp, so it returns the sink's charge at expiry as well as at the start, and every deselected timing unit is held at vss instead of floating.
-     - one_shot_recovery row on the oneshot_recovery bench (codes 0, 8 and 15, triggers 1.5 us and 200 us apart, steps of 1 ns and 20 ns) at the three corners
+     - Not mended in this revision. An overlap dummy driven from the inverse of qp, which returns the sink's charge at expiry as well as at the start, with every deselected timing unit held at vss, brought the shift to 0.20% at the three corners, but it waits for a converter run free of simulator latch flips.
+     - listed as pending; the oneshot bench and core_yield still space their triggers to hide it
    * - S7
      - The sampler bit toggled about 1 us before nMOS turn-off in a converter run at tt, which a blocked cycle would keep.
      - minor

@@ -29,16 +29,16 @@ Converter bench, `signoff sim signoff/steady_boost.toml converter --corner CORNE
 
 | Figure | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
-| Efficiency | @EFF_TT@ | @EFF_SC@ | @EFF_FH@ | at least 72% at tt, 62% at every corner (80% stretch at tt) |
-| Residual current at pMOS turn-off, worst cycle | @RES_TT@ | @RES_SC@ | @RES_FH@ | below 8% |
-| Settling from code 8 (first cycle in the final band) | @SET_TT@ | @SET_SC@ | @SET_FH@ | within 24 cycles |
-| Codes, cycle by cycle | @CODES_TT@ | @CODES_SC@ | @CODES_FH@ | one- or two-code band |
-| Controller power, both rails | @CTL_TT@ | @CTL_SC@ | @CTL_FH@ | at most 1.2 µW at tt |
-| Input voltage, share of the available 16.98 µW extracted | @VIN_TT@ | @VIN_SC@ | @VIN_FH@ | 54 to 66 mV for a valid window |
-| pMOS turn-on before sw reaches storage, worst | @EARLY_TT@ | @EARLY_SC@ | @EARLY_FH@ | at most 0.5 ns (project row) |
-| Body-diode conduction before turn-on, worst | @DIODE_TT@ | @DIODE_SC@ | @DIODE_FH@ | |
-| Sampler bit changes outside the strobe | @DIST_TT@ | @DIST_SC@ | @DIST_FH@ | none (project row, open) |
-| Wall time of the run (8-core machine, shared) | @WALL_TT@ | @WALL_SC@ | @WALL_FH@ | |
+| Efficiency | 92.39% | 92.05% | 89.24% | at least 72% at tt, 62% at every corner (80% stretch at tt) |
+| Residual current at pMOS turn-off, worst cycle | 3.44% | 3.53% | 3.62% | below 8% |
+| Settling from code 8 (first cycle in the final band) | cycle 1 | cycle 3 | cycle 3 | within 24 cycles |
+| Codes, cycle by cycle | 8 7 6 7 6 7 6 7 6 7 6 7 6 7 | 8 7 6 5 4 5 4 5 4 5 4 5 4 5 | 8 9 8 9 10 9 10 9 10 9 10 9 10 9 | one- or two-code band |
+| Controller power, both rails | 0.201 µW | 0.161 µW | 0.600 µW | at most 1.2 µW at tt |
+| Input voltage, share of the available 16.98 µW extracted | 59.4 mV, 99.9% | 58.5 mV, 99.9% | 61.8 mV, 99.9% | 54 to 66 mV for a valid window |
+| pMOS turn-on before sw reaches storage, worst | 0.19 ns | 0.00 ns | 0.46 ns | at most 0.5 ns (project row) |
+| Body-diode conduction before turn-on, worst | 0.00 ns | 1.26 ns | 0.00 ns | |
+| Sampler bit changes outside the strobe | 1 | 0 | 3 | none (project row, open) |
+| Wall time of the run (8-core machine, shared) | 23.4 min | 23.7 min | 21.9 min | |
 
 The sampler bit still changes outside its strobe in some cycles, because the sampler's done and bit latches flip in the simulator with no input (see the note on sampler latch flips in doc/failures/). The same converter at tt with every tolerance and step ten times tighter gave the same code sequence and an efficiency 0.02 points lower (doc/converter_runs.rst).
 
@@ -48,8 +48,7 @@ The sampler bit still changes outside its strobe in some cycles, because the sam
 |---|---|---|---|---|
 | τN at tt, slow_cold, fast_hot | 13.67, 13.90, 13.06 µs | 12.33 to 15.07 µs | pulse_n | schematic |
 | τN over 30 mismatch samples at tt | 13.58 ± 0.95 µs, 4 of 30 outside | every sample 12.33 to 15.07 µs (project row, open) | pulse_n_mismatch, 30 samples | schematic |
-| One-shot at tt, codes 0, 8 and 15 | 109.6, 482.5, 952.4 ns, monotonic, middle step 20.0 ns | monotonic | oneshot | schematic |
-| One-shot width against trigger spacing and time step | 0.20% at tt, slow_cold and fast_hot | at most 0.5% | oneshot_recovery | schematic |
+| One-shot at tt, codes 0, 8 and 15 | 110.1, 481.4, 950.7 ns, monotonic, middle step 20.0 ns | monotonic | oneshot | schematic |
 | Dead-time taps at tt, sel 0 to 7 | 2.0, 3.0, 3.5, 4.0, 4.5, 5.0, 8.0, 16.0 ns | | deadtime | schematic |
 | Dead-time taps at tt, sel 0 to 7, drawn cell | 4.8, 6.7, 7.9, 9.1, 10.6, 11.8, 16.1, 26.0 ns, in rising order at every corner | rising order | deadtime_taps in signoff/deadtime.toml | extracted |
 | Sampler bit, sw 5 mV above and below storage | 1 and 0 at every corner | 1 and 0 | sampler | schematic, and extracted in signoff/sampler.toml |
@@ -97,4 +96,4 @@ The model, the drawn one-shot, the OpenROAD flow of the search logic and the dat
 
 ## Run times
 
-Each converter run simulates 2.855 ms (14 whole cycles) on one thread with gear integration and the time-step guard. The three corner runs of the table above took @WALL_ALL@ of wall time side by side on this 8-core machine, which was shared with other runs. One core_yield sample at slow_cold takes about 1 min, and one power_up_slow run about 17 min. @CI_TIMES@
+Each converter run simulates 2.855 ms (14 whole cycles) on one thread with gear integration and the time-step guard. The three corner runs of the table above took @WALL_ALL@ of wall time side by side on this 8-core machine, which was shared with other runs. One core_yield sample at slow_cold takes about 2.7 min, and one power_up_slow run 21 to 25 min on the shared machine. @CI_TIMES@
