@@ -6,5 +6,6 @@ The search bench at fast_hot reproduces it with slow clock edges: with 20 ns edg
 In the 3-cycle converter at tt the flips came at 12.93 us and 13.35 us after the clock edge, in the first step of about 1 to 4 ns that followed an idle step of about 400 ns.
 The truncation-error check compares each charge with its two previous points, so a latch that lands in its other state within a short step after a long one looks like a smooth change and is accepted, and ngspice's default charge tolerance (1e-14 C) lies above the charge of a cell's internal node in any case.
 The converter and power-up benches now carry a time-step guard in the board network: a source connected to nothing whose breakpoints lie 20, 10 and 5 ns before each clock edge and every 50 ns from 11.5 to 15.5 us after the rising edge, which covers nMOS turn-off, pMOS turn-off and the sample at every corner.
-The same 3-cycle converter at tt then stepped 8, 7, 6 and 7 with no jump, at the same cost per cycle (about 1,730 accepted points a cycle against 1,450).
+A 4-cycle converter at tt then stepped 8, 7, 6 and 7 with no jump, at about the same cost per cycle (about 1,730 accepted points a cycle against 1,450), and 16-cycle runs at the three corners walked one code a cycle into two-code bands.
 A charge tolerance of 1e-16 C gave the same codes at twice the cost and is not used.
+The guard lowers the rate of these flips but does not remove them: with the guard widened to 17.5 us and a revised one-shot, the 14-cycle converter at tt went from code 6 to 15 in cycle 7, and the sampler's latches still flip (see the note on sampler latch flips).
