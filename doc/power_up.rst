@@ -12,34 +12,33 @@ The bias raises ready, the one-shot stays re-armed only by a fresh trigger, and 
      - Largest inductor current (mA)
      - ready after the ramp starts (us)
    * - 10 us, tt
-     - 0.116
-     - 7.95
+     - 0.085
+     - 7.90
      - 17.4
    * - 10 us, slow_cold
-     - 0.049
+     - 0.022
      - 8.07
      - 24.2
    * - 10 us, fast_hot
-     - 0.192
-     - 7.65
+     - 0.18
+     - 7.60
      - 14.0
    * - 1 ms, tt
-     - 17.8
-     - 9.43
+     - 0.333
+     - 9.36
      - 677.5
    * - 1 ms, slow_cold
-     - 6.18
-     - 10.05
+     - 2.84
+     - 9.99
      - 828.9
    * - 1 ms, fast_hot
-     - 10.99
-     - 8.72
+     - 5.22
+     - 8.66
      - 513.2
 
 The largest current in each run is the peak of the first ordinary nMOS cycle after ready.
 Limits are 18 mV of storage and 10 mA.
 
-The 1 ms ramp misses the current limit at slow_cold and meets the storage limit at tt with only 0.2 mV to spare.
-While the converter waits for ready, the input capacitor charges from 60 mV towards the 120 mV of the open source with a time constant of about 2.1 ms, so it stands near 79 mV when the first cycle starts at slow_cold, and that cycle's peak is about a third above the running one.
-Storage loses charge over the same wait, and the likely path is the storage rail of the controller, whose level shifters can conduct from both sides while the control rail crosses the middle of its range; no run has metered that rail yet.
-Neither is mended. The current row at slow_cold stays listed as open with its figure.
+The 1 ms ramp meets both limits, but the current at slow_cold only by 0.07 mA.
+While the converter waits for ready, the input capacitor charges from 60 mV towards the 120 mV of the open source with a time constant of about 2.1 ms, so it stands near 79 mV when the first cycle starts at slow_cold, and that cycle's peak is about a fifth above the running one.
+The storage lost on the slow ramp is not settled either: the same bench gave 12.1 mV at tt before the attenuator capacitors were split, and 17.8 mV with a revised one-shot and a wider time-step guard, against 0.33 mV here, and the inductor current reversed to between -1.0 and -4.1 mA in the first cycles of those runs. Its cause has not been found, so the margin of both rows on this ramp is not to be relied on.

@@ -57,8 +57,8 @@ The sampler bit still changes outside its strobe in some cycles, because the sam
 | pMOS gate during power-up, 30 mismatch samples at tt and slow_cold | 1.80 V in every sample | at least 1.7 V | switch_p_powerup | schematic |
 | Bias start-up | 7.5 µs at tt, at most 9.1 µs over the corners | at most 100 µs | bias_startup, each corner | schematic |
 | Damper settling to 10 mV | 83, 259, 196 ns at tt, slow_cold, fast_hot | below 1000 ns | switch_n, each corner | schematic |
-| Power-up over 10 µs, storage lost and largest inductor current | @PU_FAST@ | 18 mV, 10 mA | power_up, each corner | schematic |
-| Power-up over 1 ms, storage lost and largest inductor current | @PU_SLOW@ | 18 mV, 10 mA | power_up_slow, each corner | schematic |
+| Power-up over 10 µs, storage lost and largest inductor current | 0.085, 0.022, 0.18 mV and 7.90, 8.07, 7.60 mA at tt, slow_cold, fast_hot | 18 mV, 10 mA | power_up, each corner | schematic |
+| Power-up over 1 ms, storage lost and largest inductor current | 0.33, 2.84, 5.22 mV and 9.36, 9.99, 8.66 mA at tt, slow_cold, fast_hot | 18 mV, 10 mA | power_up_slow, each corner | schematic |
 | Search logic on the kit's cell transistors | no missed checkpoint at any corner | none | search, each corner | schematic |
 
 Mismatch runs and their spreads are in doc/mismatch.rst, the block benches at the crossings of the ranges in doc/crossings.rst, and the power-up runs in doc/power_up.rst. At three crossings τN leaves its window, and the converter did not settle at the worst crossing; both stay open in signoff/pending.
@@ -96,4 +96,4 @@ The model, the drawn one-shot, the OpenROAD flow of the search logic and the dat
 
 ## Run times
 
-Each converter run simulates 2.855 ms (14 whole cycles) on one thread with gear integration and the time-step guard. The three corner runs of the table above took @WALL_ALL@ of wall time side by side on this 8-core machine, which was shared with other runs. One core_yield sample at slow_cold takes about 2.7 min, and one power_up_slow run 21 to 25 min on the shared machine. @CI_TIMES@
+Each converter run simulates 2.855 ms (14 whole cycles) on one thread with gear integration and the time-step guard. The three corner runs of the table above took 23.4 min (tt), 23.7 min (slow_cold) and 21.9 min (fast_hot) of wall time side by side on this 8-core machine, which was shared with other runs. One core_yield sample at slow_cold takes about 2.7 min, and one power_up_slow run 21 to 25 min on the shared machine. @CI_TIMES@
