@@ -25,7 +25,7 @@ Every figure below is from the schematic view unless its row says extracted. No 
 
 ### Converter
 
-Converter bench, `signoff sim signoff/steady_boost.toml converter --corner CORNER`, schematic, with the revision of this README.
+Converter bench, `signoff sim signoff/steady_boost.toml converter --corner CORNER`, schematic, with the circuits of this revision. The CI run on a clean clone repeated every figure of this table to the printed digits.
 
 | Figure | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
@@ -47,13 +47,13 @@ The sampler bit still changes outside its strobe in some cycles, because the sam
 | Figure | Value | Limit | Run | View |
 |---|---|---|---|---|
 | τN at tt, slow_cold, fast_hot | 13.67, 13.90, 13.06 µs | 12.33 to 15.07 µs | pulse_n | schematic |
-| τN over 30 mismatch samples at tt | 13.58 ± 0.95 µs, 4 of 30 outside | every sample 12.33 to 15.07 µs (project row, open) | pulse_n_mismatch, 30 samples | schematic |
+| τN over 30 mismatch samples at tt | 13.58 ± 0.95 µs, 11.49 to 16.31 µs, 4 of 30 outside (the CI run gave the same range) | every sample 12.33 to 15.07 µs (project row, open) | pulse_n_mismatch, 30 samples | schematic |
 | One-shot at tt, codes 0, 8 and 15 | 110.1, 481.4, 950.7 ns, monotonic, middle step 20.0 ns | monotonic | oneshot | schematic |
 | Dead-time taps at tt, sel 0 to 7 | 2.0, 3.0, 3.5, 4.0, 4.5, 5.0, 8.0, 16.0 ns | | deadtime | schematic |
 | Dead-time taps at tt, sel 0 to 7, drawn cell | 4.8, 6.7, 7.9, 9.1, 10.6, 11.8, 16.1, 26.0 ns, in rising order at every corner | rising order | deadtime_taps in signoff/deadtime.toml | extracted |
 | Sampler bit, sw 5 mV above and below storage | 1 and 0 at every corner | 1 and 0 | sampler | schematic, and extracted in signoff/sampler.toml |
 | Sampler offset over 30 mismatch samples at tt | -0.47 ± 2.42 mV, worst 5.7 mV | under 15 mV | sampler_offset, 30 samples | schematic |
-| Timing-core yield at slow_cold, 1.25 V | 40 of 40 samples good | 38 of 40 | core_yield, 40 samples | schematic |
+| Timing-core yield at slow_cold, 1.25 V | 40 of 40 samples good | 38 of 40 | core_yield, 40 samples, in the CI run | schematic |
 | pMOS gate during power-up, 30 mismatch samples at tt and slow_cold | 1.80 V in every sample | at least 1.7 V | switch_p_powerup | schematic |
 | Bias start-up | 7.5 µs at tt, at most 9.1 µs over the corners | at most 100 µs | bias_startup, each corner | schematic |
 | Damper settling to 10 mV | 83, 259, 196 ns at tt, slow_cold, fast_hot | below 1000 ns | switch_n, each corner | schematic |
@@ -96,4 +96,4 @@ The model, the drawn one-shot, the OpenROAD flow of the search logic and the dat
 
 ## Run times
 
-Each converter run simulates 2.855 ms (14 whole cycles) on one thread with gear integration and the time-step guard. The three corner runs of the table above took 23.4 min (tt), 23.7 min (slow_cold) and 21.9 min (fast_hot) of wall time side by side on this 8-core machine, which was shared with other runs. One core_yield sample at slow_cold takes about 2.7 min, and one power_up_slow run 21 to 25 min on the shared machine. @CI_TIMES@
+Each converter run simulates 2.855 ms (14 whole cycles) on one thread with gear integration and the time-step guard. The three corner runs of the table above took 23.4 min (tt), 23.7 min (slow_cold) and 21.9 min (fast_hot) of wall time side by side on this 8-core machine, which was shared with other runs. One core_yield sample at slow_cold takes about 2.7 min, and one power_up_slow run 21 to 25 min on the shared machine. The CI run on a clean clone (`bash .ci/run`, empty HOME, all three configurations) took 2797 s of wall time on this 8-core machine and 320 processor-minutes (318 user, 1.7 system), so on a machine of 2 cores it would need at least 160 minutes and would not land within 120; it was not run under `taskset -c 0,1`. Its verdicts were SIGNOFF PASS for deadtime and sampler and SIGNOFF OPEN for steady_boost, with every failed row listed in signoff/pending.
