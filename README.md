@@ -61,7 +61,7 @@ The sampler bit still changes outside its strobe in some cycles, because the sam
 | Power-up over 1 ms, storage lost and largest inductor current | 0.33, 2.84, 5.22 mV and 9.36, 9.99, 8.66 mA at tt, slow_cold, fast_hot | 18 mV, 10 mA | power_up_slow, each corner | schematic |
 | Search logic on the kit's cell transistors | no missed checkpoint at any corner | none | search, each corner | schematic |
 
-Mismatch runs and their spreads are in doc/mismatch.rst, the block benches at the crossings of the ranges in doc/crossings.rst, and the power-up runs in doc/power_up.rst. At three crossings τN leaves its window, and the converter did not settle at the worst crossing; both stay open in signoff/pending.
+The CI run on a clean clone of this revision gave every figure of this table again, the extracted taps in its deadtime run included. Mismatch runs and their spreads are in doc/mismatch.rst, the block benches at the crossings of the ranges in doc/crossings.rst, and the power-up runs in doc/power_up.rst. At three crossings τN leaves its window, and the converter did not settle at the worst crossing; both stay open in signoff/pending.
 
 The dead-time delay and the sampler are drawn (doc/layout_deadtime.png and doc/layout_sampler.png) and pass DRC, LVS and their rows on the extracted netlists at every corner, but their extracted delays are about twice the schematic's, so the converter and core_yield still simulate the schematics. The one-shot is not drawn. The model agreement, the model's low-input figure, the search logic's self-checking bench and its OpenROAD flow are not built yet.
 
