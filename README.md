@@ -96,4 +96,4 @@ The model, the drawn one-shot, the OpenROAD flow of the search logic and the dat
 
 ## Run times
 
-Each converter run simulates 2.855 ms (14 whole cycles) on one thread with gear integration and the time-step guard. The three corner runs of the table above took 23.4 min (tt), 23.7 min (slow_cold) and 21.9 min (fast_hot) of wall time side by side on this 8-core machine, which was shared with other runs. One core_yield sample at slow_cold takes about 2.7 min, and one power_up_slow run 21 to 25 min on the shared machine. The CI run on a clean clone (`bash .ci/run`, empty HOME, all three configurations) took 2797 s of wall time on this 8-core machine and 320 processor-minutes (318 user, 1.7 system), so on a machine of 2 cores it would need at least 160 minutes and would not land within 120; it was not run under `taskset -c 0,1`. Its verdicts were SIGNOFF PASS for deadtime and sampler and SIGNOFF OPEN for steady_boost, with every failed row listed in signoff/pending.
+Each converter run simulates 2.855 ms (14 whole cycles) on one thread with gear integration and the time-step guard. The three corner runs of the table above took 23.4 min (tt), 23.7 min (slow_cold) and 21.9 min (fast_hot) of wall time side by side on this 8-core machine, which was shared with other runs. One core_yield sample at slow_cold takes about 2.7 min, and one power_up_slow run 21 to 25 min on the shared machine. Two CI runs on a clean clone (`bash .ci/run`, empty HOME, all three configurations) took 2797 s of wall time with 320 processor-minutes while other runs shared the 8-core machine, and 2219 s with 258 processor-minutes (256 user, 1.5 system) on the machine alone, at the final revision. On a machine of 2 cores it would need at least 129 minutes and would not land within 120; it was not run under `taskset -c 0,1`. Its verdicts were SIGNOFF PASS for deadtime and sampler and SIGNOFF OPEN for steady_boost, with every failed row listed in signoff/pending.
