@@ -113,7 +113,7 @@ def analyse(data, cycles, window, open_voltage, resistance):
     figures["vctl_power_uw"] = p_vctl * 1e6
     figures["vst_ctl_power_uw"] = p_vstctl * 1e6
     figures["vst_drift_mv"] = drift * 1e3
-    settled = settling(codes)
+    settled = settling(codes, window)
     if settled is None:
         messages.append("not settled: the last cycles span more than two codes")
         void.append("the code has not settled")

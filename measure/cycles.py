@@ -85,11 +85,11 @@ def cycle_edges(time, clock, level):
     return edges
 
 
-def settling(codes, band_limit=2):
+def settling(codes, tail_length=8, band_limit=2):
     """First cycle from which the code stays in the band of the last cycles, or None if the band is too wide."""
     if not codes:
         raise MeasureError("no cycles to judge settling")
-    tail = codes[-8:]
+    tail = codes[-tail_length:]
     low, high = min(tail), max(tail)
     if high - low + 1 > band_limit:
         return None

@@ -249,6 +249,22 @@ def test_window_longer_than_run(tmp_path):
     assert "does not fit" in result.stdout and "Traceback" not in result.stderr
 
 
+def test_bench_length(tmp_path):
+    # the bench runs 10 cycles and judges the last 6
+    path = tmp_path / "converter.dat"
+    codes = [8, 7, 6, 5, 4, 5, 4, 5, 4, 5]
+    residuals = [0.1] * 8 + [0.4, 0.1]
+    waveforms.write(path, waveforms.converter(codes, residuals))
+    result = subprocess.run([sys.executable, SCRIPT, "--data", str(path), "--cycles", "10", "--window", "6"],
+                            capture_output=True, text=True)
+    figures = dict((name, float(value)) for name, _, value in
+                   (line.partition(" = ") for line in result.stdout.splitlines()) if value)
+    assert result.returncode == 0
+    assert figures["settle_cycles"] == 3
+    assert figures["worst_residual_cycle"] == 8
+    assert figures["zcs_residual_pct"] == pytest.approx(5.0, abs=0.01)
+
+
 def test_short_run(tmp_path):
     code, figures, output = measured(tmp_path, codes=CODES[:20], residuals={})
     assert code == 1 and "whole cycles" in output
@@ -273,6 +289,9 @@ def test_settling_band():
     assert settling([8, 9, 7, 6, 7, 6, 7, 6, 7, 6, 7]) == 2
     assert settling([8, 9, 8, 6, 7, 6, 7, 6, 7, 6, 7]) == 3
     assert settling([8, 6, 7, 8, 6, 7, 8, 6, 7]) is None
+    assert settling([8, 9, 8, 6, 7, 6, 7, 6, 7], tail_length=6) == 3
+    assert settling([8, 9, 8, 9, 7, 6, 7, 6, 7], tail_length=6) is None
+    assert settling([8, 9, 8, 9, 7, 6, 7, 6, 7], tail_length=5) == 4
     with pytest.raises(MeasureError):
         settling([])
 
