@@ -9,9 +9,6 @@ vctl_source vctl_in 0 {vdd}
 
 .include board.inc
 
-* the weak-inversion timing and the cell latches need gear and a tight reltol;
-* trapezoidal steps of a few ns flipped flops and shortened the one-shot
-.option method=gear reltol=1e-4
 
 * stiff load, 2 kohm to a source 16 mV below vstore
 vm_load vst load_top 0

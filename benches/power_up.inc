@@ -1,9 +1,5 @@
 .include board.inc
 
-* the weak-inversion timing and the cell latches need gear and a tight reltol;
-* trapezoidal steps of a few ns flipped flops and shortened the one-shot
-.option method=gear reltol=1e-4
-
 .save v(vst) i(vm_l) v(vctl) v(xdut.ready)
 
 .control

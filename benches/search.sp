@@ -26,8 +26,6 @@ csel2 sel2 0 3f
 cblock block 0 5f
 
 .save v(code0) v(code1) v(code2) v(code3) v(block) v(sel0) v(sel1) v(sel2) v(vctl) i(vm_ctl)
-* gear, as in the converter: trapezoidal steps have flipped cell latches
-.option method=gear reltol=1e-4
 .tran 1n 41u 0 20n
 
 .control
