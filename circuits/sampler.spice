@@ -116,4 +116,13 @@ xd2pa d2m im vctl vctl sky130_fd_pr__pfet_01v8 w=2.5 l=0.35 ad=0.73 as=0.73 pd=5
 xd2pb d2n ip d2m vctl sky130_fd_pr__pfet_01v8 w=2.5 l=0.35 ad=0.73 as=0.73 pd=5.58 ps=5.58
 xd2pc doneb done d2n vctl sky130_fd_pr__pfet_01v8 w=2.5 l=0.35 ad=0.73 as=0.73 pd=5.58 ps=5.58
 
+* latch hold capacitance
+* the bit and done latches lie beside sw, which swings 2.5 v in a nanosecond, so each
+* latch node carries about 25 fF against coupled kicks, which also keeps the
+* simulator's charge check awake on these nodes
+xhe vss early vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xheb vss earlyb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhd vss done vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhdb vss doneb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 .ends sampler
