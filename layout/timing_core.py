@@ -19,6 +19,7 @@ LAYERS = {
 SD = 0.48
 GAP = 0.27
 STUB = 0.26
+WIRE = 0.14
 TRACK_TOP = -1.0
 TRACK_PITCH = 0.42
 
@@ -83,7 +84,7 @@ class Drawing:
         li_bottom, li_top = start - 0.17, start + (count - 1) * 0.34 + 0.17
         self.box("li", cx - 0.085, li_bottom, cx + 0.085, li_top)
         self.mcons(cx, li_bottom, li_top)
-        self.pins.append((net, cx, li_top - 0.02, "met1"))
+        self.pins.append((net, cx, li_top - 0.02, "met1", li_bottom - 0.06))
 
     def mcons(self, cx, y1, y2):
         count = max(1, int((y2 - y1 - 0.17) / 0.36 + 1e-6) + 1)
@@ -104,7 +105,7 @@ class Drawing:
         self.square("licon", gx, -0.335, 0.17)
         self.box("li", gx - 0.085, -0.505, gx + 0.085, -0.165)
         self.square("mcon", gx, -0.335, 0.17)
-        self.pins.append((gate, gx, -0.19, "met1"))
+        self.pins.append((gate, gx, -0.19, "met1", -0.565))
         self.column(x0 + 0.145, 0, w, source)
         self.column(x0 + 2 * SD + l - 0.145, 0, w, drain)
         self.x = x0 + 2 * SD + l + GAP
@@ -168,7 +169,7 @@ class Drawing:
         self.box("psdm", left - 0.125, bottom - 0.125, left + 1.0 - GAP / 2, top + 0.125)
         self.box("psdm", right - 0.125, bottom - 0.125, right + 0.535, top + 0.125)
         self.square("mcon", left + 0.205, bottom + 0.205, 0.17)
-        self.pins.append(("vss", left + 0.205, bottom + 0.27, "met1"))
+        self.pins.append(("vss", left + 0.205, bottom + 0.27, "met1", bottom + 0.06))
         self.top = min(self.top, bottom - 0.8)
 
     # mim capacitor units below the channel
@@ -176,8 +177,8 @@ class Drawing:
         """units as (top plate, bottom plate, side), left to right from x"""
         for top, bottom, side in units:
             self.units.append((x, top, bottom, side))
-            self.pins.append((bottom, x + 0.365, None, "met3"))
-            self.pins.append((top, x + side / 2 + 0.14, None, "met4"))
+            self.pins.append((bottom, x + 0.365, None, "met3", None))
+            self.pins.append((top, x + side / 2 + 0.14, None, "met4", None))
             x += side + 0.28 + 1.2
 
     def unit(self, x, ytop, side):
@@ -198,12 +199,12 @@ class Drawing:
         nets = []
         for _, pins, _, _ in self.rows:
             nets.append({})
-            for net, x, y, layer in pins:
-                nets[-1].setdefault(net, []).append((x, y, layer))
+            for net, x, y, layer, low in pins:
+                nets[-1].setdefault(net, []).append((x, y, layer, low))
 
         # a trunk for each net in more than one row, clear of the others and of the capacitor pins
-        used = [x for row in nets for pins in row.values() for x, _, layer in pins if layer != "met1"]
-        edge = min(x for row in nets for pins in row.values() for x, _, _ in pins) - 1.2
+        used = [x for row in nets for pins in row.values() for x, _, layer, _ in pins if layer != "met1"]
+        edge = min(x for row in nets for pins in row.values() for x, *_ in pins) - 1.2
         shared = sorted({net for row in nets for net in row if sum(net in other for other in nets) > 1}, key=lambda net: (net not in statics, net))
         trunks = {}
         for net in shared:
@@ -211,7 +212,7 @@ class Drawing:
                 x = edge
                 edge -= 0.8
             else:
-                spans = [(min(x for x, _, _ in row[net]), max(x for x, _, _ in row[net])) for row in nets if net in row]
+                spans = [(min(x for x, *_ in row[net]), max(x for x, *_ in row[net])) for row in nets if net in row]
                 middle = (max(left for left, _ in spans) + min(right for _, right in spans)) / 2
                 steps = (0.4 * ((n + 1) // 2) * (-1) ** n for n in range(400))
                 x = next(middle + step for step in steps if all(abs(middle + step - other) >= 0.8 for other in used))
@@ -226,7 +227,7 @@ class Drawing:
             row = nets[number]
             spans = []
             for net, found in row.items():
-                xs = [x for x, _, _ in found] + ([trunks[net]] if net in trunks else [])
+                xs = [x for x, *_ in found] + ([trunks[net]] if net in trunks else [])
                 spans.append((2 if net in last else net in statics, min(xs) - 0.2, max(xs) + 0.2, net))
             # nets in first share one span on the nearest tracks, in their order
             together = [span for span in spans if span[3] in first and span[3] not in statics]
@@ -245,9 +246,11 @@ class Drawing:
             ytop = min(yt for *_, yt in placed) - 2.0
             for net, left, right, yt in placed:
                 self.box("met2", left, yt - 0.13, right, yt + 0.13)
-                for x, y, layer in row[net]:
+                for x, y, layer, low in row[net]:
                     if layer == "met1":
-                        self.box("met1", x - STUB / 2, yt - 0.16, x + STUB / 2, y + 0.08)
+                        self.box("met1", x - STUB / 2, yt - 0.16, x + STUB / 2, yt + 0.16)
+                        self.box("met1", x - WIRE / 2, yt, x + WIRE / 2, low)
+                        self.box("met1", x - STUB / 2, low, x + STUB / 2, y + 0.08)
                         self.square("via1", x, yt, 0.15)
                         continue
                     self.box("met2", x - 0.185, yt - 0.14, x + 0.185, yt + 0.14)
