@@ -1,0 +1,159 @@
+Timing core layout
+==================
+
+The dead-time delay and the sampler are drawn by layout/timing_core.py in rows of devices, each row routed in its own met2 channel below it and the rows joined on met3 trunks.
+Every pin reaches its track through a met1 stub, which is drawn at minimum width between its contact pad and its via pad.
+Extracted, a slow node of the delay line carries about 4 fF of routing, a tap about 10 fF, qnb about 13 fF and a strobe-delay node 3 to 6 fF, against a few femtofarads of gates on the schematic.
+The delay devices are therefore sized on the extracted cells, so the schematics alone give shorter delays than the drawn cells.
+
+Sizes set on the extracted cells
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Devices
+     - Before
+     - Now
+   * - deadtime
+     - input inverter, pMOS and nMOS
+     - 1.68 and 0.84 um
+     - 4.2 and 2.1 um
+   * - deadtime
+     - slow nMOS lengths, stages 1 to 8
+     - 2.5, 1.5, 1, 1, 1.2, 1.2, 2, 4 um
+     - 0.15, 0.65, 0.3, 0.33, 0.3, 0.42, 1.4, 3.2 um
+   * - deadtime
+     - fast pMOS, stage 1 and stages 2 to 8
+     - 0.84 um
+     - 2.52 and 2.1 um
+   * - deadtime
+     - multiplexer pairs
+     - 0.84 um
+     - 1.68 um
+   * - deadtime
+     - gate nMOS stack, output inverter
+     - 0.84 um, 1.68 and 0.84 um
+     - 2.52 and 1.68 um, 3.36 and 1.68 um
+   * - sampler
+     - strobe delay, four stages
+     - l = 1.5 um
+     - l = 0.75 um
+
+Figures
+-------
+
+Every figure below comes from the project's block benches deadtime and sampler.
+The schematic column is the schematic before the resizing, from `signoff sim CONFIG deadtime sampler --corner tt,slow_cold,fast_hot --schematic -j 1` on that revision.
+The extracted column is the drawn cell of this revision, from `signoff sim CONFIG deadtime sampler --corner tt,slow_cold,fast_hot -j 1`.
+CONFIG is a configuration of kind analog with the three corners of signoff/deadtime.toml, the two benches, the layouts of deadtime and sampler, and the schematics of bias and oneshot, which the deadtime bench also instantiates.
+The aim is every tap within 10% and the strobe delay within 20% of the schematic.
+
+.. list-table:: Dead-time taps, ns
+   :header-rows: 1
+
+   * - Select
+     - tt schematic
+     - tt extracted
+     - slow_cold schematic
+     - slow_cold extracted
+     - fast_hot schematic
+     - fast_hot extracted
+   * - 0
+     - 2.02
+     - 2.17 (+7.5%)
+     - 3.90
+     - 4.56 (+16.8%)
+     - 1.12
+     - 0.99 (-11.6%)
+   * - 1
+     - 3.02
+     - 3.07 (+1.7%)
+     - 5.30
+     - 5.95 (+12.3%)
+     - 1.86
+     - 1.68 (-10.1%)
+   * - 2
+     - 3.47
+     - 3.61 (+4.3%)
+     - 6.07
+     - 7.13 (+17.4%)
+     - 2.14
+     - 2.00 (-6.7%)
+   * - 3
+     - 4.02
+     - 4.22 (+4.9%)
+     - 6.76
+     - 8.16 (+20.8%)
+     - 2.52
+     - 2.33 (-7.3%)
+   * - 4
+     - 4.55
+     - 4.69 (+3.1%)
+     - 7.68
+     - 9.04 (+17.7%)
+     - 2.90
+     - 2.72 (-6.1%)
+   * - 5
+     - 5.00
+     - 5.29 (+5.6%)
+     - 8.25
+     - 9.98 (+21.0%)
+     - 3.25
+     - 3.06 (-5.8%)
+   * - 6
+     - 8.00
+     - 8.09 (+1.2%)
+     - 12.41
+     - 14.09 (+13.5%)
+     - 5.35
+     - 5.02 (-6.1%)
+   * - 7
+     - 15.99
+     - 15.95 (-0.3%)
+     - 23.50
+     - 25.00 (+6.4%)
+     - 10.91
+     - 10.19 (-6.6%)
+
+The taps rise in order at every corner, and the row dead_time_order holds on the extracted cell (`signoff run signoff/deadtime.toml`, SIGNOFF PASS).
+The extracted energy of one select-7 cycle is 0.91, 0.78 and 1.23 pJ at tt, slow_cold and fast_hot, against 0.39, 0.31 and 0.55 pJ on the schematic, and the leakage at fast_hot is 700 nW against 354 nW.
+
+.. list-table:: Sampler, ns
+   :header-rows: 1
+
+   * - Figure
+     - tt schematic
+     - tt extracted
+     - slow_cold schematic
+     - slow_cold extracted
+     - fast_hot schematic
+     - fast_hot extracted
+   * - strobe_delay_ns
+     - 10.37
+     - 9.53 (-8.1%)
+     - 19.77
+     - 22.16 (+12.1%)
+     - 6.06
+     - 5.10 (-15.9%)
+   * - done_ns
+     - 14.78
+     - 48.90
+     - 24.76
+     - 208.76
+     - 9.83
+     - 24.77
+
+The sampler reads early = 1 with sw 5 mV above storage and early = 0 with sw 5 mV below at every corner on the extracted cell, so the figures of sampler_plus and sampler_minus hold, and `signoff run signoff/sampler.toml` gives SIGNOFF PASS.
+
+Corner spread
+-------------
+
+The extracted taps move with the capacitance corner as well as the process, because most of each node's load is routing.
+The ratio of extracted to schematic taps is 1.0 to 1.08 at tt, 1.06 to 1.21 at slow_cold (high capacitance) and 0.88 to 0.94 at fast_hot (low capacitance).
+No single set of sizes brings that spread of about 27% inside the 10% window at all three corners, so the slow_cold taps and the two shortest fast_hot taps stay outside it.
+Closing them needs less routing on the delay nodes, such as stages whose devices share diffusion and join on li.
+
+The decision time from strobe to done is three to eight times the schematic's on the extracted sampler, from the routing on strobe (22 fF) and on the StrongARM's output nodes with its weak tail.
+It ends well inside the 400 ns before the bit is read, but it keeps the strobe on for up to 209 ns at slow_cold.
