@@ -4,7 +4,8 @@ Timing core layout
 The dead-time delay and the sampler are drawn by layout/timing_core.py in rows of devices, each row routed in its own met2 channel below it and the rows joined on met3 trunks.
 Every pin reaches its track through a met1 stub, which is drawn at minimum width between its contact pad and its via pad.
 Extracted, a slow node of the delay line carries about 4 fF of routing, a tap about 10 fF, qnb about 13 fF and a strobe-delay node 3 to 6 fF, against a few femtofarads of gates on the schematic.
-The delay devices are therefore sized on the extracted cells, so the schematics alone give shorter delays than the drawn cells.
+The delay devices are therefore sized on the extracted cells, so the schematics alone give shorter delays than the drawn cells: taps of 1.14 to 11.21 ns and a strobe delay of 4.38 ns at tt (`signoff sim signoff/steady_boost.toml deadtime sampler --corner tt -j 2`).
+Every configuration that simulates these blocks must take their layouts.
 
 Sizes set on the extracted cells
 --------------------------------

@@ -49,8 +49,8 @@ The sampler bit still changes outside its strobe in some cycles, because the sam
 | τN at tt, slow_cold, fast_hot | 13.67, 13.90, 13.06 µs | 12.33 to 15.07 µs | pulse_n | schematic |
 | τN over 30 mismatch samples at tt | 13.58 ± 0.95 µs, 11.49 to 16.31 µs, 4 of 30 outside (the CI run gave the same range) | every sample 12.33 to 15.07 µs (project row, open) | pulse_n_mismatch, 30 samples | schematic |
 | One-shot at tt, codes 0, 8 and 15 | 110.1, 481.4, 950.7 ns, monotonic, middle step 20.0 ns | monotonic | oneshot | schematic |
-| Dead-time taps at tt, sel 0 to 7 | 2.0, 3.0, 3.5, 4.0, 4.5, 5.0, 8.0, 16.0 ns | | deadtime | schematic |
-| Dead-time taps at tt, sel 0 to 7, drawn cell | 4.8, 6.7, 7.9, 9.1, 10.6, 11.8, 16.1, 26.0 ns, in rising order at every corner | rising order | deadtime_taps in signoff/deadtime.toml | extracted |
+| Dead-time taps at tt, sel 0 to 7 | 1.1, 1.7, 1.9, 2.1, 2.4, 2.6, 4.6, 11.2 ns, sized for the drawn cell | | deadtime | schematic |
+| Dead-time taps at tt, sel 0 to 7, drawn cell | 2.2, 3.1, 3.6, 4.2, 4.7, 5.3, 8.1, 15.9 ns, in rising order at every corner | rising order | deadtime, doc/timing_core_layout.rst | extracted |
 | Sampler bit, sw 5 mV above and below storage | 1 and 0 at every corner | 1 and 0 | sampler | schematic, and extracted in signoff/sampler.toml |
 | Sampler offset over 30 mismatch samples at tt | -0.47 ± 2.42 mV, worst 5.7 mV | under 15 mV | sampler_offset, 30 samples | schematic |
 | Timing-core yield at slow_cold, 1.25 V | 40 of 40 samples good | 38 of 40 | core_yield, 40 samples, in the CI run | schematic |
@@ -63,7 +63,7 @@ The sampler bit still changes outside its strobe in some cycles, because the sam
 
 The CI run on a clean clone of this revision gave every figure of this table again, the extracted taps in its deadtime run included. Mismatch runs and their spreads are in doc/mismatch.rst, the block benches at the crossings of the ranges in doc/crossings.rst, and the power-up runs in doc/power_up.rst. At three crossings τN leaves its window, and the converter did not settle at the worst crossing; both stay open in signoff/pending.
 
-The dead-time delay and the sampler are drawn (doc/layout_deadtime.png and doc/layout_sampler.png) and pass DRC, LVS and their rows on the extracted netlists at every corner, but their extracted delays are about twice the schematic's, so the converter and core_yield still simulate the schematics. The one-shot is not drawn. The model agreement, the model's low-input figure, the search logic's self-checking bench and its OpenROAD flow are not built yet.
+The dead-time delay and the sampler are drawn (doc/layout_deadtime.png and doc/layout_sampler.png) and pass DRC, LVS and their rows on the extracted netlists at every corner. Their delay devices are sized on the extracted cells (doc/timing_core_layout.rst), so the schematics alone now give shorter delays (taps of 1.1 to 11.2 ns and a strobe delay of 4.4 ns at tt), and the converter and core_yield, which still simulate the schematics, must take the layouts before their figures stand again. The one-shot is not drawn. The model agreement, the model's low-input figure, the search logic's self-checking bench and its OpenROAD flow are not built yet.
 
 ## Set-up and use
 
