@@ -369,10 +369,10 @@ def sampler():
         ("p", ["xc1p", "xc2p", "xc3p", "xc4p"]),
         ("n", ["xc3n", "xc4n", "xc5n", "xg1na", "xg1nb", "xg2n", "xg3n"]),
         ("p", ["xc5p", "xg1pa", "xg1pb", "xg2p", "xg3p", "xd1pa", "xd1pb", "xd2pa", "xd2pb", "xd2pc"]),
-        ("n", ["xd1na", "xd1nb", "xd2na", "xd2nb", "xd2nc"]),
+        ("n", ["xd1na", "xd1nb", "xd2na", "xd2nb", "xd2nc", "xhd", "xhdb"]),
         ("n", ["xtail", "xpairdummy0"] + fingers + ["xpairdummy1", "xlnp", "xlnm"]),
         ("p", ["xlpp", "xlpm", "xpdp", "xpdm", "xpop", "xpom"]),
-        ("n", ["xom1n", "xop1n", "xe1na", "xe1nb", "xe2na", "xe2nb"]),
+        ("n", ["xom1n", "xop1n", "xe1na", "xe1nb", "xe2na", "xe2nb", "xhe", "xheb"]),
         ("p", ["xom1p", "xop1p", "xe1pa", "xe1pb", "xe2pa", "xe2pb"]),
     ]
     groups = segments([device for device in devices if "fet" in device["model"]], plan)
