@@ -59,6 +59,19 @@ else
   echo "error: second qn pulse not found"
 end
 
+* first cycle after ready
+let firstrise = -1
+let firstfall = -1
+let tfirst = tclk - 1u
+meas tran firstrise when v(qn)=$&vdd*0.5 rise=1 td=$&tfirst
+meas tran firstfall when v(qn)=$&vdd*0.5 fall=1 td=$&tfirst
+if firstrise > 0 and firstfall > firstrise
+  let taufirst = (firstfall - firstrise)*1e6
+  echo "tau_n_first_us = $&taufirst"
+else
+  echo "error: first qn pulse not found"
+end
+
 * search from 1 us ahead, so a power-up glitch cannot shift the edge count
 let latefall = -1
 if qnfall > 0

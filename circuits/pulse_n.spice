@@ -42,8 +42,10 @@ xqnbn qnb qn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 
 * tau_n timer
 * the ramp and the threshold are both made from the unit current, so tau_n follows
-* the resistor and the gate oxide and not the bias current or a device threshold
-xtsrc tsrc pbias vctl vctl sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the resistor and the gate oxide and not the bias current or a device threshold.
+* the ramp and threshold sources are 8 by 4 um, which gives 0.9 of a unit at a third of
+* the 2 by 2 um unit's threshold mismatch, and each is its own instance to draw its own
+xtsrc tsrc pbias vctl vctl sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtsw ramp qnb tsrc vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtrst ramp enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * gate on vctl, so the channel stays inverted over the whole ramp
@@ -58,33 +60,43 @@ xisrc isrc pbias vctl vctl sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.
 xisw inj qnb isrc vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * cleared with the ramp, not at the trip, so the ramp is not kicked below vref as qn falls
 xirst inj enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xicap ramp inj sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xicap ramp inj sky130_fd_pr__cap_mim_m3_1 w=5.7 l=5.7
 
 * threshold
-* four units in 0.8 of the bias resistor, about 235 mV at tt. it runs only while qn is high,
+* four sources in 0.8 of the bias resistor, about 220 mV at tt. it runs only while qn is high,
 * and vref falls to 0 V after the trip, which leaves the frozen ramp above it
-xrsrc1 rsrc pbias vctl vctl sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrsrc2 rsrc pbias vctl vctl sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrsrc3 rsrc pbias vctl vctl sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrsrc4 rsrc pbias vctl vctl sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrsrc1 rsrc pbias vctl vctl sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrsrc2 rsrc pbias vctl vctl sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrsrc3 rsrc pbias vctl vctl sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrsrc4 rsrc pbias vctl vctl sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrsw vref qnb rsrc vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrref vref vss vss sky130_fd_pr__res_high_po_0p35 l=2952
 
 * comparator tail
-* eight units while qn is high keep the lag near 0.7 us. a trickle of about 2 nA while en
-* is high holds the decision after the trip, so det stays low until clk falls
+* eight units while qn is high keep the lag near 0.7 us. a trickle of about 2 nA holds the
+* decision after the trip, so det stays low until clk falls. it is never switched off, so ctail
+* waits near 0.8 V and the first cycle after ready starts like the others. from 0 V the tail
+* step coupled into clb through the pair's well and tripped that cycle within a microsecond
 xcmain cmain pbias vctl vctl sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xcmsw ctail qnb cmain vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xchold chold pbias vctl vctl sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xchsw ctail enb chold vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xchold ctail pbias vctl vctl sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * input pair and mirror
-* wide pmos pair with wells on the tail, for headroom above a 206 mV threshold at 1.25 V
-xcin1 cla ramp ctail ctail sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcin2 clb vref ctail ctail sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* wide pmos pair with wells on the tail, for headroom above a 200 mV threshold at 1.25 V.
+* 16 by 2 um holds its offset near 1 mV
+xcin1 cla ramp ctail ctail sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcin2 clb vref ctail ctail sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xcda cla cla vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcdb clb cla vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcrst clb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* pbias kick cancellation
+* the switched source drains step by about vctl/3 at each qn edge and couple into pbias
+* through their overlap. a copy of qn steps this cap the other way, so the shared pbias
+* and through it nbias stay within about a millivolt as the one-shot starts
+xcanp cancel qnb vctl vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcann cancel qnb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcancap cancel pbias sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * second stage
 * small gate keeps clb light, same w/l as the mirror at a quarter of its current
