@@ -47,10 +47,10 @@ Results
    * - pulse_n
      - τN (us)
      - 12.33 to 15.07
-     - 12.76
-     - 15.19 (missed)
-     - 16.25 (missed)
-     - 11.30 (missed)
+     - 12.44
+     - 15.41 (missed)
+     - 16.77 (missed)
+     - 11.03 (missed)
    * - pulse_n
      - damp low before qn rises
      - 1
@@ -152,10 +152,16 @@ Results
 
 Note that deadtime, switch_n, switch_p and the search logic contain no kit resistor or capacitor, so they give the same figures at ss_cold and ss_passives_low.
 
+The pulse_n figures come from the pulse_n with 8 um by 4 um timer sources, rerun alone at the four crossings with ``signoff sim crossings/crossings.toml pulse_n --corner ss_cold,ff_hot_low,ff_passives_high,ss_passives_low --samples 0 -j 1``. With 2 um by 2 um sources they were 12.76, 15.19, 16.25 and 11.30 us. The other blocks were not rerun, because none of them changed.
+
 Every block works at every crossing, and every row is met except τN, which misses its window at three crossings.
-τN follows the high-resistance poly and the gate oxide of the timer capacitor, and the head start that cancels the comparator lag was tuned at the sign-off corners, where slow transistors meet high passives and fast transistors low ones.
-With the passives against the transistors the two no longer cancel, and τN moves by +19% at ff_passives_high and -18% at ss_passives_low.
-At ff_hot_low it is 0.8% above its upper limit with typical passives.
+The ramp time follows the product of the high-resistance poly and the gate oxide of the timer capacitor, and the head start subtracts a fixed charge whose worth in time grows as the unit current falls.
+At the sign-off corners the resistor and the oxide move in opposite directions, because slow transistors meet high passives and fast transistors low ones.
+At ff_passives_high and ss_passives_low they move together, by about 18% in each direction, and the head start cannot take that up.
+At ff_hot_low the passives are typical, but the thinner oxide lengthens the ramp while the head start is at its shortest, hot and at 1.25 V.
+The 8 um by 4 um sources carry 0.83 of a unit at ss and 0.94 at ff against exactly one for the 2 um by 2 um unit, which moves the head start by a few percent more with the process and costs 0.2 to 0.5 us at each crossing.
+A larger head start would shorten ff_passives_high most, because its high resistor gives the smallest unit current, but slow_cold has the same resistor and would fall below 12.33 us first, and ss_passives_low needs a longer τN, not a shorter one.
+The window can therefore only be held at the crossings by a trim of the bias current or an on-time taken from the clock.
 
 Worst crossing for the converter
 --------------------------------

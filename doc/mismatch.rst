@@ -56,11 +56,11 @@ Results
    * - τN (us)
      - tt
      - 30
-     - 13.58
-     - 0.95
-     - 16.31 (seed 15), lowest 11.49 (seed 23)
+     - 13.87
+     - 0.61
+     - 14.92 (seed 19), lowest 12.41 (seed 23)
      - 12.33 to 15.07
-     - missed, 4 of 30 outside (seeds 9, 15, 23, 27)
+     - met
    * - sampler offset (mV)
      - tt
      - 30
@@ -118,8 +118,30 @@ The sampler figures come from the run after each attenuator capacitor was split 
 τN spread
 ---------
 
-The nMOS on-time spreads by 7% (one sigma), which is more than the ±10% window can hold over 30 samples.
-The nominal pulse_n bench gives 13.67 us at tt, so the mean is not moved, only the spread.
-The ramp current of the timer comes from one 2 um by 2 um pMOS unit (xtsrc) in weak inversion, and the threshold from four such units into the bias resistor, so a few millivolts of threshold mismatch between them move the ratio of the two currents by several percent.
-This is an estimate from the device sizes and has not been separated by a run.
-The units that set τN must be larger, or τN must be trimmed, before this row can be met.
+The ramp and threshold sources of the timer are 8 um by 4 um, each its own instance, and the comparator pair is 16 um by 2 um.
+With 2 um by 2 um sources and an 8 um by 1 um pair the same bench gave 13.58 ± 0.95 us, from 11.49 to 16.31 us, with 4 of 30 samples outside the window.
+The nominal pulse_n bench gives 13.71 us at tt, so the mismatch mean lies 0.16 us above it.
+
+A copy of the bench that also sampled the ramp and vref on the same 30 seeds (schematic, tt) split the spread as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part of τN
+     - Mean (us)
+     - Sigma (us)
+   * - vref over the ramp slope
+     - 18.76
+     - 0.38
+   * - Head start over the ramp slope
+     - 5.91
+     - 0.66
+   * - Comparator lag and offset
+     - 1.02
+     - 0.36
+
+The sources now match each other to about 2%, but the ramp slope itself spreads by 12% (one sigma) with the unit current, which the bias and its pbias diode set for every mirror alike.
+The threshold follows that current, while the head start is a fixed charge, so its share of τN spreads with the current.
+The two parts are partly correlated, which leaves 0.61 us in all.
+Larger devices in the timer cannot reduce this part, which needs a better matched bias core or a head start drawn from the unit current.
+The lowest sample lies 0.08 us inside the window.
