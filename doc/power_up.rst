@@ -12,17 +12,17 @@ The bias raises ready, the one-shot stays re-armed only by a fresh trigger, and 
      - Largest inductor current (mA)
      - ready after the ramp starts (us)
    * - 10 us, tt
-     - 0.085
-     - 7.90
-     - 17.4
+     - 0.078
+     - 7.85
+     - 13.7
    * - 10 us, slow_cold
      - 0.022
-     - 8.07
-     - 24.2
+     - 7.75
+     - 19.7
    * - 10 us, fast_hot
      - 0.18
-     - 7.60
-     - 14.0
+     - 7.61
+     - 11.3
    * - 1 ms, tt
      - 0.333
      - 9.36
@@ -37,6 +37,8 @@ The bias raises ready, the one-shot stays re-armed only by a fresh trigger, and 
      - 513.2
 
 The largest current in each run is the peak of the first ordinary nMOS cycle after ready.
+The 10 us rows come from the pulse_n with 8 um by 4 um timer sources. ready now rises 3.7 to 4.5 us earlier, because the larger gate load on pbias holds it low for longer while the ready ramp charges from a pbias mirror.
+The first qn pulse after ready must be as long as the others. A pulse cut short opens the pMOS at code 8 with almost no inductor current, which then reverses and draws storage into the input. An early build of the matched timer did this at slow_cold (1.3 us pulse, -7.5 mA, 16.8 mV lost), and the comparator tail of pulse_n is now held biased at all times to avoid it.
 Limits are 18 mV of storage and 10 mA.
 
 The 1 ms ramp meets both limits, but the current at slow_cold only by 0.07 mA.

@@ -46,8 +46,8 @@ The sampler bit still changes outside its strobe in some cycles, because the sam
 
 | Figure | Value | Limit | Run | View |
 |---|---|---|---|---|
-| τN at tt, slow_cold, fast_hot | 13.67, 13.90, 13.06 µs | 12.33 to 15.07 µs | pulse_n | schematic |
-| τN over 30 mismatch samples at tt | 13.58 ± 0.95 µs, 11.49 to 16.31 µs, 4 of 30 outside (the CI run gave the same range) | every sample 12.33 to 15.07 µs (project row, open) | pulse_n_mismatch, 30 samples | schematic |
+| τN at tt, slow_cold, fast_hot | 13.71, 13.44, 13.17 µs | 12.33 to 15.07 µs | pulse_n | schematic |
+| τN over 30 mismatch samples at tt | 13.87 ± 0.61 µs, 12.41 to 14.92 µs | every sample 12.33 to 15.07 µs | pulse_n_mismatch, 30 samples | schematic |
 | One-shot at tt, codes 0, 8 and 15 | 110.1, 481.4, 950.7 ns, monotonic, middle step 20.0 ns | monotonic | oneshot | schematic |
 | Dead-time taps at tt, sel 0 to 7 | 2.0, 3.0, 3.5, 4.0, 4.5, 5.0, 8.0, 16.0 ns | | deadtime | schematic |
 | Dead-time taps at tt, sel 0 to 7, drawn cell | 4.8, 6.7, 7.9, 9.1, 10.6, 11.8, 16.1, 26.0 ns, in rising order at every corner | rising order | deadtime_taps in signoff/deadtime.toml | extracted |
@@ -57,11 +57,11 @@ The sampler bit still changes outside its strobe in some cycles, because the sam
 | pMOS gate during power-up, 30 mismatch samples at tt and slow_cold | 1.80 V in every sample | at least 1.7 V | switch_p_powerup | schematic |
 | Bias start-up | 7.5 µs at tt, at most 9.1 µs over the corners | at most 100 µs | bias_startup, each corner | schematic |
 | Damper settling to 10 mV | 83, 259, 196 ns at tt, slow_cold, fast_hot | below 1000 ns | switch_n, each corner | schematic |
-| Power-up over 10 µs, storage lost and largest inductor current | 0.085, 0.022, 0.18 mV and 7.90, 8.07, 7.60 mA at tt, slow_cold, fast_hot | 18 mV, 10 mA | power_up, each corner | schematic |
+| Power-up over 10 µs, storage lost and largest inductor current | 0.078, 0.022, 0.18 mV and 7.85, 7.75, 7.61 mA at tt, slow_cold, fast_hot | 18 mV, 10 mA | power_up, each corner | schematic |
 | Power-up over 1 ms, storage lost and largest inductor current | 0.33, 2.84, 5.22 mV and 9.36, 9.99, 8.66 mA at tt, slow_cold, fast_hot | 18 mV, 10 mA | power_up_slow, each corner | schematic |
 | Search logic on the kit's cell transistors | no missed checkpoint at any corner | none | search, each corner | schematic |
 
-The CI run on a clean clone of this revision gave every figure of this table again, the extracted taps in its deadtime run included. Mismatch runs and their spreads are in doc/mismatch.rst, the block benches at the crossings of the ranges in doc/crossings.rst, and the power-up runs in doc/power_up.rst. At three crossings τN leaves its window, and the converter did not settle at the worst crossing; both stay open in signoff/pending.
+The τN, mismatch and power-up rows come from runs on the pulse_n with 8 µm by 4 µm timer sources, and the converter figures above and the core_yield row from the revision before it. The CI run on a clean clone of that revision gave every other figure of this table again, the extracted taps in its deadtime run included. Mismatch runs and their spreads are in doc/mismatch.rst, the block benches at the crossings of the ranges in doc/crossings.rst, and the power-up runs in doc/power_up.rst. At three crossings τN leaves its window, and the converter did not settle at the worst crossing; both stay open in signoff/pending.
 
 The dead-time delay and the sampler are drawn (doc/layout_deadtime.png and doc/layout_sampler.png) and pass DRC, LVS and their rows on the extracted netlists at every corner, but their extracted delays are about twice the schematic's, so the converter and core_yield still simulate the schematics. The one-shot is not drawn. The model agreement, the model's low-input figure, the search logic's self-checking bench and its OpenROAD flow are not built yet.
 
