@@ -28,8 +28,8 @@ The bias raises ready, the one-shot stays re-armed only by a fresh trigger, and 
      - 9.36
      - 677.5
    * - 1 ms, slow_cold
-     - 2.84
-     - 9.99
+     - 2.81
+     - 9.83
      - 828.9
    * - 1 ms, fast_hot
      - 5.22
@@ -37,10 +37,10 @@ The bias raises ready, the one-shot stays re-armed only by a fresh trigger, and 
      - 513.2
 
 The largest current in each run is the peak of the first ordinary nMOS cycle after ready.
-The 10 us rows come from the pulse_n with 8 um by 4 um timer sources. ready now rises 3.7 to 4.5 us earlier, because the larger gate load on pbias holds it low for longer while the ready ramp charges from a pbias mirror.
+The 10 us rows and the 1 ms row at slow_cold come from the pulse_n with 8 um by 4 um timer sources, and the 1 ms rows at tt and fast_hot from the revision before it. ready now rises 3.7 to 4.5 us earlier, because the larger gate load on pbias holds it low for longer while the ready ramp charges from a pbias mirror.
 The first qn pulse after ready must be as long as the others. A pulse cut short opens the pMOS at code 8 with almost no inductor current, which then reverses and draws storage into the input. An early build of the matched timer did this at slow_cold (1.3 us pulse, -7.5 mA, 16.8 mV lost), and the comparator tail of pulse_n is now held biased at all times to avoid it.
 Limits are 18 mV of storage and 10 mA.
 
-The 1 ms ramp meets both limits, but the current at slow_cold only by 0.07 mA.
+The 1 ms ramp meets both limits, but the current at slow_cold only by 0.17 mA.
 While the converter waits for ready, the input capacitor charges from 60 mV towards the 120 mV of the open source with a time constant of about 2.1 ms, so it stands near 79 mV when the first cycle starts at slow_cold, and that cycle's peak is about a fifth above the running one.
 The storage lost on the slow ramp is not settled either: the same bench gave 12.1 mV at tt before the attenuator capacitors were split, and 17.8 mV with a revised one-shot and a wider time-step guard, against 0.33 mV here, and the inductor current reversed to between -1.0 and -4.1 mA in the first cycles of those runs. Its cause has not been found, so the margin of both rows on this ramp is not to be relied on.

@@ -58,7 +58,7 @@ The sampler bit still changes outside its strobe in some cycles, because the sam
 | Bias start-up | 7.5 µs at tt, at most 9.1 µs over the corners | at most 100 µs | bias_startup, each corner | schematic |
 | Damper settling to 10 mV | 83, 259, 196 ns at tt, slow_cold, fast_hot | below 1000 ns | switch_n, each corner | schematic |
 | Power-up over 10 µs, storage lost and largest inductor current | 0.078, 0.022, 0.18 mV and 7.85, 7.75, 7.61 mA at tt, slow_cold, fast_hot | 18 mV, 10 mA | power_up, each corner | schematic |
-| Power-up over 1 ms, storage lost and largest inductor current | 0.33, 2.84, 5.22 mV and 9.36, 9.99, 8.66 mA at tt, slow_cold, fast_hot | 18 mV, 10 mA | power_up_slow, each corner | schematic |
+| Power-up over 1 ms, storage lost and largest inductor current | 0.33, 2.81, 5.22 mV and 9.36, 9.83, 8.66 mA at tt, slow_cold, fast_hot (tt and fast_hot from the revision before) | 18 mV, 10 mA | power_up_slow, each corner | schematic |
 | Search logic on the kit's cell transistors | no missed checkpoint at any corner | none | search, each corner | schematic |
 
 The τN, mismatch and power-up rows come from runs on the pulse_n with 8 µm by 4 µm timer sources, and the converter figures above and the core_yield row from the revision before it. The CI run on a clean clone of that revision gave every other figure of this table again, the extracted taps in its deadtime run included. Mismatch runs and their spreads are in doc/mismatch.rst, the block benches at the crossings of the ranges in doc/crossings.rst, and the power-up runs in doc/power_up.rst. At three crossings τN leaves its window, and the converter did not settle at the worst crossing; both stay open in signoff/pending.
