@@ -1,5 +1,11 @@
 .include board.inc
 
+* storage side at rest
+* storage has been charged for long, so the power-on hold has already turned the pmos
+* off and sw rests at vin. from 0 v the pmos gate would start low and ring the inductor
+.ic v(sw)=0.06 v(vst)={vstore} v(vst_ctl)={vstore} v(xdut.xswp.por)={vstore} v(xdut.xswp.lsa)={vstore}
++ v(xdut.xswp.d1)={vstore} v(xdut.xswp.gate)={vstore}
+
 .save v(vst) i(vm_l) v(vctl) v(xdut.ready)
 
 .control

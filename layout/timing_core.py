@@ -11,7 +11,7 @@ LAYERS = {
     "licon": (66, 44), "npc": (95, 20), "li": (67, 20), "mcon": (67, 44),
     "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "met2.label": (69, 5),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
-    "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20),
+    "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
 }
 
 # contacted source and drain length, wide enough that the gate stub fits
@@ -99,6 +99,8 @@ class Drawing:
         x0 = self.x
         self.box("diff", x0, 0, x0 + 2 * SD + l, w)
         self.box("poly", x0 + SD, -0.17, x0 + SD + l, w + 0.13)
+        if device["model"].endswith("_lvt"):
+            self.box("lvtn", x0 + SD - 0.18, -0.18, x0 + SD + l + 0.18, w + 0.18)
         gx = x0 + SD + l / 2
         self.box("poly", gx - 0.135, -0.5, gx + 0.135, -0.17)
         self.box("npc", gx - 0.185, -0.52, gx + 0.185, -0.15)
