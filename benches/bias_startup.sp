@@ -13,6 +13,12 @@ vnload vctl nsink 0
 xpload psrc pbias vctl vctl sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vpload psrc 0 0
 
+* gate load of the blocks on the bias lines
+* pulse_n hangs about 215 um2 of pmos gate on pbias and the one-shot about 275 um2
+* of nmos gate on nbias, which slow the start-up
+xpgates vctl pbias vctl vctl sky130_fd_pr__pfet_01v8 w=16 l=13.4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xngates 0 nbias 0 0 sky130_fd_pr__nfet_01v8 w=15 l=18.3 ad=4.35 as=4.35 pd=30.58 ps=30.58
+
 .save v(vctl) v(ready) v(vcm) i(vpload) i(vbias)
 .csparam vdd={vdd}
 .csparam tstop={tstop}
@@ -36,6 +42,7 @@ if t90 > 0 and ifinal > 1e-9
   meas tran tlow when i(vpload)=$&ilow cross=last
   let tout = max(thigh, tlow)
   let startup = (tout - t90)*1e6
+  let settled = tout
   * settled before the rail reached 90%
   if startup < 0
     let startup = 0
@@ -52,6 +59,10 @@ meas tran tready when v(ready)=$&vdd*0.5 rise=1
 if tready > 0 and t90 > 0
   let readyus = (tready - t90)*1e6
   echo "ready_us = $&readyus"
+  if ifinal > 1e-9
+    let margin = (tready - settled)*1e6
+    echo "ready_margin_us = $&margin"
+  end
 else
   echo "error: ready never rose"
 end
