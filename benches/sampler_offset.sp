@@ -30,6 +30,10 @@ rsw swdrv sw 10
 csw sw 0 15p
 
 xdut sw vst_ctl qp gate_up vcm early done vctl 0 sampler
+* the attenuators start at the common level, as every earlier cycle leaves them,
+* because the operating point leaves them floating near 0 v and the first reset
+* would then pull vcm down for that cycle alone
+.ic v(xdut.xs)=0.8 v(xdut.xr)=0.8
 
 * next stage: search logic inputs on their own supply
 vlogic vlogic 0 {vdd}
@@ -75,11 +79,11 @@ while pass < 2
     let valid = 0
   end
 
-  * bits, read 90 ns after qp falls
+  * bits, read just before the next reset
   let bits = vector(cycles)
   let k = 0
   while k < cycles
-    let t = tstart + k*tcycle + 240n
+    let t = tstart + k*tcycle + 290n
     let b = -1
     meas tran b find v(early) at=$&t
     if b < -0.5
