@@ -31,9 +31,10 @@ xnbdec vss nbias vss vss sky130_fd_pr__nfet_01v8 w=15 l=15 ad=4.35 as=4.35 pd=30
 * 25 x iu, switched at the drain
 xsink sinkd nbias vss vss sky130_fd_pr__nfet_01v8 w=25 l=2 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xsinksw ramp en sinkd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* enb falls as sinkd rises, so this overlap cancels most of the drain step that
-* the sink couples into nbias
-xsinkdum enb nbias enb vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* qpb falls as sinkd rises and rises as the ramp collapses at expiry, so this overlap
+* returns both drain steps of the sink to nbias as they happen. driven from enb, it held
+* the expiry step until trig fell, and nbias was still recovering at the next pulse
+xsinkdum qpb nbias qpb vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * trip detector
 * strong pmos and weak long nmos put the trip about a pmos threshold below vctl,
@@ -49,6 +50,8 @@ xqpp1 qpm enb vctl vctl sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 xqpp2 qp expired qpm vctl sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xqpn1 qp enb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xqpn2 qp expired vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xqpinvp qpb qp vctl vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xqpinvn qpb qp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * code decode
 xcinv0p code0b code0 vctl vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -88,6 +91,18 @@ xnand4n3 nc code3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 xc15invp c15 c15b vctl vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xc15invn c15 c15b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* deselected units held at vss
+* a floating unit is discharged by the leakage of its open switch while the ramp rests
+* at 0 V, so at fast_hot the next pulse depended on the time since the last one.
+* the binary holds follow the bit weight like the switches, to keep every unit's load equal
+xholdb0 rb0 code0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xholdb1 rb1 code1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
+xholdb2 rb2 code2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
+xholdb3 rb3 code3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8
+xholdc1 rc1 c1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xholdc2 rc2 c2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xholdc15 rc15 c15b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * timing capacitors, gate on the ramp
 * code 0
 xcbase vss ramp vss vss sky130_fd_pr__nfet_01v8 w=3 l=3.06 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -105,29 +120,30 @@ xtgc15p ramp c15b rc15 vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 xcc15 vss rc15 vss vss sky130_fd_pr__nfet_01v8 w=5 l=7.12 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * binary 20 ns units
 * every unit carries one minimum switch (m follows the weight) so the switch
-* parasitics scale with the bit and the middle steps stay equal
+* parasitics scale with the bit and the middle steps stay equal.
+* 1.36 um square units give 20 ns with the switch and hold loads
 xtgb0n ramp code0 rb0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtgb0p ramp code0b rb0 vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcb0u0 vss rb0 vss vss sky130_fd_pr__nfet_01v8 w=1.375 l=1.375 ad=0.3987 as=0.3987 pd=3.33 ps=3.33
+xcb0u0 vss rb0 vss vss sky130_fd_pr__nfet_01v8 w=1.36 l=1.36 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
 xtgb1n ramp code1 rb1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
 xtgb1p ramp code1b rb1 vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
-xcb1u0 vss rb1 vss vss sky130_fd_pr__nfet_01v8 w=1.375 l=1.375 ad=0.3987 as=0.3987 pd=3.33 ps=3.33
-xcb1u1 vss rb1 vss vss sky130_fd_pr__nfet_01v8 w=1.375 l=1.375 ad=0.3987 as=0.3987 pd=3.33 ps=3.33
+xcb1u0 vss rb1 vss vss sky130_fd_pr__nfet_01v8 w=1.36 l=1.36 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
+xcb1u1 vss rb1 vss vss sky130_fd_pr__nfet_01v8 w=1.36 l=1.36 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
 xtgb2n ramp code2 rb2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
 xtgb2p ramp code2b rb2 vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
-xcb2u0 vss rb2 vss vss sky130_fd_pr__nfet_01v8 w=1.375 l=1.375 ad=0.3987 as=0.3987 pd=3.33 ps=3.33
-xcb2u1 vss rb2 vss vss sky130_fd_pr__nfet_01v8 w=1.375 l=1.375 ad=0.3987 as=0.3987 pd=3.33 ps=3.33
-xcb2u2 vss rb2 vss vss sky130_fd_pr__nfet_01v8 w=1.375 l=1.375 ad=0.3987 as=0.3987 pd=3.33 ps=3.33
-xcb2u3 vss rb2 vss vss sky130_fd_pr__nfet_01v8 w=1.375 l=1.375 ad=0.3987 as=0.3987 pd=3.33 ps=3.33
+xcb2u0 vss rb2 vss vss sky130_fd_pr__nfet_01v8 w=1.36 l=1.36 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
+xcb2u1 vss rb2 vss vss sky130_fd_pr__nfet_01v8 w=1.36 l=1.36 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
+xcb2u2 vss rb2 vss vss sky130_fd_pr__nfet_01v8 w=1.36 l=1.36 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
+xcb2u3 vss rb2 vss vss sky130_fd_pr__nfet_01v8 w=1.36 l=1.36 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
 xtgb3n ramp code3 rb3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8
 xtgb3p ramp code3b rb3 vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8
-xcb3u0 vss rb3 vss vss sky130_fd_pr__nfet_01v8 w=1.375 l=1.375 ad=0.3987 as=0.3987 pd=3.33 ps=3.33
-xcb3u1 vss rb3 vss vss sky130_fd_pr__nfet_01v8 w=1.375 l=1.375 ad=0.3987 as=0.3987 pd=3.33 ps=3.33
-xcb3u2 vss rb3 vss vss sky130_fd_pr__nfet_01v8 w=1.375 l=1.375 ad=0.3987 as=0.3987 pd=3.33 ps=3.33
-xcb3u3 vss rb3 vss vss sky130_fd_pr__nfet_01v8 w=1.375 l=1.375 ad=0.3987 as=0.3987 pd=3.33 ps=3.33
-xcb3u4 vss rb3 vss vss sky130_fd_pr__nfet_01v8 w=1.375 l=1.375 ad=0.3987 as=0.3987 pd=3.33 ps=3.33
-xcb3u5 vss rb3 vss vss sky130_fd_pr__nfet_01v8 w=1.375 l=1.375 ad=0.3987 as=0.3987 pd=3.33 ps=3.33
-xcb3u6 vss rb3 vss vss sky130_fd_pr__nfet_01v8 w=1.375 l=1.375 ad=0.3987 as=0.3987 pd=3.33 ps=3.33
-xcb3u7 vss rb3 vss vss sky130_fd_pr__nfet_01v8 w=1.375 l=1.375 ad=0.3987 as=0.3987 pd=3.33 ps=3.33
+xcb3u0 vss rb3 vss vss sky130_fd_pr__nfet_01v8 w=1.36 l=1.36 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
+xcb3u1 vss rb3 vss vss sky130_fd_pr__nfet_01v8 w=1.36 l=1.36 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
+xcb3u2 vss rb3 vss vss sky130_fd_pr__nfet_01v8 w=1.36 l=1.36 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
+xcb3u3 vss rb3 vss vss sky130_fd_pr__nfet_01v8 w=1.36 l=1.36 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
+xcb3u4 vss rb3 vss vss sky130_fd_pr__nfet_01v8 w=1.36 l=1.36 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
+xcb3u5 vss rb3 vss vss sky130_fd_pr__nfet_01v8 w=1.36 l=1.36 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
+xcb3u6 vss rb3 vss vss sky130_fd_pr__nfet_01v8 w=1.36 l=1.36 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
+xcb3u7 vss rb3 vss vss sky130_fd_pr__nfet_01v8 w=1.36 l=1.36 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
 
 .ends oneshot
