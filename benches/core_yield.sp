@@ -9,15 +9,17 @@ vctl_source vctl 0 pwl(0 0 10u {vdd})
 vstctl_source vst_ctl 0 {vstore}
 xbias nbias pbias vcm ready vctl 0 bias
 
-* one-shot: a trigger every 10 us from 40 us, the code one step higher each time
-* nbias needs a few microseconds to recover from each pulse, so closer triggers
-* would read long
-vtrig trig_in 0 pulse(0 {vdd} 40u 2n 2n 1.8u 10u)
+* one-shot: a trigger every 1.8 us from 56 us, the code one step higher each time
+* the sequence waits for the tail of the bias start-up, which still moves nbias by
+* about 2% of the ramp current between 40 and 50 us at slow_cold.
+* trig stays high for 1.55 us because slow samples reach 1.3 us at code 15, and the
+* code moves 100 ns after trig falls, while the ramp is precharged
+vtrig trig_in 0 pulse(0 {vdd} 56u 2n 2n 1.55u 1.8u)
 rtrig trig_in trig 1k
-vcode0 code0_in 0 pulse(0 {vdd} 46u 2n 2n 10u 20u)
-vcode1 code1_in 0 pulse(0 {vdd} 56u 2n 2n 20u 40u)
-vcode2 code2_in 0 pulse(0 {vdd} 76u 2n 2n 40u 80u)
-vcode3 code3_in 0 pulse(0 {vdd} 116u 2n 2n 80u 160u)
+vcode0 code0_in 0 pulse(0 {vdd} 57.65u 2n 2n 1.8u 3.6u)
+vcode1 code1_in 0 pulse(0 {vdd} 59.45u 2n 2n 3.6u 7.2u)
+vcode2 code2_in 0 pulse(0 {vdd} 63.05u 2n 2n 7.2u 14.4u)
+vcode3 code3_in 0 pulse(0 {vdd} 70.25u 2n 2n 14.4u 28.8u)
 rcode0 code0_in code0 1k
 rcode1 code1_in code1 1k
 rcode2 code2_in code2 1k
@@ -52,9 +54,10 @@ xsamp sw vst_ctl qp_s gate_up vcm early done vctl 0 sampler
 cearly early 0 5f
 
 .save v(qp) v(early) v(trig)
-* the one-shot reads short with long steps, so the step is capped at 5 ns
-.option method=gear reltol=1e-4
-.tran 1n 202u 0 5n uic
+* trtol 1 keeps the one-shot within 0.2% of its width at a 1 ns step, where the
+* default of 7 let a 20 ns step shorten code 0 by 0.3%
+.option method=gear reltol=1e-4 trtol=1
+.tran 1n 85u 0 20n uic
 
 .control
 run
