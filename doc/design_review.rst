@@ -112,8 +112,8 @@ Each finding below was worked through by hand against the plan. The last column 
    * - S6
      - The one-shot width depends on how soon the previous trigger came and on the maximum time step, because the shared nbias sags under the 25-unit sink.
      - serious
-     - Not mended in this revision. An overlap dummy driven from the inverse of qp, which returns the sink's charge at expiry as well as at the start, with every deselected timing unit held at vss, brought the shift to 0.20% at the three corners, but it waits for a converter run free of simulator latch flips.
-     - listed as pending; the oneshot bench and core_yield still space their triggers to hide it
+     - The overlap dummy on nbias is driven from the inverse of qp, which moves exactly when the sink's drain does, so the charge coupled at expiry is returned at once and not when trig falls. Every deselected timing unit is held at vss by a small nMOS, and the units are 1.36 um square to keep the 20 ns step. Benches that time the one-shot at a 20 ns step use gear integration with reltol 1e-4 and trtol 1, which leaves 0.2% of numerical error.
+     - one_shot_recovery row on the oneshot_recovery bench at the three corners (at most 0.5%); oneshot bench; core_yield with triggers 1.8 us apart at a 20 ns step
    * - S7
      - The sampler bit toggled about 1 us before nMOS turn-off in a converter run at tt, which a blocked cycle would keep.
      - minor

@@ -1,0 +1,92 @@
+One-shot timing
+===============
+
+The one-shot sets the pMOS on-time. The ramp node is precharged to vctl while trig is low, and a trigger starts a 25-unit sink on the shared nbias, which discharges the ramp and the selected bank of MOS timing capacitors. The pulse ends when the ramp falls about a pMOS threshold below vctl. Codes 2 to 14 add one 20 ns unit a step, and codes 0, 1 and 15 use capacitors of their own.
+
+The sink's drain jumps with the ramp when the pulse starts and again when the ramp collapses at expiry, and its overlap capacitance couples both steps into nbias. A dummy of 20 um overlap driven from the inverse of qp moves exactly at those two instants and returns the same charge, so nbias is undisturbed when the next trigger comes. Every deselected timing unit is held at vss by a small nMOS, because a floating unit is discharged by the leakage of its open switch while the ramp rests at 0 V and would load the next ramp by an amount that depends on the time since the last pulse.
+
+Code table
+----------
+
+Every figure below comes from the oneshot bench on the schematic, run with ``signoff sim signoff/steady_boost.toml oneshot --corner C``. The bench times all 16 codes side by side, each with its own bias and its real next stages.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Code 0 (ns)
+     - 109.6
+     - 128.7
+     - 84.6
+   * - Code 1 (ns)
+     - 220.6
+     - 247.6
+     - 183.0
+   * - Codes 2 to 14 (ns)
+     - 361.8 to 602.4
+     - 400.3 to 657.2
+     - 308.5 to 525.0
+   * - Code 15 (ns)
+     - 952.4
+     - 995.2
+     - 850.6
+   * - Step from code 7 to code 8 (ns)
+     - 20.04
+     - 21.40
+     - 17.97
+   * - Monotonic over 16 codes
+     - 1
+     - 1
+     - 1
+   * - Energy of a code 8 pulse (pJ)
+     - 0.68
+     - 0.55
+     - 0.96
+   * - Leakage (nW)
+     - 0.94
+     - 0.09
+     - 215
+
+Before the dummy was retimed and the holds were added, the same bench at tt gave 110.1, 220.0, 360.6 to 601.0 and 950.7 ns, a middle step of 20.02 ns, 0.72 pJ and 0.92 nW.
+The unit capacitors are 1.36 um square, against 1.375 um before, to keep the 20 ns step with the added hold loads.
+
+Recovery
+--------
+
+The oneshot_recovery bench triggers codes 0, 8 and 15 three times: from the operating point, 1.5 us after the first trigger, and 200 us after the second. It runs once with a 1 ns maximum step over the first two pulses and once with a 20 ns maximum step over all three. Its figure (``width_shift_pct``) is, for each code, the spread of the five widths as a share of the shortest, and the largest of the three codes. The one_shot_recovery row allows at most 0.5%.
+
+Both runs use gear integration with reltol 1e-4 and trtol 1. With the default trtol of 7 the 20 ns step shortened code 0 by 0.3%, and the bench gave 0.47% at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Code 0, first pulse at the 1 ns step and spread of five (ns)
+     - 111.34, 0.22
+     - 130.07, 0.26
+     - 87.02, 0.06
+   * - Code 8, first pulse at the 1 ns step and spread of five (ns)
+     - 483.34, 0.51
+     - 530.57, 0.54
+     - 417.71, 0.45
+   * - Code 15, first pulse at the 1 ns step and spread of five (ns)
+     - 953.28, 1.33
+     - 996.81, 0.65
+     - 851.36, 1.96
+   * - ``width_shift_pct``
+     - 0.20
+     - 0.20
+     - 0.23
+
+The largest term at fast_hot is the code 15 pulse that follows another code 15 pulse by 1.5 us, which reads 0.2% long.
+
+Yield bench
+-----------
+
+core_yield triggers the one-shot every 1.8 us from 56 us, after the tail of the bias start-up, and caps the step at 20 ns with the same integration options as the recovery bench. The run ends at 85 us.
