@@ -25,7 +25,7 @@ Every figure below is from the schematic view unless its row says extracted. No 
 
 ### Converter
 
-Converter bench, `signoff sim signoff/steady_boost.toml converter --corner CORNER`, schematic, with the circuits of this revision. The CI run on a clean clone repeated every figure of this table to the printed digits.
+Converter bench, `signoff sim signoff/steady_boost.toml converter --corner CORNER`, schematic. The CI run on a clean clone repeated every figure of this table to the printed digits. These runs had the one-shot as it was before its overlap dummy was driven from the inverse of qp (see One-shot timing), and the converter has not been run on the revised one-shot yet.
 
 | Figure | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
@@ -48,7 +48,8 @@ The sampler bit still changes outside its strobe in some cycles, because the sam
 |---|---|---|---|---|
 | τN at tt, slow_cold, fast_hot | 13.67, 13.90, 13.06 µs | 12.33 to 15.07 µs | pulse_n | schematic |
 | τN over 30 mismatch samples at tt | 13.58 ± 0.95 µs, 11.49 to 16.31 µs, 4 of 30 outside (the CI run gave the same range) | every sample 12.33 to 15.07 µs (project row, open) | pulse_n_mismatch, 30 samples | schematic |
-| One-shot at tt, codes 0, 8 and 15 | 110.1, 481.4, 950.7 ns, monotonic, middle step 20.0 ns | monotonic | oneshot | schematic |
+| One-shot at tt, codes 0, 8 and 15 | 109.6, 482.5, 952.4 ns, monotonic, middle step 20.0 ns | monotonic | oneshot | schematic |
+| One-shot width shift over trigger spacing and step at tt, slow_cold, fast_hot | 0.20%, 0.20%, 0.23% | at most 0.5% (project row) | oneshot_recovery, each corner | schematic |
 | Dead-time taps at tt, sel 0 to 7 | 2.0, 3.0, 3.5, 4.0, 4.5, 5.0, 8.0, 16.0 ns | | deadtime | schematic |
 | Dead-time taps at tt, sel 0 to 7, drawn cell | 4.8, 6.7, 7.9, 9.1, 10.6, 11.8, 16.1, 26.0 ns, in rising order at every corner | rising order | deadtime_taps in signoff/deadtime.toml | extracted |
 | Sampler bit, sw 5 mV above and below storage | 1 and 0 at every corner | 1 and 0 | sampler | schematic, and extracted in signoff/sampler.toml |
@@ -90,7 +91,7 @@ The project needs these tools on the machine: ngspice, Yosys with read_slang, Ma
 | signoff/ | the models configuration, the analog configurations of the drawn cells, the copy of the locked limits and the pending list |
 | crossings/ | the configuration of the crossings of the ranges, kept out of CI |
 | tests/ | unit tests, with synthetic waveforms in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | design review table, mismatch, crossings, power-up and converter run notes, layout pictures, design failure notes in doc/failures/ |
+| doc/ | design review table, one-shot timing, mismatch, crossings, power-up and converter run notes, layout pictures, design failure notes in doc/failures/ |
 
 The model, the drawn one-shot, the OpenROAD flow of the search logic and the datasheet are not built yet; signoff/pending lists them.
 
