@@ -3,7 +3,7 @@ One-shot timing
 
 The one-shot sets the pMOS on-time. The ramp node is precharged to vctl while trig is low, and a trigger starts a 25-unit sink on the shared nbias, which discharges the ramp and the selected bank of MOS timing capacitors. The pulse ends when the ramp falls about a pMOS threshold below vctl. Codes 2 to 14 add one 20 ns unit a step, and codes 0, 1 and 15 use capacitors of their own.
 
-The sink's drain jumps with the ramp when the pulse starts and again when the ramp collapses at expiry, and its overlap capacitance couples both steps into nbias. A dummy of 20 um overlap driven from the inverse of qp moves exactly at those two instants and returns the same charge, so nbias is undisturbed when the next trigger comes. Every deselected timing unit is held at vss by a small nMOS, because a floating unit is discharged by the leakage of its open switch while the ramp rests at 0 V and would load the next ramp by an amount that depends on the time since the last pulse.
+The sink's drain jumps with the ramp when the pulse starts and again when the ramp collapses at expiry, and its overlap capacitance couples both steps into nbias. A dummy of 20 um overlap driven from the inverse of qp moves at those two instants and returns most of that charge at once, so nbias has settled again when the next trigger comes. Every deselected timing unit is held at vss by a small nMOS, because a floating unit is discharged by the leakage of its open switch while the ramp rests at 0 V and would load the next ramp by an amount that depends on the time since the last pulse.
 
 Code table
 ----------
@@ -86,7 +86,29 @@ Both runs use gear integration with reltol 1e-4 and trtol 1. With the default tr
 
 The largest term at fast_hot is the code 15 pulse that follows another code 15 pulse by 1.5 us, which reads 0.2% long.
 
+The same bench gave 4.12% at tt with the dummy driven from enb, and 1.55% at fast_hot with the dummy driven from qpb but the deselected units floating.
+
 Yield bench
 -----------
 
-core_yield triggers the one-shot every 1.8 us from 56 us, after the tail of the bias start-up, and caps the step at 20 ns with the same integration options as the recovery bench. The run ends at 85 us.
+core_yield triggers the one-shot every 1.8 us from 56 us, after the tail of the bias start-up, and caps the step at 20 ns with the same integration options as the recovery bench. Trig stays high for 1.55 us, which covers the longest code 15 pulse of the mismatch samples (1.46 us). The run ends at 85 us.
+
+The run ``signoff sim signoff/steady_boost.toml core_yield --corner slow_cold --samples 40 -j 2`` (schematic) gave the results below. Its samples took 63 to 104 s each, two at a time on a shared 8-core machine, where the earlier bench with triggers 10 us apart and a 5 ns step took about 2.7 min.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Result over 40 samples
+   * - Good samples
+     - 40
+   * - Monotonic over 16 codes
+     - 40
+   * - Smallest step between codes (ns)
+     - 8.1
+   * - Code 0 and code 15 (ns)
+     - 99.4 to 179.7 and 734.0 to 1461.5
+   * - Sampler offset (mV)
+     - -7.5 to 4.5
+   * - Wall time of the run
+     - 27.3 min

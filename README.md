@@ -54,7 +54,7 @@ The sampler bit still changes outside its strobe in some cycles, because the sam
 | Dead-time taps at tt, sel 0 to 7, drawn cell | 4.8, 6.7, 7.9, 9.1, 10.6, 11.8, 16.1, 26.0 ns, in rising order at every corner | rising order | deadtime_taps in signoff/deadtime.toml | extracted |
 | Sampler bit, sw 5 mV above and below storage | 1 and 0 at every corner | 1 and 0 | sampler | schematic, and extracted in signoff/sampler.toml |
 | Sampler offset over 30 mismatch samples at tt | -0.47 ± 2.42 mV, worst 5.7 mV | under 15 mV | sampler_offset, 30 samples | schematic |
-| Timing-core yield at slow_cold, 1.25 V | 40 of 40 samples good | 38 of 40 | core_yield, 40 samples, in the CI run | schematic |
+| Timing-core yield at slow_cold, 1.25 V | 40 of 40 samples good, sampler offset -7.5 to 4.5 mV, smallest one-shot step 8.1 ns | 38 of 40 | core_yield, 40 samples | schematic |
 | pMOS gate during power-up, 30 mismatch samples at tt and slow_cold | 1.80 V in every sample | at least 1.7 V | switch_p_powerup | schematic |
 | Bias start-up | 7.5 µs at tt, at most 9.1 µs over the corners | at most 100 µs | bias_startup, each corner | schematic |
 | Damper settling to 10 mV | 83, 259, 196 ns at tt, slow_cold, fast_hot | below 1000 ns | switch_n, each corner | schematic |
@@ -62,7 +62,7 @@ The sampler bit still changes outside its strobe in some cycles, because the sam
 | Power-up over 1 ms, storage lost and largest inductor current | 0.33, 2.84, 5.22 mV and 9.36, 9.99, 8.66 mA at tt, slow_cold, fast_hot | 18 mV, 10 mA | power_up_slow, each corner | schematic |
 | Search logic on the kit's cell transistors | no missed checkpoint at any corner | none | search, each corner | schematic |
 
-The CI run on a clean clone of this revision gave every figure of this table again, the extracted taps in its deadtime run included. Mismatch runs and their spreads are in doc/mismatch.rst, the block benches at the crossings of the ranges in doc/crossings.rst, and the power-up runs in doc/power_up.rst. At three crossings τN leaves its window, and the converter did not settle at the worst crossing; both stay open in signoff/pending.
+The CI run on a clean clone before the one-shot revision gave every other figure of this table again, the extracted taps in its deadtime run included. The power-up rows, like the converter table, were run with the one-shot before that revision. Mismatch runs and their spreads are in doc/mismatch.rst, the block benches at the crossings of the ranges in doc/crossings.rst, and the power-up runs in doc/power_up.rst. At three crossings τN leaves its window, and the converter did not settle at the worst crossing; both stay open in signoff/pending.
 
 The dead-time delay and the sampler are drawn (doc/layout_deadtime.png and doc/layout_sampler.png) and pass DRC, LVS and their rows on the extracted netlists at every corner, but their extracted delays are about twice the schematic's, so the converter and core_yield still simulate the schematics. The one-shot is not drawn. The model agreement, the model's low-input figure, the search logic's self-checking bench and its OpenROAD flow are not built yet.
 
@@ -97,4 +97,4 @@ The model, the drawn one-shot, the OpenROAD flow of the search logic and the dat
 
 ## Run times
 
-Each converter run simulates 2.855 ms (14 whole cycles) on one thread with gear integration and the time-step guard. The three corner runs of the table above took 23.4 min (tt), 23.7 min (slow_cold) and 21.9 min (fast_hot) of wall time side by side on this 8-core machine, which was shared with other runs. One core_yield sample at slow_cold takes about 2.7 min, and one power_up_slow run 21 to 25 min on the shared machine. Two CI runs on a clean clone (`bash .ci/run`, empty HOME, all three configurations) took 2797 s of wall time with 320 processor-minutes while other runs shared the 8-core machine, and 2219 s with 258 processor-minutes (256 user, 1.5 system) on the machine alone, at the final revision. On a machine of 2 cores it would need at least 129 minutes and would not land within 120; it was not run under `taskset -c 0,1`. Its verdicts were SIGNOFF PASS for deadtime and sampler and SIGNOFF OPEN for steady_boost, with every failed row listed in signoff/pending.
+Each converter run simulates 2.855 ms (14 whole cycles) on one thread with gear integration and the time-step guard. The three corner runs of the table above took 23.4 min (tt), 23.7 min (slow_cold) and 21.9 min (fast_hot) of wall time side by side on this 8-core machine, which was shared with other runs. One core_yield sample at slow_cold takes about 1.35 min (63 to 104 s over 40 samples run two at a time), and one power_up_slow run 21 to 25 min on the shared machine. Two CI runs on a clean clone (`bash .ci/run`, empty HOME, all three configurations) took 2797 s of wall time with 320 processor-minutes while other runs shared the 8-core machine, and 2219 s with 258 processor-minutes (256 user, 1.5 system) on the machine alone, at the final revision. On a machine of 2 cores it would need at least 129 minutes and would not land within 120; it was not run under `taskset -c 0,1`. Its verdicts were SIGNOFF PASS for deadtime and sampler and SIGNOFF OPEN for steady_boost, with every failed row listed in signoff/pending.
