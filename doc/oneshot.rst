@@ -113,4 +113,4 @@ The run ``signoff sim signoff/steady_boost.toml core_yield --corner slow_cold --
    * - Wall time of the run
      - 27.3 min
 
-The earlier deck, with this one-shot, gave for samples 1 and 2 the same sampler offsets (-1.5 and 1.5 mV) and codes 8 and 15 within 0.6%. Its code 0 read 1.7% and 3.0% shorter, because it fired at 40 us while nbias still settled after the start-up, and its smallest steps read 0.9 and 0.5 ns smaller (17.7 and 26.2 ns against 18.6 and 26.6 ns). That slow settling lengthens the pulses in the order in which the codes rise, so the smallest step of a sample can read up to about 1 ns large.
+The earlier deck, run on this one-shot at slow_cold for samples 1 and 2 (schematic), gave the same sampler offsets (-1.5 and 1.5 mV) and codes 8 and 15 within 0.6%. Its code 0 read 1.7% and 3.0% shorter, because it fired at 40 us while nbias still settled after the start-up, and its smallest steps read 0.9 and 0.5 ns smaller (17.7 and 26.2 ns against 18.6 and 26.6 ns). That slow settling lengthens the pulses in the order in which the codes rise, so the smallest step of a sample can read up to about 1 ns large.
