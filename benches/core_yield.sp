@@ -56,7 +56,7 @@ cearly early 0 5f
 .save v(qp) v(early) v(trig)
 * trtol 1 keeps the one-shot within 0.2% of its width at a 1 ns step, where the
 * default of 7 let a 20 ns step shorten code 0 by 0.3%
-.option method=gear reltol=1e-4 trtol=1
+.option trtol=1
 .tran 1n 85u 0 20n uic
 
 .control

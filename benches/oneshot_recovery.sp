@@ -1,7 +1,7 @@
 oneshot width against trigger spacing and maximum time step
 * trtol 1, as in core_yield, because the default of 7 lets a 20 ns step shorten
 * code 0 by 0.3% on its own
-.option num_threads=1 method=gear reltol=1e-4 trtol=1
+.option num_threads=1 trtol=1
 .csparam vdd={vdd}
 
 vctl vctl 0 {vdd}

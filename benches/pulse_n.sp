@@ -1,5 +1,5 @@
 pulse_n with the real bias, two clock cycles
-.option num_threads=1 method=gear trtol=1 reltol=1e-4
+.option num_threads=1 trtol=1
 .param tramp=10u tclk=60u period=200u tstop=520u
 
 * control rail from 0 V, so the bias starts as in use

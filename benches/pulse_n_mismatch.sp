@@ -1,5 +1,5 @@
 pulse_n mismatch: on-time of the second cycle with the real bias
-.option num_threads=1 method=gear trtol=1 reltol=1e-4
+.option num_threads=1 trtol=1
 .param mc_mm_switch=1
 .param tramp=10u tclk=60u period=200u
 .param tstop={tclk+period+20u}
