@@ -117,8 +117,8 @@ Each finding below was worked through by hand against the plan. The last column 
    * - S7
      - The sampler bit toggled about 1 us before nMOS turn-off in a converter run at tt, which a blocked cycle would keep.
      - minor
-     - The measurement counts every change of the bit outside the 300 ns after the one-shot ends. A converter run at fast_hot with the sampler's inner nodes saved showed the cause: the done latch and the bit latch flipped with no input, as the search flops did in S4, even with the time-step guard. Not mended; the row stays open.
-     - sampler_disturbance row on the converter bench at the three corners
+     - The measurement counts every change of the bit outside the 300 ns after the one-shot ends. A converter run at fast_hot with the sampler's inner nodes saved showed the done latch and the bit latch flipping with no input, as the search flops did in S4. Each latch node now carries about 25 fF of hold capacitance, which the truncation-error check follows and which stands kicks from sw. On the drawn sampler a slow latch at slow_cold then decided up to 1.2 us late, so the latch is built of low-vt devices.
+     - sampler_disturbance row on the converter bench at the three corners (no change outside the window at any corner)
    * - S8
      - Codes 1 to 4 take a dead-time tap up to 0.55 ns early.
      - minor
