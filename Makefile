@@ -18,13 +18,13 @@ build/rtl/search.json: rtl/search.sv rtl/synth.ys
 build/rtl/search.spice: build/rtl/search.json rtl/netlist.py
 	python3 rtl/netlist.py $< $(KIT_SPICE) $@
 
-layout: build/layout/deadtime.gds build/layout/sampler.gds
+layout: build/layout/deadtime.gds build/layout/sampler.gds build/layout/oneshot.gds
 
 build/layout/%.gds: layout/timing_core.py circuits/%.spice
 	$(PYTHON_EXE) layout/timing_core.py $*
 
 pictures: layout
-	$(PYTHON_EXE) layout/pictures.py deadtime sampler
+	$(PYTHON_EXE) layout/pictures.py deadtime sampler oneshot
 
 deps:
 	python3 -c "import numpy, pytest" 2>/dev/null || python3 -m pip install -q numpy pytest

@@ -43,7 +43,7 @@ def parse(name):
             plain = [word for word in words if "=" not in word]
             model = plain[-1]
             devices.append({"name": words[0], "nets": plain[1:-1], "model": model,
-                            "w": float(values["w"]), "l": float(values["l"])})
+                            "w": float(values["w"]), "l": float(values["l"]), "m": int(values.get("m", 1))})
     return ports, devices
 
 
@@ -409,7 +409,64 @@ def sampler():
     drawing.write()
 
 
-CELLS = {"deadtime": deadtime, "sampler": sampler}
+def oneshot():
+    ports, devices = parse("oneshot")
+
+    # copies of m as devices of their own, and wide devices in fingers of at most 5 um
+    drawn = []
+    for device in devices:
+        fingers = max(1, int(-(-device["w"] // 5)))
+        copies = device["m"] * fingers
+        for n in range(copies):
+            name = device["name"] if copies == 1 else f"{device['name']}_{n}"
+            drawn.append(dict(device, name=name, w=device["w"] / fingers))
+    names = [device["name"] for device in drawn]
+
+    def copies(name):
+        return [found for found in names if re.fullmatch(name + r"(_\d+)?", found)]
+
+    # each unit sits between its own switch and hold, and each bit keeps its slices and
+    # its pMOS switches together, so that the wiring of a bit's net grows with its weight
+    def branch(bit, capacitors):
+        slices = []
+        for switch, hold, capacitor in zip(copies(f"xtg{bit}n"), copies(f"xhold{bit}"), capacitors):
+            slices += [switch, hold, capacitor]
+        return [("n", slices), ("p", copies(f"xtg{bit}p"))]
+
+    logic = [
+        ("n", ["xblkinvn", "xen3n1", "xen3n2", "xen3n3", "xeninvn", "xrdyinvn", "xqpn1", "xqpn2", "xqpinvn"]),
+        ("p", ["xblkinvp", "xen3p1", "xen3p2", "xen3p3", "xeninvp", "xrdyinvp", "xqpp1", "xqpp2", "xqpinvp"]),
+        ("n", [f"xcinv{n}n" for n in range(4)] + [f"xnor4n{n}" for n in range(4)] + ["xc1invn"]
+         + [f"xnor3n{n}" for n in range(1, 4)] + ["xc2invn"] + [f"xnand4n{n}" for n in range(4)] + ["xc15invn"]),
+        ("p", [f"xcinv{n}p" for n in range(4)] + [f"xnor4p{n}" for n in range(4)] + ["xc1invp"]
+         + [f"xnor3p{n}" for n in range(1, 4)] + ["xc2invp"] + [f"xnand4p{n}" for n in range(4)] + ["xc15invp"]),
+        ("n", copies("xsink") + copies("xsinkdum") + copies("xnbdec")),
+    ]
+    bank = (branch("c15", ["xcc15"]) + branch("b3", [f"xcb3u{n}" for n in range(8)]) + branch("b2", [f"xcb2u{n}" for n in range(4)])
+            + [("n", ["xcbase", "xsinksw", "xkilltrig", "xfb", "xdetn"]), ("p", ["xpre", "xdetp"])]
+            + branch("b1", ["xcb1u0", "xcb1u1"]) + branch("b0", ["xcb0u0"]) + branch("c2", ["xcc2"]) + branch("c1", ["xcc1"])
+            + [("n", ["xkillrdy", "xkillblk", "xfben"])])
+    names = {name for _, group in logic for name in group}
+    groups = segments([device for device in drawn if device["name"] in names], logic)
+    groups += segments([device for device in drawn if device["name"] not in names], bank, every=3)
+
+    drawing = Drawing("oneshot")
+    for items, kind in groups[:len(logic)]:
+        drawing.group(items, kind)
+    drawing.row()
+    for items, kind in groups[len(logic):]:
+        drawing.group(items, kind)
+
+    # pbias is a port of the block that the one-shot leaves unconnected, so it gets a
+    # pin of its own clear of the devices
+    drawing.pins.append(("pbias", drawing.x, -0.6, "met1", -0.6))
+    # the ramp takes the track nearest the devices with vss beside it, because a switching
+    # neighbour or a unit net beside the ramp would change the load of every code
+    drawing.finish(ports, ["vctl"], first=["ramp", "vss"])
+    drawing.write()
+
+
+CELLS = {"deadtime": deadtime, "sampler": sampler, "oneshot": oneshot}
 
 if __name__ == "__main__":
     for name in sys.argv[1:] or CELLS:
