@@ -218,6 +218,7 @@ class Drawing:
                 middle = (max(left for left, _ in spans) + min(right for _, right in spans)) / 2
                 steps = (0.4 * ((n + 1) // 2) * (-1) ** n for n in range(400))
                 x = next(middle + step for step in steps if all(abs(middle + step - other) >= 0.8 for other in used))
+            x = nm(x) / 1000
             used.append(x)
             trunks[net] = x
 
@@ -440,7 +441,7 @@ def oneshot():
          + [f"xnor3n{n}" for n in range(1, 4)] + ["xc2invn"] + [f"xnand4n{n}" for n in range(4)] + ["xc15invn"]),
         ("p", [f"xcinv{n}p" for n in range(4)] + [f"xnor4p{n}" for n in range(4)] + ["xc1invp"]
          + [f"xnor3p{n}" for n in range(1, 4)] + ["xc2invp"] + [f"xnand4p{n}" for n in range(4)] + ["xc15invp"]),
-        ("n", copies("xsink") + copies("xsinkdum") + copies("xnbdec")),
+        ("n", copies("xsink") + copies("xsinkdum")),
     ]
     bank = (branch("c15", ["xcc15"]) + branch("b3", [f"xcb3u{n}" for n in range(8)]) + branch("b2", [f"xcb2u{n}" for n in range(4)])
             + [("n", ["xcbase", "xsinksw", "xkilltrig", "xfb", "xdetn"]), ("p", ["xpre", "xdetp"])]
@@ -448,6 +449,16 @@ def oneshot():
             + [("n", ["xkillrdy", "xkillblk", "xfben"])])
     names = {name for _, group in logic for name in group}
     groups = segments([device for device in drawn if device["name"] in names], logic)
+
+    # a tap beside every decoupling finger, because a 15 um channel leaves its far end
+    # beyond the latch-up distance of a tap at every fifth device
+    decoupling = ["vss"]
+    for device in drawn:
+        if device["name"].startswith("xnbdec"):
+            decoupling += [device, "vss"]
+    groups.append((decoupling, "n"))
+    logic.append(None)
+    names.update(device["name"] for device in decoupling[1::2])
     groups += segments([device for device in drawn if device["name"] not in names], bank, every=3)
 
     drawing = Drawing("oneshot")
@@ -459,7 +470,7 @@ def oneshot():
 
     # pbias is a port of the block that the one-shot leaves unconnected, so it gets a
     # pin of its own clear of the devices
-    drawing.pins.append(("pbias", drawing.x, -0.6, "met1", -0.6))
+    drawing.pins.append(("pbias", drawing.x, -0.3, "met1", -0.6))
     # the ramp takes the track nearest the devices with vss beside it, because a switching
     # neighbour or a unit net beside the ramp would change the load of every code
     drawing.finish(ports, ["vctl"], first=["ramp", "vss"])
