@@ -158,3 +158,21 @@ Closing them needs less routing on the delay nodes, such as stages whose devices
 
 The decision time from strobe to done is three to eight times the schematic's on the extracted sampler, from the routing on strobe (22 fF) and on the StrongARM's output nodes with its weak tail.
 It ends well inside the 400 ns before the bit is read, but it keeps the strobe on for up to 209 ns at slow_cold.
+
+One-shot
+--------
+
+The one-shot is drawn by the same script in two rows.
+The upper row holds the enable, output and code decode logic, the sink with its overlap dummy, and the nbias decoupling, whose 15 um fingers each have a tap on both sides to stay within the latch-up distance.
+The lower row is the timing bank.
+Every binary unit (1.36 um square) is drawn as one slice of its nMOS switch, its hold and the unit, with taps after every third device, and each bit keeps its slices and its pMOS switches together, so that a bit's net grows with its weight.
+The code 15 and bit 3 and 2 branches are placed on one side of the ramp drivers and base capacitor, and bits 1 and 0 and the code 2 and code 1 branches on the other.
+The ramp takes the track nearest the devices with vss on the next track, because a unit net or a switching net beside the ramp changes the load of every code.
+Devices with m above 1 are drawn as separate copies, and the sink, its dummy and the decoupling in fingers of at most 5 um.
+
+The drawn cell is 213 by 30 um (6446 um2).
+Extracted, the ramp carries 57 fF of wiring, 40 fF of it to vss, which is about two thirds of the capacitance that sets code 0 on the schematic.
+The unit nets carry 4.6, 8.9, 20.7 and 31.1 fF for bits 0 to 3 (`signoff extract signoff/oneshot.toml oneshot`).
+
+signoff/oneshot.toml checks the drawn cell with the oneshot bench (row one_shot_monotonic) and the oneshot_recovery bench (row one_shot_recovery) at tt, slow_cold and fast_hot.
+Its benches take the bias and switch_p schematics, which are not drawn yet.
