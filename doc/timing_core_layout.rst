@@ -176,3 +176,7 @@ The unit nets carry 4.6, 8.9, 20.7 and 31.1 fF for bits 0 to 3 (`signoff extract
 
 signoff/oneshot.toml checks the drawn cell with the oneshot bench (row one_shot_monotonic) and the oneshot_recovery bench (row one_shot_recovery) at tt, slow_cold and fast_hot.
 Its benches take the bias and switch_p schematics, which are not drawn yet.
+
+Before any resizing, the extracted cell gave a code 0 pulse of 239.2 ns at tt and 316.3 ns at slow_cold, a middle step of 8.09 and 6.76 ns, and other binary steps of 32 to 34 ns (`signoff run signoff/oneshot.toml -j 2`, oneshot bench), against 110.5 ns and 20.05 ns on the schematic at tt (`signoff sim signoff/oneshot.toml oneshot --corner tt --schematic`).
+Code 15 at tt and codes 13 to 15 at slow_cold end at about 1103 ns, when the bench's trigger falls, so the monotonic figure of 1 there does not show a working code table.
+The timing capacitors are still to be resized on the extracted cell, and the ramp and unit wiring must shrink before that can hold the step at the corners.
