@@ -49,6 +49,7 @@ xsrdy trigdrv one one one one zero zero qprdy vctl vctl vst_ctl shot
 .save v(qp0) v(qp1) v(qp2) v(qp3) v(qp4) v(qp5) v(qp6) v(qp7) v(qp8)
 + v(qp9) v(qp10) v(qp11) v(qp12) v(qp13) v(qp14) v(qp15) v(qpblk) v(qprdy) i(vctl8)
 .csparam vdd={vdd}
+.csparam thigh={thigh}
 * keep the step at 2 ns or below, because a 50 ns step shortens the pulses by up to 6%
 .tran 0.1n 1.6u 0 2n
 
@@ -60,12 +61,13 @@ let found = 1
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let tau = -1
   meas tran tau trig v(qp$code) val=$&half rise=1 targ v(qp$code) val=$&half fall=1
-  if tau > 0
+  * a pulse that lasts until trig falls was cut by the trigger, not ended by its ramp
+  if tau > 0 and tau < thigh - 50n
     let tns = tau*1e9
     let taus[$code] = tns
     echo "tau_code{$code}_ns = $&tns"
   else
-    echo "error: qp pulse of code $code not found"
+    echo "error: qp pulse of code $code not found or cut by the trigger"
     let found = 0
   end
 end

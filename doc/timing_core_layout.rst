@@ -172,11 +172,12 @@ Devices with m above 1 are drawn as separate copies, and the sink, its dummy and
 
 The drawn cell is 213 by 30 um (6446 um2).
 Extracted, the ramp carries 57 fF of wiring, 40 fF of it to vss, which is about two thirds of the capacitance that sets code 0 on the schematic.
-The unit nets carry 4.6, 8.9, 20.7 and 31.1 fF for bits 0 to 3 (`signoff extract signoff/oneshot.toml oneshot`).
+The unit nets carry 4.6, 8.9, 20.7 and 31.1 fF for bits 0 to 3 (`signoff extract layout/oneshot.toml oneshot`, with the configuration then in signoff/).
 
-signoff/oneshot.toml checks the drawn cell with the oneshot bench (row one_shot_monotonic) and the oneshot_recovery bench (row one_shot_recovery) at tt, slow_cold and fast_hot.
+layout/oneshot.toml checks the drawn cell with the oneshot bench (row one_shot_monotonic) and the oneshot_recovery bench (row one_shot_recovery) at tt, slow_cold and fast_hot.
 Its benches take the bias and switch_p schematics, which are not drawn yet.
+It is kept out of CI, and the converter and core_yield still simulate the one-shot schematic, until the drawn bank gives the schematic's code table.
 
-Before any resizing, the extracted cell gave a code 0 pulse of 239.2 ns at tt and 316.3 ns at slow_cold, a middle step of 8.09 and 6.76 ns, and other binary steps of 32 to 34 ns (`signoff run signoff/oneshot.toml -j 2`, oneshot bench), against 110.5 ns and 20.05 ns on the schematic at tt (`signoff sim signoff/oneshot.toml oneshot --corner tt --schematic`).
-Code 15 at tt and codes 13 to 15 at slow_cold end at about 1103 ns, when the bench's trigger falls, so the monotonic figure of 1 there does not show a working code table.
+Before any resizing, the extracted cell gave a code 0 pulse of 239.2 ns at tt and 316.3 ns at slow_cold, a middle step of 8.09 and 6.76 ns, and other binary steps of 32 to 34 ns (`signoff run` of that configuration with `-j 2`, oneshot bench), against 110.5 ns and 20.05 ns on the schematic at tt (`signoff sim` of it with `--corner tt --schematic`).
+Code 15 at tt and codes 13 to 15 at slow_cold end at about 1103 ns, when the bench's trigger falls, so the monotonic figure of 1 there did not show a working code table. The oneshot bench now refuses a pulse that lasts to within 50 ns of the trigger's fall.
 The timing capacitors are still to be resized on the extracted cell, and the ramp and unit wiring must shrink before that can hold the step at the corners.
