@@ -1,6 +1,6 @@
 oneshot testbench: all 16 codes side by side, plus blocked and not-ready cases
 .option num_threads=1
-.param ttrig=0.2u thigh=1.1u
+.param ttrig=0.2u thigh=1.5u
 
 vctl vctl 0 {vdd}
 vctl8 vctl8 0 {vdd}
@@ -51,7 +51,7 @@ xsrdy trigdrv one one one one zero zero qprdy vctl vctl vst_ctl shot
 .csparam vdd={vdd}
 .csparam thigh={thigh}
 * keep the step at 2 ns or below, because a 50 ns step shortens the pulses by up to 6%
-.tran 0.1n 1.6u 0 2n
+.tran 0.1n 2u 0 2n
 
 .control
 run
@@ -104,11 +104,11 @@ end
 let ilow = 1
 meas tran ilow avg i(vctl8) from=0.05u to=0.19u
 let ihigh = 1
-meas tran ihigh avg i(vctl8) from=1.0u to=1.28u
+meas tran ihigh avg i(vctl8) from=1.4u to=1.68u
 let qtot = 1
-meas tran qtot integ i(vctl8) from=0.19u to=1.59u
+meas tran qtot integ i(vctl8) from=0.19u to=1.99u
 if ilow < 1 and ihigh < 1 and qtot < 1
-  let epulse = -(qtot - ilow*1.4u)*vdd*1e12
+  let epulse = -(qtot - ilow*1.8u)*vdd*1e12
   let pleak = -(0.075*ilow + 0.925*ihigh)*vdd*1e9
   let pmean = epulse*5 + pleak
   echo "energy_code8_pj = $&epulse"
