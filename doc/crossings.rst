@@ -10,12 +10,12 @@ Each block's shortest bench is also run at four crossings that the specification
 - ss_passives_low: ss transistors with low resistors and capacitors, at 1.25 V and -20 C. This is the harder case for these passives, because the bias current is at its largest while the mirrors and switches have the least headroom.
 
 The corners are defined in the crossings configuration, which includes the sign-off configuration so that the benches and rows are the same, and ``make crossings`` runs every bench at every crossing into build/crossings.
-The results below come from the schematic view with the following command, which is the make target's command on one core:
+The results below come from the following command, which is the make target's command on three cores, with deadtime and sampler extracted from their drawn cells and every other block from its schematic:
 
 .. code-block:: sh
 
    signoff sim crossings/crossings.toml bias_startup pulse_n oneshot deadtime switch_n switch_p sampler search \
-       --corner ss_cold,ff_hot_low,ff_passives_high,ss_passives_low --samples 0 -j 1 --out build/crossings
+       --corner ss_cold,ff_hot_low,ff_passives_high,ss_passives_low --samples 0 -j 3 --out build/crossings
 
 Results
 -------
@@ -33,10 +33,10 @@ Results
    * - bias
      - start-up (us)
      - at most 100
-     - 8.05
-     - 7.41
-     - 7.63
-     - 6.92
+     - 23.42
+     - 22.56
+     - 23.05
+     - 20.54
    * - bias
      - bias current (nA)
      -
@@ -68,38 +68,38 @@ Results
    * - oneshot
      - codes 0, 8 and 15 (ns)
      -
-     - 112.8, 460.7, 869.7
-     - 98.5, 444.4, 886.1
-     - 116.9, 559.4, 1102.6
-     - 95.4, 389.8, 738.8
+     - 112.6, 462.6, 872.9
+     - 96.6, 441.1, 886.7
+     - 114.8, 554.6, 1132.1
+     - 95.3, 391.4, 741.5
    * - oneshot
      - leakage (nW)
      -
-     - 0.08
-     - 112.1
-     - 213.1
-     - 0.08
+     - 0.09
+     - 113.4
+     - 215.1
+     - 0.09
    * - deadtime
      - taps sel 0 and sel 7 (ns)
      -
-     - 3.90, 23.50
-     - 1.63, 15.18
-     - 1.12, 10.92
-     - 3.90, 23.50
+     - 4.53, 24.97
+     - 1.65, 14.90
+     - 0.99, 10.15
+     - 4.53, 24.97
    * - deadtime
      - leakage (nW)
      -
      - 0.08
-     - 185.0
-     - 354.3
+     - 351.2
+     - 700.4
      - 0.08
    * - switch_n
      - damper settling (ns)
      - at most 1000
-     - 258.9
-     - 147.4
-     - 195.9
-     - 258.9
+     - 258.6
+     - 147.1
+     - 196.2
+     - 258.6
    * - switch_n
      - on-resistance (ohm)
      -
@@ -131,10 +131,10 @@ Results
    * - sampler
      - strobe delay (ns)
      -
-     - 19.77
-     - 10.33
-     - 6.06
-     - 19.77
+     - 22.27
+     - 8.81
+     - 5.06
+     - 22.27
    * - search
      - missed checkpoints
      - 0
@@ -152,7 +152,8 @@ Results
 
 Note that deadtime, switch_n, switch_p and the search logic contain no kit resistor or capacitor, so they give the same figures at ss_cold and ss_passives_low.
 
-The pulse_n figures come from the pulse_n with 8 um by 4 um timer sources, rerun alone at the four crossings with ``signoff sim crossings/crossings.toml pulse_n --corner ss_cold,ff_hot_low,ff_passives_high,ss_passives_low --samples 0 -j 1``. With 2 um by 2 um sources they were 12.76, 15.19, 16.25 and 11.30 us. The other blocks were not rerun, because none of them changed.
+Every block was rerun at the four crossings on the present circuits: the matched pulse_n, the revised one-shot, the drawn deadtime and sampler (low-vt latch), and the bias start-up bench with the blocks' gate load, which explains the longer start-up than in earlier runs.
+The one-shot figures at ff_passives_high come from the oneshot bench with its trigger held 1.5 us, because code 15 there (1132 ns) outlasted the earlier 1.1 us trigger.
 
 Every block works at every crossing, and every row is met except τN, which misses its window at three crossings.
 The ramp time follows the product of the high-resistance poly and the gate oxide of the timer capacitor, and the head start subtracts a fixed charge whose worth in time grows as the unit current falls.
@@ -169,7 +170,7 @@ Worst crossing for the converter
 ff_passives_high was chosen as the worst crossing for the converter as a whole from the block figures below, and the converter was then run there once.
 Its τN of 16.25 us lowers the input resistance from 212 ohm to about 150 ohm, which leaves about 3% of the available power in the source.
 The dead-time taps are at their shortest (1.1 to 10.9 ns against 2.0 to 16.0 ns at tt), while the rise of sw that they must cover is set by the inductor current and the node capacitance and barely moves, so the pMOS turns on early and discharges storage into sw.
-The leakage of the one-shot, the dead-time delay and the search logic adds up to about 0.7 uW, against 17 uW from the source, and the pMOS on-resistance is 4.9 ohm against 2.6 ohm at tt.
+The leakage of the one-shot, the dead-time delay and the search logic adds up to about 1.0 uW (the dead-time delay sized for its drawn cell leaks twice what its first schematic did), against 17 uW from the source, and the pMOS on-resistance is 4.9 ohm against 2.6 ohm at tt.
 ss_passives_low loses more to the source match (τN of 11.3 us gives about 310 ohm, which leaves about 4% in the source), but its leakage is negligible and its late dead-time taps cost only body-diode conduction in ngspice.
 
 The converter run at ff_passives_high (``signoff sim crossings/crossings.toml converter --corner ff_passives_high``, schematic, 14 cycles) did not settle.
