@@ -173,7 +173,8 @@ The dead-time taps are at their shortest (1.1 to 10.9 ns against 2.0 to 16.0 ns 
 The leakage of the one-shot, the dead-time delay and the search logic adds up to about 1.0 uW (the dead-time delay sized for its drawn cell leaks twice what its first schematic did), against 17 uW from the source, and the pMOS on-resistance is 4.9 ohm against 2.6 ohm at tt.
 ss_passives_low loses more to the source match (τN of 11.3 us gives about 310 ohm, which leaves about 4% in the source), but its leakage is negligible and its late dead-time taps cost only body-diode conduction in ngspice.
 
-The converter run at ff_passives_high (``signoff sim crossings/crossings.toml converter --corner ff_passives_high``, schematic, 14 cycles) did not settle.
-Its τN of 16.25 us held the input at 50.2 mV, outside the 54 to 66 mV in which the efficiency is judged, so the window is void, and the code walked 8, 5, 6, 7, 6, 5, 4, 5, 4, 5, 4, 3, 2, 3 while the input capacitor discharged towards its new level.
-The first step, from 8 to 5, came where nMOS turn-off at 16.25 us lies outside the time-step guard of the board network, which ends 15.5 us after the clock edge. A guard reaching 17.5 us was tried, but the converter at tt with it and a revised one-shot lost a search latch to the simulator, so it was not kept.
-The pMOS turned on up to 0.42 ns before sw reached storage, 644 mV below it, and the controller drew 0.58 uW.
+The converter run at ff_passives_high (``signoff sim crossings/crossings.toml converter --corner ff_passives_high``, 12 cycles, deadtime and sampler extracted) did not settle.
+Its τN of 16.77 us held the input at 49.0 mV, outside the 54 to 66 mV in which the efficiency is judged, so the window is void.
+The code walked 8, 9, 8, 9, 8, 7, 6, 5, 4, 3, 4, 3, one step a cycle, while the input capacitor discharged towards its new level, and the source still gave 96.6% of its available power.
+The pMOS turned on up to 0.46 ns before sw reached storage, 794 mV below it, and the controller drew 0.62 uW.
+An earlier run on the circuits before the matched pulse_n, with a 14-cycle bench, had jumped from code 8 to 5 where nMOS turn-off lay outside the time-step guard.
