@@ -30,10 +30,11 @@ rrst rst_in rst_n 1k
 xdut sw vin vst vst_ctl vctl 0 clk rst_n code0 code1 code2 code3 steady_boost
 
 * time-step guard
-* breakpoints just before each clock edge and every 50 ns across nMOS turn-off, pMOS
-* turn-off and the sample. after a long idle step the first short step of an event
-* could leave a cell latch in its other state unseen by the truncation-error check,
-* so the steps into these events are kept short. nothing is connected to it
+* breakpoints just before each clock edge, every 50 ns across nMOS turn-off, pMOS
+* turn-off and the sample, and every 20 ns for 0.5 us after the falling clock edge.
+* after a long idle step the first short step of an event could leave a cell latch
+* in its other state unseen by the truncation-error check, so the steps into these
+* events are kept short. nothing is connected to it
 vguard guard 0 pwl(
 + 0n 0m 80n 1m 90n 0m 95n 1m 11600n 0m 11650n 1m 11700n 0m 11750n 1m 11800n 0m
 + 11850n 1m 11900n 0m 11950n 1m 12000n 0m 12050n 1m 12100n 0m 12150n 1m 12200n 0m 12250n 1m
@@ -44,6 +45,10 @@ vguard guard 0 pwl(
 + 14100n 0m 14150n 1m 14200n 0m 14250n 1m 14300n 0m 14350n 1m 14400n 0m 14450n 1m 14500n 0m
 + 14550n 1m 14600n 0m 14650n 1m 14700n 0m 14750n 1m 14800n 0m 14850n 1m 14900n 0m 14950n 1m
 + 15000n 0m 15050n 1m 15100n 0m 15150n 1m 15200n 0m 15250n 1m 15300n 0m 15350n 1m 15400n 0m
-+ 15450n 1m 15500n 0m 15550n 1m 15600n 0m 100085n 0m 100095n 1m 100100n 0m 200000n 0m
++ 15450n 1m 15500n 0m 15550n 1m 15600n 0m 100085n 0m 100095n 1m 100100n 0m
++ 100120n 1m 100140n 0m 100160n 1m 100180n 0m 100200n 1m 100220n 0m 100240n 1m 100260n 0m
++ 100280n 1m 100300n 0m 100320n 1m 100340n 0m 100360n 1m 100380n 0m 100400n 1m 100420n 0m
++ 100440n 1m 100460n 0m 100480n 1m 100500n 0m 100520n 1m 100540n 0m 100560n 1m 100580n 0m
++ 100600n 1m 100620n 0m 200000n 0m
 + ) r=0 td=49.9u
 rguard guard 0 1g
