@@ -102,7 +102,7 @@ Each finding below was worked through by hand against the plan. The last column 
    * - S4
      - Long converter runs moved the search code by two to four steps at single cycles (12 in the first cycle after reset, 7 to 2 later), and so never settled.
      - serious
-     - A latch that lands in its other state within the first short step after a long idle step is accepted by ngspice's truncation-error check. The board network of the converter and power-up benches carries a time-step guard with breakpoints before each clock edge and every 50 ns from 11.5 to 15.5 us after the rising edge. Gear integration and reltol 1e-4 are set once for every simulation, in the [spice] options of each configuration, and the sampler's bit and done latch nodes carry hold capacitance (S7).
+     - A latch that lands in its other state within the first short step after a long idle step is accepted by ngspice's truncation-error check. The board network of the converter and power-up benches carries a time-step guard with breakpoints before each clock edge, every 50 ns from 11.5 to 15.5 us after the rising edge and every 20 ns for 0.5 us after the falling edge. Gear integration and reltol 1e-4 are set once for every simulation, in the [spice] options of each configuration, and the sampler's bit and done latch nodes carry hold capacitance (S7).
      - converter bench at the three corners (settling and zcs_residual); the note on latch flips in doc/failures/; the same converter at tt with tolerances and guard steps ten times tighter is described in the converter run note
    * - S5
      - The 32-cycle converter took 31 to 68 minutes a corner, and CI took 44 to 49 minutes on 8 cores, so it would not land on 2 cores.

@@ -9,3 +9,5 @@ The converter and power-up benches now carry a time-step guard in the board netw
 A 4-cycle converter at tt then stepped 8, 7, 6 and 7 with no jump, at about the same cost per cycle (about 1,730 accepted points a cycle against 1,450), and 16-cycle runs at the three corners walked one code a cycle into two-code bands.
 A charge tolerance of 1e-16 C gave the same codes at twice the cost and is not used.
 The guard lowers the rate of these flips but does not remove them: with the guard widened to 17.5 us and a revised one-shot, the 14-cycle converter at tt went from code 6 to 15 in cycle 7, and the sampler's latches still flip (see the note on sampler latch flips).
+In the converter at slow_cold on the present circuits (12 cycles, drawn deadtime and sampler, clean-clone CI run under ``taskset -c 0,1``), bit 2 of the code fell from 1.25 V to 0 V within one 9.3 ns step, 190 ns after the falling clock edge of cycle 2, following a step of 40 ns, so the code went from 6 to 2 and the window was void.
+The guard now also places a breakpoint every 20 ns for 0.5 us after the falling clock edge, where the flops' masters open and the steps had grown unchecked. The same converter at the three corners then walked one code a cycle into its band (8 7 6 5 4 3 2 3 2 3 2 3 at slow_cold).
