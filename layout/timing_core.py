@@ -195,7 +195,7 @@ class Drawing:
                 self.square("via3", start + i * 0.8, ytop - 0.14 - side / 2 - (count - 1) * 0.4 + j * 0.8, 0.2)
 
     # routing channels and trunks
-    def finish(self, ports, statics=(), last=(), first=()):
+    def finish(self, ports, statics=(), last=(), first=(), near=()):
         """routes each row in its own channel and joins the rows on met3 trunks"""
         self.rows.append((self.cell, self.pins, self.units, self.top))
         nets = []
@@ -231,7 +231,7 @@ class Drawing:
             spans = []
             for net, found in row.items():
                 xs = [x for x, *_ in found] + ([trunks[net]] if net in trunks else [])
-                spans.append((2 if net in last else net in statics, min(xs) - 0.2, max(xs) + 0.2, net))
+                spans.append((2 if net in last else -0.5 if net in near else net in statics, min(xs) - 0.2, max(xs) + 0.2, net))
             # nets in first share one span on the nearest tracks, in their order
             together = [span for span in spans if span[3] in first and span[3] not in statics]
             if together:
@@ -426,14 +426,6 @@ def oneshot():
     def copies(name):
         return [found for found in names if re.fullmatch(name + r"(_\d+)?", found)]
 
-    # each unit sits between its own switch and hold, and each bit keeps its slices and
-    # its pMOS switches together, so that the wiring of a bit's net grows with its weight
-    def branch(bit, capacitors):
-        slices = []
-        for switch, hold, capacitor in zip(copies(f"xtg{bit}n"), copies(f"xhold{bit}"), capacitors):
-            slices += [switch, hold, capacitor]
-        return [("n", slices), ("p", copies(f"xtg{bit}p"))]
-
     logic = [
         ("n", ["xblkinvn", "xen3n1", "xen3n2", "xen3n3", "xeninvn", "xrdyinvn", "xqpn1", "xqpn2", "xqpinvn"]),
         ("p", ["xblkinvp", "xen3p1", "xen3p2", "xen3p3", "xeninvp", "xrdyinvp", "xqpp1", "xqpp2", "xqpinvp"]),
@@ -443,12 +435,8 @@ def oneshot():
          + [f"xnor3p{n}" for n in range(1, 4)] + ["xc2invp"] + [f"xnand4p{n}" for n in range(4)] + ["xc15invp"]),
         ("n", copies("xsink") + copies("xsinkdum")),
     ]
-    bank = (branch("c15", ["xcc15"]) + branch("b3", [f"xcb3u{n}" for n in range(8)]) + branch("b2", [f"xcb2u{n}" for n in range(4)])
-            + [("n", ["xcbase", "xsinksw", "xkilltrig", "xfb", "xdetn"]), ("p", ["xpre", "xdetp"])]
-            + branch("b1", ["xcb1u0", "xcb1u1"]) + branch("b0", ["xcb0u0"]) + branch("c2", ["xcc2"]) + branch("c1", ["xcc1"])
-            + [("n", ["xkillrdy", "xkillblk", "xfben"])])
-    names = {name for _, group in logic for name in group}
-    groups = segments([device for device in drawn if device["name"] in names], logic)
+    placed = {name for _, group in logic for name in group}
+    groups = segments([device for device in drawn if device["name"] in placed], logic)
 
     # a tap beside every decoupling finger, because a 15 um channel leaves its far end
     # beyond the latch-up distance of a tap at every fifth device
@@ -458,8 +446,43 @@ def oneshot():
             decoupling += [device, "vss"]
     groups.append((decoupling, "n"))
     logic.append(None)
-    names.update(device["name"] for device in decoupling[1::2])
-    groups += segments([device for device in drawn if device["name"] not in names], bank, every=3)
+
+    # timing units in mirrored pairs
+    # each pair is cap, hold and nMOS switch, the two pMOS switches in one well, then
+    # the partner's nMOS switch, hold and cap, so that every unit net has the same pins
+    # at the same distances and the bit nets grow exactly with the weight
+    found = {device["name"]: device for device in drawn}
+
+    def flipped(name):
+        device = found[name]
+        drain, gate, source = device["nets"][:3]
+        return dict(device, nets=[source, gate, drain] + device["nets"][3:])
+
+    units = [("c15", "xcc15")] + [("b3", f"xcb3u{n}") for n in range(8)] + [("b2", f"xcb2u{n}") for n in range(4)]
+    units += [("b1", "xcb1u0"), ("b1", "xcb1u1"), ("b0", "xcb0u0"), ("c2", "xcc2"), ("c1", "xcc1")]
+    taken = {}
+    slices = []
+    for bit, capacitor in units:
+        number = taken.get(bit, 0)
+        taken[bit] = number + 1
+        switch_n, switch_p, hold = (copies(prefix)[number] for prefix in (f"xtg{bit}n", f"xtg{bit}p", f"xhold{bit}"))
+        slices.append((switch_n, switch_p, hold, capacitor))
+    drivers_n = ["xcbase", "xsinksw", "xkilltrig", "xkillrdy", "xkillblk", "vss", "xfb", "xfben", "xdetn"]
+    drivers_p = ["xpre", "xdetp"]
+
+    bank = []
+    pending = []
+    for number in range(0, len(slices), 2):
+        (left_n, left_p, left_hold, left_cap), (right_n, right_p, right_hold, right_cap) = slices[number:number + 2]
+        if pending:
+            pending.append("vss")
+        bank.append((["vss"] + pending + [found[left_cap], found[left_hold], found[left_n], "vss"], "n"))
+        bank.append((["vctl", found[left_p], flipped(right_p), "vctl"], "p"))
+        pending = [flipped(right_n), flipped(right_hold), found[right_cap]]
+    pending += ["vss"] + [found.get(name, name) for name in drivers_n]
+    bank.append((["vss"] + pending + ["vss"], "n"))
+    bank.append((["vctl"] + [found[name] for name in drivers_p] + ["vctl"], "p"))
+    groups += bank
 
     drawing = Drawing("oneshot")
     for items, kind in groups[:len(logic)]:
@@ -473,7 +496,7 @@ def oneshot():
     drawing.pins.append(("pbias", drawing.x, -0.3, "met1", -0.6))
     # the ramp takes the track nearest the devices with vss beside it, because a switching
     # neighbour or a unit net beside the ramp would change the load of every code
-    drawing.finish(ports, ["vctl"], first=["ramp", "vss"])
+    drawing.finish(ports, ["vctl"], first=["ramp"], near=[f"r{name}" for name in ("c1", "c2", "c15")] + [f"rb{n}" for n in range(4)])
     drawing.write()
 
 
