@@ -195,7 +195,7 @@ class Drawing:
                 self.square("via3", start + i * 0.8, ytop - 0.14 - side / 2 - (count - 1) * 0.4 + j * 0.8, 0.2)
 
     # routing channels and trunks
-    def finish(self, ports, statics=(), last=(), first=(), near=()):
+    def finish(self, ports, statics=(), last=(), first=(), near=(), alone=()):
         """routes each row in its own channel and joins the rows on met3 trunks"""
         self.rows.append((self.cell, self.pins, self.units, self.top))
         nets = []
@@ -245,6 +245,8 @@ class Drawing:
                 if track == len(ends):
                     ends.append(right)
                 ends[track] = right
+                if net in alone and track == len(ends) - 1:
+                    ends.append(float("inf"))
                 placed.append((net, left, right, top - track * TRACK_PITCH))
             ytop = min(yt for *_, yt in placed) - 2.0
             for net, left, right, yt in placed:
@@ -474,8 +476,6 @@ def oneshot():
     pending = []
     for number in range(0, len(slices), 2):
         (left_n, left_p, left_hold, left_cap), (right_n, right_p, right_hold, right_cap) = slices[number:number + 2]
-        if pending:
-            pending.append("vss")
         bank.append((["vss"] + pending + [found[left_cap], found[left_hold], found[left_n], "vss"], "n"))
         bank.append((["vctl", found[left_p], flipped(right_p), "vctl"], "p"))
         pending = [flipped(right_n), flipped(right_hold), found[right_cap]]
@@ -494,9 +494,10 @@ def oneshot():
     # pbias is a port of the block that the one-shot leaves unconnected, so it gets a
     # pin of its own clear of the devices
     drawing.pins.append(("pbias", drawing.x, -0.3, "met1", -0.6))
-    # the ramp takes the track nearest the devices with vss beside it, because a switching
-    # neighbour or a unit net beside the ramp would change the load of every code
-    drawing.finish(ports, ["vctl"], first=["ramp"], near=[f"r{name}" for name in ("c1", "c2", "c15")] + [f"rb{n}" for n in range(4)])
+    # the ramp takes the track nearest the devices with the next track left empty, and the
+    # unit nets take the tracks after it. a net beside the ramp adds its coupling to every
+    # code, and a unit net there adds load that leaves when its bit is selected
+    drawing.finish(ports, ["vctl"], first=["ramp"], alone=["ramp"], near=[f"r{name}" for name in ("c1", "c2", "c15")] + [f"rb{n}" for n in range(4)])
     drawing.write()
 
 
