@@ -110,7 +110,7 @@ xcbase vss ramp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.72 ad=0.2436 as=0.243
 xtgc1n ramp c1 rc1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtgc1p ramp c1b rc1 vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * from code 1
-* sized on the extracted cell, where a femtofarad costs about 1.6 ns against 1.2 ns on the schematic
+* sized on the extracted cell, like the capacitors of codes 2 and 15
 xcc1 vss rc1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=2.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xtgc2n ramp c2 rc2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtgc2p ramp c2b rc2 vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -119,14 +119,14 @@ xcc2 vss rc2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=3.09 ad=0.87 as=0.87 pd=6.58 
 xtgc15n ramp c15 rc15 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtgc15p ramp c15b rc15 vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * code 15 only
-* code 15 is held near 870 ns at tt, because slow_cold stretches it by about 15%
+* code 15 is held near 870 ns at tt, because slow_cold stretches it by about 18%
 * against the bench's 1.1 us trigger
 xcc15 vss rc15 vss vss sky130_fd_pr__nfet_01v8 w=5 l=4.05 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * binary 20 ns units
 * every unit carries one minimum switch (m follows the weight) so the switch
 * parasitics scale with the bit and the middle steps stay equal.
-* 1.08 um square units give 20 ns on the extracted cell, where each unit carries
-* about 2 fF of its own wiring and a femtofarad costs more time than on the schematic
+* 1.08 um square units give 20 ns on the extracted cell, where each unit also
+* carries about 2 fF of its own wiring
 xtgb0n ramp code0 rb0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtgb0p ramp code0b rb0 vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcb0u0 vss rb0 vss vss sky130_fd_pr__nfet_01v8 w=1.08 l=1.08 ad=0.3132 as=0.3132 pd=2.74 ps=2.74
