@@ -496,8 +496,10 @@ def oneshot():
     drawing.pins.append(("pbias", drawing.x, -0.3, "met1", -0.6))
     # the ramp takes the track nearest the devices with the next track left empty, and the
     # unit nets take the tracks after it. a net beside the ramp adds its coupling to every
-    # code, and a unit net there adds load that leaves when its bit is selected
-    drawing.finish(ports, ["vctl"], first=["ramp"], alone=["ramp"], near=[f"r{name}" for name in ("c1", "c2", "c15")] + [f"rb{n}" for n in range(4)])
+    # code, and a unit net there adds load that leaves when its bit is selected.
+    # nbias is kept clear the same way, because en beside it kicked nbias at every trigger
+    # edge and the pulse 1.5 us later was 0.4 to 0.7% longer
+    drawing.finish(ports, ["vctl"], first=["ramp", "nbias"], alone=["ramp", "nbias"], near=[f"r{name}" for name in ("c1", "c2", "c15")] + [f"rb{n}" for n in range(4)])
     drawing.write()
 
 
