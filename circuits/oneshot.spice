@@ -119,7 +119,7 @@ xcc2 vss rc2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=3.09 ad=0.87 as=0.87 pd=6.58 
 xtgc15n ramp c15 rc15 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtgc15p ramp c15b rc15 vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * code 15 only
-* code 15 is held near 870 ns at tt, because slow_cold stretches it by about 18%
+* code 15 is held near 880 ns at tt, because slow_cold stretches it by about 18%
 * against the bench's 1.1 us trigger
 xcc15 vss rc15 vss vss sky130_fd_pr__nfet_01v8 w=5 l=4.05 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * binary 20 ns units
