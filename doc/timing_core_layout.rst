@@ -165,19 +165,164 @@ One-shot
 The one-shot is drawn by the same script in two rows.
 The upper row holds the enable, output and code decode logic, the sink with its overlap dummy, and the nbias decoupling, whose 15 um fingers each have a tap on both sides to stay within the latch-up distance.
 The lower row is the timing bank.
-Every binary unit (1.36 um square) is drawn as one slice of its nMOS switch, its hold and the unit, with taps after every third device, and each bit keeps its slices and its pMOS switches together, so that a bit's net grows with its weight.
-The code 15 and bit 3 and 2 branches are placed on one side of the ramp drivers and base capacitor, and bits 1 and 0 and the code 2 and code 1 branches on the other.
-The ramp takes the track nearest the devices with vss on the next track, because a unit net or a switching net beside the ramp changes the load of every code.
-Devices with m above 1 are drawn as separate copies, and the sink, its dummy and the decoupling in fingers of at most 5 um.
 
-The drawn cell is 213 by 30 um (6446 um2).
-Extracted, the ramp carries 57 fF of wiring, 40 fF of it to vss, which is about two thirds of the capacitance that sets code 0 on the schematic.
-The unit nets carry 4.6, 8.9, 20.7 and 31.1 fF for bits 0 to 3 (`signoff extract layout/oneshot.toml oneshot`, with the configuration then in signoff/).
+Every timing unit is a slice of its capacitor, its hold and its nMOS switch, and the units are placed in mirrored pairs around one n-well that holds the two pMOS switches of the pair.
+Every unit net therefore has the same pins at the same distances, and the units of one bit are adjacent, in the order code 15, bit 3, bit 2, bit 1, bit 0, code 2 and code 1.
+The ramp drivers and the base capacitor close the row.
+The ramp takes the channel track nearest the devices and the next track is left empty, because a net beside the ramp adds its coupling to every code and a unit net there adds load that leaves when its bit is selected.
+The unit nets take the tracks after the empty one.
+Switch and hold copies are drawn exactly as the schematic's m, and only the sink, its dummy and the decoupling are split, into fingers of at most 5 um.
 
-layout/oneshot.toml checks the drawn cell with the oneshot bench (row one_shot_monotonic) and the oneshot_recovery bench (row one_shot_recovery) at tt, slow_cold and fast_hot.
-Its benches take the bias and switch_p schematics, which are not drawn yet.
-It is kept out of CI, and the converter and core_yield still simulate the one-shot schematic, until the drawn bank gives the schematic's code table.
+The drawn cell is 218 by 31 um (6325 um2 in the signoff figure), and its extracted netlist has about 770 lines.
+The extracted wiring of the timing nets is given below (`signoff extract layout/oneshot.toml oneshot`).
+A selected unit adds its own wiring less twice its coupling to the ramp, because that coupling loads the ramp while the unit is held at vss and vanishes once the unit is switched onto it.
 
-Before any resizing, the extracted cell gave a code 0 pulse of 239.2 ns at tt and 316.3 ns at slow_cold, a middle step of 8.09 and 6.76 ns, and other binary steps of 32 to 34 ns (`signoff run` of that configuration with `-j 2`, oneshot bench), against 110.5 ns and 20.05 ns on the schematic at tt (`signoff sim` of it with `--corner tt --schematic`).
-Code 15 at tt and codes 13 to 15 at slow_cold end at about 1103 ns, when the bench's trigger falls, so the monotonic figure of 1 there did not show a working code table. The oneshot bench now refuses a pulse that lasts to within 50 ns of the trigger's fall.
-The timing capacitors are still to be resized on the extracted cell, and the ramp and unit wiring must shrink before that can hold the step at the corners.
+.. list-table:: Extracted wiring, fF
+   :header-rows: 1
+
+   * - Net
+     - Wiring
+     - Coupling to ramp
+     - Added by one selected unit
+   * - ramp
+     - 40.8 (16.5 to vss)
+     - -
+     - -
+   * - rb0
+     - 3.3
+     - 0.7
+     - 1.96
+   * - rb1
+     - 7.0
+     - 1.5
+     - 2.05
+   * - rb2
+     - 15.2
+     - 3.0
+     - 2.28
+   * - rb3
+     - 29.4
+     - 6.2
+     - 2.13
+   * - rc1, rc2, rc15
+     - 3.8, 4.0, 4.5
+     - 0.8, 0.8, 0.0
+     - -
+
+The ramp wiring sets most of code 0, so the base capacitor is now small, and every timing capacitor was resized on the extracted cell.
+Code 15 is held below the schematic's 950 ns, because slow_cold stretches the drawn code 15 by about 18% and the oneshot bench refuses a pulse that ends within 50 ns of the trigger's fall at 1.1 us.
+
+.. list-table:: Timing capacitors, w by l in um
+   :header-rows: 1
+
+   * - Capacitor
+     - Schematic before
+     - Now
+   * - base (code 0)
+     - 3 by 3.06
+     - 0.84 by 0.72
+   * - from code 1
+     - 3 by 2.93
+     - 3 by 2.25
+   * - from code 2
+     - 3 by 4.04
+     - 3 by 3.09
+   * - code 15 only
+     - 5 by 7.12
+     - 5 by 4.05
+   * - binary unit
+     - 1.36 by 1.36
+     - 1.08 by 1.08
+
+Figures
+~~~~~~~
+
+The extracted columns come from `signoff run layout/oneshot.toml -j 2` on this revision, which runs DRC, LVS, extraction and the benches oneshot and oneshot_recovery at tt, slow_cold and fast_hot, with the bias and switch_p schematics.
+One corner of one bench on the extracted cell is run with `signoff sim layout/oneshot.toml oneshot --corner tt`.
+The schematic columns are the code table of the schematic before resizing, as given in the One-shot document (Figures).
+Codes 2 to 14 must step by 20 ns within 10% at tt, and code 0 must lie within 10% of 110 ns.
+
+.. list-table:: One-shot pulse, ns
+   :header-rows: 1
+
+   * - Figure
+     - tt schematic
+     - tt extracted
+     - slow_cold schematic
+     - slow_cold extracted
+     - fast_hot schematic
+     - fast_hot extracted
+   * - Code 0
+     - 109.6
+     - 108.8
+     - 128.7
+     - 164.9
+     - 84.6
+     - 60.3
+   * - Code 1
+     - 220.6
+     - 220.7
+     - 247.6
+     - 290.4
+     - 183.0
+     - 151.5
+   * - Codes 2 to 14
+     - 361.8 to 602.4
+     - 362.7 to 610.9
+     - 400.3 to 657.2
+     - 449.9 to 736.3
+     - 308.5 to 525.0
+     - 266.4 to 467.9
+   * - Steps, codes 2 to 14
+     - -
+     - 19.80 to 22.93
+     - -
+     - 22.80 to 26.67
+     - -
+     - 16.04 to 18.41
+   * - Step from code 7 to code 8
+     - 20.04
+     - 19.80
+     - 21.40
+     - 22.80
+     - 17.97
+     - 16.04
+   * - Code 15
+     - 952.4
+     - 881.3
+     - 995.2
+     - 1043.4
+     - 850.6
+     - 687.2
+   * - Monotonic
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+
+The steps that switch bit 2 in (codes 3 to 4 and 11 to 12) are 22.93 and 22.61 ns at tt, outside the 10% window, and every other step lies between 19.80 and 20.62 ns.
+A bit's net runs one track across its units, so its length is about (k - 1) pitches plus one slice for k units, and a single unit carries less wiring than a unit of bit 3.
+Taken from the steps at tt of the previous revision, whose bank was the same, one unit of bits 0 to 3 cost 20.1, 20.2, 20.8 and 20.4 ns, so bit 2 switched in against bits 1 and 0 gives the longest step.
+Closing these two steps needs the same track length for every unit of every bit.
+
+At fast_hot the extracted pulses are shorter than the schematic's, by 29% at code 0 and 11% at code 14, because the ramp wiring that sets most of code 0 follows the low capacitance corner.
+The 10% windows are set at tt only.
+
+.. list-table:: Recovery, width_shift_pct on the extracted cell (at most 0.5%)
+   :header-rows: 1
+
+   * - tt
+     - slow_cold
+     - fast_hot
+   * - 0.529
+     - 0.449
+     - 0.718
+
+At tt the largest spread is code 0, whose pulse 1.5 us after the first is 0.33% longer, and fast_hot misses by more.
+nbias is kept on a channel track of its own with the next track empty, because the first resized drawing ran en beside it (1.0 fF) and gave 0.93% at tt and 0.71% at slow_cold.
+
+The figure of one_shot_monotonic is 1 at all three corners, but `signoff run layout/oneshot.toml -j 2` ends in SIGNOFF FAIL, because signoff fails every row whose benches still take the bias and switch_p schematics and because one_shot_recovery misses at tt and fast_hot.
+With two benches side by side on a shared machine, the extracted oneshot bench takes about 9 minutes a corner and the oneshot_recovery bench about 4 minutes.
+layout/oneshot.toml stays out of CI, and the converter and core_yield still simulate the one-shot schematic, until the two bit 2 steps and the recovery hold and bias and switch_p are drawn.
