@@ -105,50 +105,45 @@ xholdc15 rc15 c15b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1
 
 * timing capacitors, gate on the ramp
 * code 0
-* the drawn ramp carries about 41 fF of wiring, which sets most of code 0, so the base is small
-xcbase vss ramp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.72 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcbase vss ramp vss vss sky130_fd_pr__nfet_01v8 w=3 l=3.06 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xtgc1n ramp c1 rc1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtgc1p ramp c1b rc1 vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * from code 1
-* sized on the extracted cell, like the capacitors of codes 2 and 15
-xcc1 vss rc1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=2.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcc1 vss rc1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=2.93 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xtgc2n ramp c2 rc2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtgc2p ramp c2b rc2 vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * from code 2
-xcc2 vss rc2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=3.09 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcc2 vss rc2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=4.04 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xtgc15n ramp c15 rc15 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtgc15p ramp c15b rc15 vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * code 15 only
-* code 15 is held near 880 ns at tt, because slow_cold stretches it by about 18%
-* against the bench's 1.1 us trigger
-xcc15 vss rc15 vss vss sky130_fd_pr__nfet_01v8 w=5 l=4.05 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcc15 vss rc15 vss vss sky130_fd_pr__nfet_01v8 w=5 l=7.12 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * binary 20 ns units
 * every unit carries one minimum switch (m follows the weight) so the switch
 * parasitics scale with the bit and the middle steps stay equal.
-* 1.08 um square units give 20 ns on the extracted cell, where each unit also
-* carries about 2 fF of its own wiring
+* 1.36 um square units give 20 ns with the switch and hold loads
 xtgb0n ramp code0 rb0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtgb0p ramp code0b rb0 vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcb0u0 vss rb0 vss vss sky130_fd_pr__nfet_01v8 w=1.08 l=1.08 ad=0.3132 as=0.3132 pd=2.74 ps=2.74
+xcb0u0 vss rb0 vss vss sky130_fd_pr__nfet_01v8 w=1.36 l=1.36 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
 xtgb1n ramp code1 rb1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
 xtgb1p ramp code1b rb1 vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
-xcb1u0 vss rb1 vss vss sky130_fd_pr__nfet_01v8 w=1.08 l=1.08 ad=0.3132 as=0.3132 pd=2.74 ps=2.74
-xcb1u1 vss rb1 vss vss sky130_fd_pr__nfet_01v8 w=1.08 l=1.08 ad=0.3132 as=0.3132 pd=2.74 ps=2.74
+xcb1u0 vss rb1 vss vss sky130_fd_pr__nfet_01v8 w=1.36 l=1.36 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
+xcb1u1 vss rb1 vss vss sky130_fd_pr__nfet_01v8 w=1.36 l=1.36 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
 xtgb2n ramp code2 rb2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
 xtgb2p ramp code2b rb2 vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
-xcb2u0 vss rb2 vss vss sky130_fd_pr__nfet_01v8 w=1.08 l=1.08 ad=0.3132 as=0.3132 pd=2.74 ps=2.74
-xcb2u1 vss rb2 vss vss sky130_fd_pr__nfet_01v8 w=1.08 l=1.08 ad=0.3132 as=0.3132 pd=2.74 ps=2.74
-xcb2u2 vss rb2 vss vss sky130_fd_pr__nfet_01v8 w=1.08 l=1.08 ad=0.3132 as=0.3132 pd=2.74 ps=2.74
-xcb2u3 vss rb2 vss vss sky130_fd_pr__nfet_01v8 w=1.08 l=1.08 ad=0.3132 as=0.3132 pd=2.74 ps=2.74
+xcb2u0 vss rb2 vss vss sky130_fd_pr__nfet_01v8 w=1.36 l=1.36 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
+xcb2u1 vss rb2 vss vss sky130_fd_pr__nfet_01v8 w=1.36 l=1.36 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
+xcb2u2 vss rb2 vss vss sky130_fd_pr__nfet_01v8 w=1.36 l=1.36 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
+xcb2u3 vss rb2 vss vss sky130_fd_pr__nfet_01v8 w=1.36 l=1.36 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
 xtgb3n ramp code3 rb3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8
 xtgb3p ramp code3b rb3 vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8
-xcb3u0 vss rb3 vss vss sky130_fd_pr__nfet_01v8 w=1.08 l=1.08 ad=0.3132 as=0.3132 pd=2.74 ps=2.74
-xcb3u1 vss rb3 vss vss sky130_fd_pr__nfet_01v8 w=1.08 l=1.08 ad=0.3132 as=0.3132 pd=2.74 ps=2.74
-xcb3u2 vss rb3 vss vss sky130_fd_pr__nfet_01v8 w=1.08 l=1.08 ad=0.3132 as=0.3132 pd=2.74 ps=2.74
-xcb3u3 vss rb3 vss vss sky130_fd_pr__nfet_01v8 w=1.08 l=1.08 ad=0.3132 as=0.3132 pd=2.74 ps=2.74
-xcb3u4 vss rb3 vss vss sky130_fd_pr__nfet_01v8 w=1.08 l=1.08 ad=0.3132 as=0.3132 pd=2.74 ps=2.74
-xcb3u5 vss rb3 vss vss sky130_fd_pr__nfet_01v8 w=1.08 l=1.08 ad=0.3132 as=0.3132 pd=2.74 ps=2.74
-xcb3u6 vss rb3 vss vss sky130_fd_pr__nfet_01v8 w=1.08 l=1.08 ad=0.3132 as=0.3132 pd=2.74 ps=2.74
-xcb3u7 vss rb3 vss vss sky130_fd_pr__nfet_01v8 w=1.08 l=1.08 ad=0.3132 as=0.3132 pd=2.74 ps=2.74
+xcb3u0 vss rb3 vss vss sky130_fd_pr__nfet_01v8 w=1.36 l=1.36 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
+xcb3u1 vss rb3 vss vss sky130_fd_pr__nfet_01v8 w=1.36 l=1.36 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
+xcb3u2 vss rb3 vss vss sky130_fd_pr__nfet_01v8 w=1.36 l=1.36 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
+xcb3u3 vss rb3 vss vss sky130_fd_pr__nfet_01v8 w=1.36 l=1.36 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
+xcb3u4 vss rb3 vss vss sky130_fd_pr__nfet_01v8 w=1.36 l=1.36 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
+xcb3u5 vss rb3 vss vss sky130_fd_pr__nfet_01v8 w=1.36 l=1.36 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
+xcb3u6 vss rb3 vss vss sky130_fd_pr__nfet_01v8 w=1.36 l=1.36 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
+xcb3u7 vss rb3 vss vss sky130_fd_pr__nfet_01v8 w=1.36 l=1.36 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
 
 .ends oneshot

@@ -209,15 +209,16 @@ A selected unit adds its own wiring less twice its coupling to the ramp, because
      - 0.8, 0.8, 0.0
      - -
 
-The ramp wiring sets most of code 0, so the base capacitor is now small, and every timing capacitor was resized on the extracted cell.
-Code 15 is held below the schematic's 950 ns, because slow_cold stretches the drawn code 15 by about 18% and the oneshot bench refuses a pulse that ends within 50 ns of the trigger's fall at 1.1 us.
+The ramp wiring sets most of code 0, so on the drawn cell the base capacitor must be small, and every timing capacitor was resized on the extracted cell as in the table below.
+These sizes are not in the schematic, because the converter and core_yield still simulate the one-shot schematic with its earlier sizes, so with the present schematic the drawn cell gives longer pulses. Both change together once the converter takes the drawn one-shot.
+Code 15 was held below the schematic's 950 ns, because slow_cold stretches the drawn code 15 by about 18% and the oneshot bench then refused a pulse that ended within 50 ns of its trigger's fall at 1.1 us (the trigger is now held 1.5 us).
 
 .. list-table:: Timing capacitors, w by l in um
    :header-rows: 1
 
    * - Capacitor
-     - Schematic before
-     - Now
+     - Schematic
+     - Found on the drawn cell
    * - base (code 0)
      - 3 by 3.06
      - 0.84 by 0.72
@@ -237,9 +238,9 @@ Code 15 is held below the schematic's 950 ns, because slow_cold stretches the dr
 Figures
 ~~~~~~~
 
-The extracted columns come from `signoff run layout/oneshot.toml -j 2` on this revision, which runs DRC, LVS, extraction and the benches oneshot and oneshot_recovery at tt, slow_cold and fast_hot, with the bias and switch_p schematics.
+The extracted columns come from `signoff run layout/oneshot.toml -j 2` with the capacitors of the table above in the schematic, which runs DRC, LVS, extraction and the benches oneshot and oneshot_recovery at tt, slow_cold and fast_hot, with the bias and switch_p schematics.
 One corner of one bench on the extracted cell is run with `signoff sim layout/oneshot.toml oneshot --corner tt`.
-The schematic columns are the code table of the schematic before resizing, as given in the One-shot document (Figures).
+The schematic columns are the code table of the present schematic, as given in the One-shot document (Figures).
 Codes 2 to 14 must step by 20 ns within 10% at tt, and code 0 must lie within 10% of 110 ns.
 
 .. list-table:: One-shot pulse, ns
