@@ -4,7 +4,7 @@ Mismatch
 Three short benches hold the blocks whose function rests on matched devices to the kit's mismatch models.
 Each one sets the kit's mismatch switch (``mc_mm_switch``) in the deck, and signoff gives sample N the seed N, so the samples of every run below are seeds 1 to 30.
 Every matched device is its own instance, because copies made with ``m`` share one draw.
-Every figure comes from the schematic view.
+Every figure comes from the schematic view, except the sampler's, which come from its drawn cell, extracted.
 
 Benches
 -------
@@ -19,15 +19,15 @@ Benches
    * - pulse_n_mismatch
      - pulse_n with the real bias and its next stages, clock through 1 kohm, on-time of the second cycle
      - ``tau_n_us``
-     - 27 s
+     - 9 s
    * - sampler_offset
      - sampler with qp and gate_up in the order and spacing that switch_p gives them, sw stepped away from storage 1 ns after qp falls, search logic inputs as load
      - ``offset_mv`` and ``offset_abs_mv``
-     - 22 s
+     - 32 s
    * - switch_p_powerup
      - switch_p with storage at 1.8 V, vctl ramped from 0 V over 10 us and then over 1 ms on the same sample, sampler as the load on gate_up
      - ``gate_min_v``, and ``lsb_peak_uv`` beside it
-     - 13 s
+     - 5 s
 
 The sampler offset is the step of sw against storage at which the bit turns from late to early.
 The bench first steps sw by 2 mV a cycle from -16 mV to +16 mV, then repeats the sweep in 0.2 mV steps over 2 mV each side of the transition, on the same sample, so the offset is resolved to 0.1 mV.
@@ -64,9 +64,9 @@ Results
    * - sampler offset (mV)
      - tt
      - 30
-     - -0.47
-     - 2.42
-     - 5.7 (seed 18)
+     - 2.03
+     - 2.89
+     - 7.3 (seed 11)
      - magnitude under 15, and mean ± 3 sigma within ±15
      - met
    * - pMOS gate during power-up (V)
@@ -80,9 +80,9 @@ Results
    * - ``lsb`` peak during power-up (uV)
      - tt
      - 30
-     - 3.15
-     - 0.85
-     - 5.58 (seed 13)
+     - 3.38
+     - 0.80
+     - 5.54 (seed 13)
      -
      -
    * - pMOS gate during power-up (V)
@@ -96,16 +96,16 @@ Results
    * - ``lsb`` peak during power-up (uV)
      - slow_cold
      - 30
-     - 10.31
-     - 3.09
-     - 17.13 (seed 13)
+     - 22.10
+     - 7.39
+     - 40.96 (seed 13)
      -
      -
 
 The pMOS gate sits at storage through both ramps in every sample, to the precision of the printout.
 The highest ``lsb`` of every sample comes on the 10 us ramp (below 1 uV on the 1 ms ramp), and even at slow_cold it is more than four orders of magnitude below the trip point of the driver that follows.
 
-The runs were:
+The figures come from the CI run on a clean clone under ``taskset -c 0,1`` (``bash .ci/run``), whose circuits are those of this revision, and the times a sample from the same run, two at a time. The same benches run alone with:
 
 .. code-block:: sh
 
@@ -113,7 +113,7 @@ The runs were:
    signoff sim signoff/steady_boost.toml sampler_offset --corner tt --samples 30 -j 2
    signoff sim signoff/steady_boost.toml switch_p_powerup --corner tt,slow_cold --samples 30 -j 1
 
-The sampler figures come from the run after each attenuator capacitor was split into four units for the drawn cell, with the mean ± 3 sigma at -7.74 mV and 6.79 mV. Before the split the same bench gave 0.63 ± 2.59 mV with a worst sample of 6.9 mV.
+The sampler figures come from its drawn cell with the low-vt latch of 2 by 0.5 um devices (mean ± 3 sigma from -6.63 to 10.68 mV). On the schematic, with the standard latch, the same bench gave -0.47 ± 2.42 mV with a worst sample of 5.7 mV, and the drawn cell with the standard latch 17 mV worst, which the note on the slow sampler latch in doc/failures/ describes.
 
 τN spread
 ---------
