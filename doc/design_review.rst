@@ -107,7 +107,7 @@ Each finding below was worked through by hand against the plan. The last column 
    * - S5
      - The 32-cycle converter took 31 to 68 minutes a corner, and CI took 44 to 49 minutes on 8 cores, so it would not land on 2 cores.
      - serious
-     - The converter runs 12 cycles and is judged over the last 6, the one-shot no longer needs widely spaced triggers, so core_yield takes about 75 s a sample, and the power-up benches start with the storage side at rest, which removes the inductor ring that the inconsistent start excited. The whole of CI used 174.5 processor-minutes and took 88 minutes under ``taskset -c 0,1``, so it lands on 2 cores, but it is not yet within 150 processor-minutes.
+     - The converter runs 12 cycles and is judged over the last 6, the one-shot no longer needs widely spaced triggers, so core_yield takes about 75 s a sample, and the power-up benches start with the storage side at rest, which removes the inductor ring that the inconsistent start excited. The whole of CI used 174.5 processor-minutes and took 88 minutes under ``taskset -c 0,1``, and 179.2 processor-minutes and 24 minutes on 8 cores after the falling-edge guard, so it lands on 2 cores, but it is not yet within 150 processor-minutes.
      - converter run times and CI times in the README
    * - S6
      - The one-shot width depends on how soon the previous trigger came and on the maximum time step, because the shared nbias sags under the 25-unit sink.

@@ -47,7 +47,7 @@ Converter bench, `signoff sim signoff/steady_boost.toml converter --corner CORNE
 | τN over 30 mismatch samples at tt | 13.87 ± 0.61 µs, 12.41 to 14.92 µs | every sample 12.33 to 15.07 µs | pulse_n_mismatch, 30 samples |
 | One-shot at tt, codes 0, 8 and 15 | 110.5, 482.6, 952.4 ns, monotonic, middle step 20.1 ns | monotonic | oneshot |
 | One-shot width shift over trigger spacing and step at tt, slow_cold, fast_hot | 0.20%, 0.20%, 0.23% | at most 0.5% (project row) | oneshot_recovery |
-| Dead-time taps at tt, sel 0 to 7, drawn cell | 2.12, 3.04, 3.55, 4.14, 4.65, 5.18, 8.00, 15.82 ns, rising at every corner | rising order | deadtime, and deadtime_taps in signoff/deadtime.toml |
+| Dead-time taps at tt, sel 0 to 7, drawn cell | 2.12, 3.04, 3.55, 4.14, 4.65, 5.18, 8.00, 15.82 ns, rising at every corner | rising order | deadtime bench (`signoff sim signoff/steady_boost.toml deadtime --corner tt`), and deadtime_taps in signoff/deadtime.toml |
 | Sampler bit, sw 5 mV above and below storage, drawn cell | 1 and 0 at every corner, done 39, 68 and 28 ns after the strobe at tt, slow_cold, fast_hot | 1 and 0 | sampler |
 | Sampler offset over 30 mismatch samples at tt, drawn cell | worst 7.3 mV, mean plus and minus three sigma -6.6 to 10.7 mV | under 15 mV | sampler_offset, 30 samples |
 | Timing-core yield at slow_cold, 1.25 V | 40 of 40 samples good | 38 of 40 | core_yield, 40 samples |
@@ -93,4 +93,11 @@ The model, the OpenROAD flow of the search logic and the datasheet are not built
 
 ## Run times
 
-Each converter run simulates 2.855 ms (14 whole cycles) on one thread with gear integration and the time-step guard. The three corner runs of the table above took 23.4 min (tt), 23.7 min (slow_cold) and 21.9 min (fast_hot) of wall time side by side on this 8-core machine, which was shared with other runs. One core_yield sample at slow_cold takes about 1.35 min (63 to 104 s over 40 samples run two at a time), and one power_up_slow run 21 to 25 min on the shared machine. Two CI runs on a clean clone (`bash .ci/run`, empty HOME, all three configurations) took 2797 s of wall time with 320 processor-minutes while other runs shared the 8-core machine, and 2219 s with 258 processor-minutes (256 user, 1.5 system) on the machine alone, at the final revision. On a machine of 2 cores it would need at least 129 minutes and would not land within 120; it was not run under `taskset -c 0,1`. Its verdicts were SIGNOFF PASS for deadtime and sampler and SIGNOFF OPEN for steady_boost, with every failed row listed in signoff/pending.
+Each converter run simulates 2.455 ms (12 whole cycles) on one thread with gear integration and the time-step guard. In the final CI run the three converter corners took 14.7 min each on average, one core_yield sample 82 s, one power_up_slow run 6.1 min and one oneshot bench run 5.8 min, each on one core of the 8-core machine.
+
+| CI run on a clean clone (`bash .ci/run`, empty HOME) | Revision | Wall time | Processor time |
+|---|---|---|---|
+| 8 cores | 3ca9e05 | 1413 s (23.6 min) | 179.2 min (178.0 user, 1.2 system) |
+| 2 cores, under `taskset -c 0,1` | 3800349 | 5289 s (88.2 min) | 174.5 min (173.5 user, 1.2 system) |
+
+Both fit the 120 minutes that CI has, but neither meets the aim of 150 processor-minutes, which stays open in signoff/pending. The 2-core run had the same circuits and benches as the final one except the falling-edge guard, the renewed planted fault and the oneshot bench's longer trigger. Its steady_boost verdict was SIGNOFF FAIL, because a search latch flipped at slow_cold after a falling clock edge and the planted fault's patch no longer applied, which the falling-edge guard and the renewed patch mend. The 8-core run gave SIGNOFF PASS for deadtime and sampler and SIGNOFF OPEN for steady_boost, with every failed row listed in signoff/pending.
