@@ -18,25 +18,25 @@ Every figure below comes from the oneshot bench on the schematic, run with ``sig
      - slow_cold
      - fast_hot
    * - Code 0 (ns)
-     - 109.6
-     - 128.7
-     - 84.6
+     - 110.5
+     - 128.8
+     - 86.5
    * - Code 1 (ns)
-     - 220.6
-     - 247.6
-     - 183.0
+     - 220.7
+     - 247.9
+     - 183.7
    * - Codes 2 to 14 (ns)
      - 361.8 to 602.4
-     - 400.3 to 657.2
-     - 308.5 to 525.0
+     - 400.4 to 657.3
+     - 308.8 to 525.3
    * - Code 15 (ns)
      - 952.4
-     - 995.2
+     - 995.8
      - 850.6
    * - Step from code 7 to code 8 (ns)
-     - 20.04
+     - 20.05
      - 21.40
-     - 17.97
+     - 18.02
    * - Monotonic over 16 codes
      - 1
      - 1
@@ -44,12 +44,13 @@ Every figure below comes from the oneshot bench on the schematic, run with ``sig
    * - Energy of a code 8 pulse (pJ)
      - 0.68
      - 0.55
-     - 0.96
+     - 0.94
    * - Leakage (nW)
      - 0.94
      - 0.09
      - 215
 
+These figures come from the CI run on a clean clone at the revision named in the README, with gear integration and the trigger held 1.5 us.
 Before the dummy was retimed and the holds were added, the same bench at tt gave 110.1, 220.0, 360.6 to 601.0 and 950.7 ns, a middle step of 20.02 ns, 0.72 pJ and 0.92 nW.
 The unit capacitors are 1.36 um square, against 1.375 um before, to keep the 20 ns step with the added hold loads.
 
