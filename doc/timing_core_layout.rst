@@ -156,8 +156,8 @@ The ratio of extracted to schematic taps is 1.0 to 1.08 at tt, 1.06 to 1.21 at s
 No single set of sizes brings that spread of about 27% inside the 10% window at all three corners, so the slow_cold taps and the two shortest fast_hot taps stay outside it.
 Closing them needs less routing on the delay nodes, such as stages whose devices share diffusion and join on li.
 
-The decision time from strobe to done is three to eight times the schematic's on the extracted sampler, from the routing on strobe (22 fF) and on the StrongARM's output nodes with its weak tail.
-It ends well inside the 400 ns before the bit is read, but it keeps the strobe on for up to 209 ns at slow_cold.
+With standard latch devices the decision time from strobe to done was three to eight times the schematic's on the extracted sampler (up to 209 ns at slow_cold), from the routing on strobe (22 fF) and on the StrongARM's output nodes with its weak tail, and both latch halves sat in weak inversion at 1.25 V and cold.
+The latch is now built of low-vt devices, and done follows the strobe by 39, 68 and 28 ns at tt, slow_cold and fast_hot on the drawn cell (sampler bench in the final CI run), with the bit and done latch nodes each carrying about 25 fF of hold capacitance.
 
 One-shot
 --------
