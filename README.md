@@ -21,7 +21,7 @@ Steady-Boost is a boost converter IP for thermoelectric harvesting on SKY130. It
 
 ## Results
 
-Every figure below comes from the final CI run on a clean clone (`bash .ci/run`) unless its row names another run. The drawn deadtime and sampler are simulated from their extracted netlists in every bench, and every other block from its schematic. No figure comes from a model, because the model is not built yet. The datasheet is not written yet, so this table is the reference for now.
+Every figure below comes from the CI run on a clean clone at 3ca9e05 (`bash .ci/run`, see Run times) unless its row names another run. The drawn deadtime and sampler are simulated from their extracted netlists in every bench, and every other block from its schematic. No figure comes from a model, because the model is not built yet. The datasheet is not written yet, so this table is the reference for now.
 
 ### Converter
 
