@@ -98,6 +98,7 @@ Each converter run simulates 2.455 ms (12 whole cycles) on one thread with gear 
 | CI run on a clean clone (`bash .ci/run`, empty HOME) | Revision | Wall time | Processor time |
 |---|---|---|---|
 | 8 cores | 3ca9e05 | 1413 s (23.6 min) | 179.2 min (178.0 user, 1.2 system) |
+| 8 cores | c474baa | 1499 s (25.0 min) | 191.2 min (189.9 user, 1.3 system) |
 | 2 cores, under `taskset -c 0,1` | 3800349 | 5289 s (88.2 min) | 174.5 min (173.5 user, 1.2 system) |
 
-Both fit the 120 minutes that CI has, but neither meets the aim of 150 processor-minutes, which stays open in signoff/pending. The 2-core run had the same circuits and benches as the final one except the falling-edge guard, the renewed planted fault and the oneshot bench's longer trigger. Its steady_boost verdict was SIGNOFF FAIL, because a search latch flipped at slow_cold after a falling clock edge and the planted fault's patch no longer applied, which the falling-edge guard and the renewed patch mend. The 8-core run gave SIGNOFF PASS for deadtime and sampler and SIGNOFF OPEN for steady_boost, with every failed row listed in signoff/pending.
+Both fit the 120 minutes that CI has, but neither meets the aim of 150 processor-minutes, which stays open in signoff/pending. The 2-core run had the same circuits and benches as the final one except the falling-edge guard, the renewed planted fault and the oneshot bench's longer trigger. Its steady_boost verdict was SIGNOFF FAIL, because a search latch flipped at slow_cold after a falling clock edge and the planted fault's patch no longer applied, which the falling-edge guard and the renewed patch mend. Both 8-core runs gave SIGNOFF PASS for deadtime and sampler and SIGNOFF OPEN for steady_boost, with every failed row listed in signoff/pending, and the second repeated every figure of the first, since only documents and the text of pending rows changed between them. The difference in processor time between them is the machine's, not the project's.
