@@ -28,21 +28,22 @@ pictures: layout
 
 deps:
 	python3 -c "import numpy, pytest" 2>/dev/null || python3 -m pip install -q numpy pytest
+	$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || $(PYTHON_EXE) -m pip install -q klayout
 
-converter: deps rtl
+converter: deps rtl layout
 	signoff sim $(CONFIG) converter --corner tt
 
 test: deps rtl
 	python3 -m pytest -q tests
 
-signoff: deps rtl
+signoff: deps rtl layout
 	signoff run $(CONFIG)
 
 # block benches at the crossings of the ranges, kept out of CI
 CROSSING_BENCHES := bias_startup pulse_n oneshot deadtime switch_n switch_p sampler search
 CROSSING_CORNERS := ss_cold,ff_hot_low,ff_passives_high,ss_passives_low
 
-crossings: deps rtl
+crossings: deps rtl layout
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 2 --out build/crossings
 
 clean:

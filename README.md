@@ -68,7 +68,7 @@ Two commands do all the set-up on a fresh machine, from the root of a clone:
 
 | Command | What it does |
 |---|---|
-| `make converter` | installs the Python packages, synthesises the search logic and runs the whole converter at the typical corner, printing its figures |
+| `make converter` | installs the Python packages (klayout among them), synthesises the search logic, draws the timing-core cells and runs the whole converter at the typical corner with the drawn deadtime and sampler, printing its figures |
 | `make test` | installs the Python packages, synthesises the search logic and runs the unit tests of the measurement code and the netlister |
 
 `make signoff` runs the whole sign-off of signoff/steady_boost.toml. `make layout` draws the dead-time delay, the sampler and the one-shot into build/layout/ with the Python named by PYTHON_EXE, which must have the klayout module, and `make pictures` renews their pictures in doc/. `signoff run layout/oneshot.toml` checks the drawn one-shot, which CI does not run yet. `make crossings` runs the block benches at the crossings of the ranges, which CI does not run. `.ci/run` installs what CI needs, runs `make test` and `make layout`, and then `signoff run` on every configuration in signoff/ (steady_boost, deadtime and sampler).
