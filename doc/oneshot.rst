@@ -50,7 +50,7 @@ Every figure below comes from the oneshot bench on the schematic, run with ``sig
      - 0.09
      - 215
 
-These figures come from the CI run on a clean clone at the revision named in the README, with gear integration and the trigger held 1.5 us.
+These figures come from the CI run on a clean clone at 3ca9e05 (schematic one-shot), with gear integration and the trigger held 1.5 us.
 Before the dummy was retimed and the holds were added, the same bench at tt gave 110.1, 220.0, 360.6 to 601.0 and 950.7 ns, a middle step of 20.02 ns, 0.72 pJ and 0.92 nW.
 The unit capacitors are 1.36 um square, against 1.375 um before, to keep the 20 ns step with the added hold loads.
 
@@ -59,6 +59,7 @@ Recovery
 
 The oneshot_recovery bench triggers codes 0, 8 and 15 three times: from the operating point, 1.5 us after the first trigger, and 200 us after the second. It runs once with a 1 ns maximum step over the first two pulses and once with a 20 ns maximum step over all three. Its figure (``width_shift_pct``) is, for each code, the spread of the five widths as a share of the shortest, and the largest of the three codes. The one_shot_recovery row allows at most 0.5%.
 
+The table comes from ``signoff sim signoff/steady_boost.toml oneshot_recovery --corner C`` on the schematic, and the CI runs at 3ca9e05 and later gave the same width_shift_pct (0.200, 0.198 and 0.230%).
 Both runs use gear integration with reltol 1e-4 and trtol 1. With the default trtol of 7 the 20 ns step shortened code 0 by 0.3%, and the bench gave 0.47% at tt.
 
 .. list-table::
@@ -94,7 +95,7 @@ Yield bench
 
 core_yield triggers the one-shot every 1.8 us from 56 us, after the tail of the bias start-up, and caps the step at 20 ns with the same integration options as the recovery bench. Trig stays high for 1.55 us, which covers the longest code 15 pulse of the mismatch samples (1.46 us). The run ends at 85 us.
 
-The run ``signoff sim signoff/steady_boost.toml core_yield --corner slow_cold --samples 40 -j 2`` (schematic) gave the results below. Its samples took 63 to 104 s each, two at a time on a shared 8-core machine, where the earlier bench with triggers 10 us apart and a 5 ns step took about 2.7 min.
+The run ``signoff sim signoff/steady_boost.toml core_yield --corner slow_cold --samples 40 -j 2`` (every block from its schematic, on the revision before the sampler was drawn into core_yield) gave the results below. In the CI runs at 3ca9e05 and later, with the drawn sampler extracted, core_yield again gave 40 of 40 good, at about 80 s a sample. Its samples took 63 to 104 s each, two at a time on a shared 8-core machine, where the earlier bench with triggers 10 us apart and a 5 ns step took about 2.7 min.
 
 .. list-table::
    :header-rows: 1
