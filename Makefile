@@ -18,6 +18,9 @@ build/rtl/search.json: rtl/search.sv rtl/synth.ys
 build/rtl/search.spice: build/rtl/search.json rtl/netlist.py
 	python3 rtl/netlist.py $< $(KIT_SPICE) $@
 
+benches/guard.inc: benches/guard.py
+	python3 $< > $@
+
 layout: build/layout/deadtime.gds build/layout/sampler.gds build/layout/oneshot.gds
 
 build/layout/%.gds: layout/timing_core.py circuits/%.spice
