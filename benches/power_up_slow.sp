@@ -9,6 +9,7 @@ vctl_source vctl_in 0 pwl(0 0 1m {vdd})
 
 .include power_up.inc
 
-* ready rises late on the ramp, so two clock edges after it need 1.26 ms
-.tran 1n 1.26m 0 1u uic
+* ready rises late on the ramp, and the first cycle at the full rail starts at the clock
+* edge of 1.05 ms, so the run stops before the falling edge at 1.15 ms
+.tran 1n 1.14m 0 1u uic
 .end

@@ -1,11 +1,11 @@
 Power-up with storage charged
 =============================
 
-The power_up bench ramps the control rail from 0 V to its corner value over 10 us while storage is at 1.8 V, the input capacitor at 60 mV and the clock running, and runs for 460 us, which covers the first two clock edges after ready. The power_up_slow bench does the same with a 1 ms ramp and runs for 1.26 ms.
+The power_up bench ramps the control rail from 0 V to its corner value over 10 us while storage is at 1.8 V, the input capacitor at 60 mV and the clock running, and runs for 140 us. That covers ready and the first switching cycle, which starts at the clock edge of 50 us and has ended by 66 us at every corner. The power_up_slow bench does the same with a 1 ms ramp and runs for 1.14 ms, through the cycle that starts at the clock edge of 1.05 ms, the first on the full rail. Both runs stop before the next falling clock edge.
 The bias raises ready, the one-shot stays re-armed only by a fresh trigger, and the level shifter of switch_p holds the pMOS off until the control rail is up.
 Both benches start with the storage side at rest: sw at the input voltage and the switch_p driver in the state that its power-on hold sets, because storage has been charged for long. From 0 V on those nodes the pMOS gate started low, switched the pMOS on at t = 0 and rang the inductor until the damper closed.
 
-.. list-table:: ``signoff sim signoff/steady_boost.toml power_up power_up_slow --corner tt,slow_cold,fast_hot``, deadtime and sampler extracted
+.. list-table:: ``signoff sim signoff/steady_boost.toml power_up power_up_slow --corner tt,slow_cold,fast_hot``, deadtime and sampler extracted, every other block from its schematic
    :header-rows: 1
 
    * - Ramp, corner
@@ -14,15 +14,15 @@ Both benches start with the storage side at rest: sw at the input voltage and th
      - ready after the ramp starts (us)
    * - 10 us, tt
      - 0.079
-     - 7.86
+     - 7.85
      - 13.7
    * - 10 us, slow_cold
      - 0.002
-     - 7.73
+     - 7.63
      - 19.7
    * - 10 us, fast_hot
      - 0.178
-     - 7.64
+     - 7.58
      - 11.3
    * - 1 ms, tt
      - 8.49
@@ -37,10 +37,42 @@ Both benches start with the storage side at rest: sw at the input voltage and th
      - 8.69
      - 513.6
 
-The largest current in each run is the peak of the first ordinary nMOS cycle after ready.
+The largest current on the 10 us ramp is the peak of its one switching cycle, and on the 1 ms ramp that of the first cycle on the full rail.
 The first qn pulse after ready must be as long as the others. A pulse cut short opens the pMOS at code 8 with almost no inductor current, which then reverses and draws storage into the input. An early build of the matched timer did this at slow_cold (1.3 us pulse, -7.5 mA, 16.8 mV lost), and the comparator tail of pulse_n is now held biased at all times to avoid it.
 Limits are 18 mV of storage and 10 mA.
 
 Both ramps meet both limits.
 While the converter waits for ready, the input capacitor charges from 60 mV towards the 120 mV of the open source with a time constant of about 2.1 ms, so it stands near 79 mV when the first cycle starts at slow_cold, and that cycle's peak is about a fifth above the running one.
-The storage lost on the slow ramp is not understood: on the present circuits it is 8.49 mV at tt and 5.30 mV at fast_hot, with the inductor current reversing to -5.1 and -3.8 mA in some cycle of those runs, against 0.10 mV at slow_cold, and earlier revisions gave between 0.3 and 17.8 mV. Its cause has not been found, so the margin of the storage row on this ramp is not to be relied on.
+The storage lost on the slow ramp comes from the phase of the clock at which ready rises.
+pulse_n enables its pulse from clk and ready together, so at tt and fast_hot, where ready rises while clk is high, the first pulse starts at ready on a control rail of about 0.9 V and 0.8 V.
+The one-shot is then much longer than at the full rail, the pMOS stays on past zero current, and the current reverses (-5.1 mA at tt and -3.8 mA at fast_hot).
+At slow_cold ready rises while clk is low and the first pulse waits for the next edge.
+The note on the first nMOS pulse started by ready, among the design failure notes, gives the run and the fix, which the circuits do not have yet.
+
+Run length
+----------
+
+The two benches first ran until 460 us and 1.26 ms, one and two clock periods beyond the cycles above, and gave the same storage loss at every corner.
+On the 10 us ramp the second cycle peaked slightly higher than the first (7.86, 7.73 and 7.64 mA at tt, slow_cold and fast_hot), so the current column now reads up to 0.1 mA lower. On the 1 ms ramp every figure is unchanged.
+A saved run of each bench at tt counted the accepted time points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part of the run
+     - 10 us ramp
+     - 1 ms ramp
+   * - Ramp until the first clock edge at 50 us
+     - 1000
+     - 4740
+   * - Each switching cycle
+     - 1340 to 1350
+     - 1435 to 1613
+   * - Each clock edge without switching
+     - 260 to 300
+     - 260 to 600
+   * - Whole run before, after
+     - 4953, 2462
+     - 13210, 12530
+
+On the 1 ms ramp the first 50 us, with the rail below 70 mV, take steps of about 10 ns, and the edges and cycles during the ramp are part of what the bench proves, so its run shortens by only one falling edge and one rising edge.
