@@ -46,13 +46,16 @@ xldp doneload done vlogic vlogic sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 a
 .csparam vdd={vdd}
 .csparam tstart={tstart}
 .csparam tcycle={tcycle}
-.tran 0.1n {tstop} 0 0.5n
+* the coarse sweep only places the fine one, so it takes steps of up to 2 ns. a wrong
+* coarse bit can only make the fine sweep miss or read unordered bits, which fails the sample
+.tran 0.1n {tstop} 0 2n
 
 .control
 let half = vdd/2
 
-* coarse sweep of 2 mV steps over 16 mV each side, then 0.2 mV steps about
-* the coarse transition on the same sample
+* coarse sweep of 2 mV steps over 16 mV each side, then 0.2 mV steps from 2 mV below
+* to 1.2 mV above the coarse transition on the same sample. the first cycle of a sweep
+* read early 0.5 mV below the transition in one sample, so the fine sweep starts 2 mV below
 let cycles = 17
 let first = -16m
 let step = 2m
@@ -133,7 +136,7 @@ while pass < 2
   else
     let first = offset - 2m
     let step = 0.2m
-    let cycles = 21
+    let cycles = 17
     let pass = pass + 1
   end
 end

@@ -30,7 +30,8 @@ Benches
      - 5 s
 
 The sampler offset is the step of sw against storage at which the bit turns from late to early.
-The bench first steps sw by 2 mV a cycle from -16 mV to +16 mV, then repeats the sweep in 0.2 mV steps over 2 mV each side of the transition, on the same sample, so the offset is resolved to 0.1 mV.
+The bench first steps sw by 2 mV a cycle from -16 mV to +16 mV, then sweeps again in 0.2 mV steps from 2 mV below to 1.2 mV above the transition, on the same sample, so the offset is resolved to 0.1 mV.
+The coarse sweep takes time steps of up to 2 ns and the fine sweep of up to 0.5 ns, because the coarse sweep only places the fine one.
 Qp is 150 ns long, near the shortest one-shot code, so the 300 ns cycles keep each sample short.
 A sample whose bits are not ordered, or whose fine sweep misses the coarse transition, prints an error and fails.
 An offset beyond the coarse sweep is printed as its bound (16.5 mV), which fails the row.
