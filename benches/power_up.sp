@@ -9,7 +9,7 @@ vctl_source vctl_in 0 pwl(0 0 10u {vdd})
 
 .include power_up.inc
 
-* the first clock edge after ready is at 50 us, and its switching has ended by 66 us
-* at every corner, so the run stops before the falling edge at 150 us
+* the first clock edge after ready is at 50 us and its switching ends about 15 us later,
+* so the run stops before the falling edge at 150 us
 .tran 1n 140u 0 1u uic
 .end

@@ -1,7 +1,7 @@
 Power-up with storage charged
 =============================
 
-The power_up bench ramps the control rail from 0 V to its corner value over 10 us while storage is at 1.8 V, the input capacitor at 60 mV and the clock running, and runs for 140 us. That covers ready and the first switching cycle, which starts at the clock edge of 50 us and has ended by 66 us at every corner. The power_up_slow bench does the same with a 1 ms ramp and runs for 1.14 ms, through the cycle that starts at the clock edge of 1.05 ms, the first on the full rail. Both runs stop before the next falling clock edge.
+The power_up bench ramps the control rail from 0 V to its corner value over 10 us while storage is at 1.8 V, the input capacitor at 60 mV and the clock running, and runs for 140 us. That covers ready and the first switching cycle, which starts at the clock edge of 50 us and ends about 15 us later. The power_up_slow bench does the same with a 1 ms ramp and runs for 1.14 ms, through the cycle that starts at the clock edge of 1.05 ms, the first on the full rail. Both runs stop before the next falling clock edge.
 The bias raises ready, the one-shot stays re-armed only by a fresh trigger, and the level shifter of switch_p holds the pMOS off until the control rail is up.
 Both benches start with the storage side at rest: sw at the input voltage and the switch_p driver in the state that its power-on hold sets, because storage has been charged for long. From 0 V on those nodes the pMOS gate started low, switched the pMOS on at t = 0 and rang the inductor until the damper closed.
 
