@@ -4,22 +4,24 @@ Timing core yield: one-shot over all codes and sampler offset
 .csparam vstore={vstore}
 .param mc_mm_switch=1
 
-* rails; the bias starts from the ramp
-vctl_source vctl 0 pwl(0 0 10u {vdd})
+* rails and bias
+* the run starts from the operating point with the rail up, because the start-up from a
+* cold rail has its own bench. the bias supply is metered, so a sample whose core sits
+* in its off state fails instead of passing on a dead bias
+vctl_source vctl 0 {vdd}
 vstctl_source vst_ctl 0 {vstore}
-xbias nbias pbias vcm ready vctl 0 bias
+vm_bias vctl vctl_bias 0
+xbias nbias pbias vcm ready vctl_bias 0 bias
 
-* one-shot: a trigger every 1.8 us from 56 us, the code one step higher each time
-* the sequence waits for the tail of the bias start-up, which still moves nbias by
-* about 2% of the ramp current between 40 and 50 us at slow_cold.
+* one-shot: a trigger every 1.8 us from 0.5 us, the code one step higher each time
 * trig stays high for 1.55 us because slow samples reach 1.3 us at code 15, and the
 * code moves 100 ns after trig falls, while the ramp is precharged
-vtrig trig_in 0 pulse(0 {vdd} 56u 2n 2n 1.55u 1.8u)
+vtrig trig_in 0 pulse(0 {vdd} 0.5u 2n 2n 1.55u 1.8u)
 rtrig trig_in trig 1k
-vcode0 code0_in 0 pulse(0 {vdd} 57.65u 2n 2n 1.8u 3.6u)
-vcode1 code1_in 0 pulse(0 {vdd} 59.45u 2n 2n 3.6u 7.2u)
-vcode2 code2_in 0 pulse(0 {vdd} 63.05u 2n 2n 7.2u 14.4u)
-vcode3 code3_in 0 pulse(0 {vdd} 70.25u 2n 2n 14.4u 28.8u)
+vcode0 code0_in 0 pulse(0 {vdd} 2.15u 2n 2n 1.8u 3.6u)
+vcode1 code1_in 0 pulse(0 {vdd} 3.95u 2n 2n 3.6u 7.2u)
+vcode2 code2_in 0 pulse(0 {vdd} 7.55u 2n 2n 7.2u 14.4u)
+vcode3 code3_in 0 pulse(0 {vdd} 14.75u 2n 2n 14.4u 28.8u)
 rcode0 code0_in code0 1k
 rcode1 code1_in code1 1k
 rcode2 code2_in code2 1k
@@ -29,23 +31,37 @@ xshot trig ready 0 code0 code1 code2 code3 nbias pbias qp vctl 0 oneshot
 cqp qp 0 30f
 
 * sampler: reset while qp_s is high, sw then steps by delta about vst, strobe after gate_up
-vqp qps_in 0 pulse(0 {vdd} 40u 2n 2n 0.48u 2.5u)
+* the run starts inside the first reset, so the operating point holds both attenuators
+* at vcm as every reset leaves them. the sampler shares only the bias with the one-shot,
+* so the two sequences run side by side, and it rests with gate_up high after its
+* seventh cycle
+vqp qps_in 0 pwl(
++ 0 {vdd} 0.482u {vdd} 0.484u 0
++ 2.500u 0 2.502u {vdd} 2.982u {vdd} 2.984u 0
++ 5.000u 0 5.002u {vdd} 5.482u {vdd} 5.484u 0
++ 7.500u 0 7.502u {vdd} 7.982u {vdd} 7.984u 0
++ 10.000u 0 10.002u {vdd} 10.482u {vdd} 10.484u 0
++ 12.500u 0 12.502u {vdd} 12.982u {vdd} 12.984u 0
++ 15.000u 0 15.002u {vdd} 15.482u {vdd} 15.484u 0 )
 rqp qps_in qp_s 1k
-vgate gate_in 0 pulse({vdd} 0 40.005u 2n 2n 0.48u 2.5u)
+vgate gate_in 0 pwl(
++ 0 0 0.487u 0 0.489u {vdd}
++ 2.505u {vdd} 2.507u 0 2.987u 0 2.989u {vdd}
++ 5.005u {vdd} 5.007u 0 5.487u 0 5.489u {vdd}
++ 7.505u {vdd} 7.507u 0 7.987u 0 7.989u {vdd}
++ 10.005u {vdd} 10.007u 0 10.487u 0 10.489u {vdd}
++ 12.505u {vdd} 12.507u 0 12.987u 0 12.989u {vdd}
++ 15.005u {vdd} 15.007u 0 15.487u 0 15.489u {vdd} )
 rgate gate_in gate_up 1k
 vdelta delta 0 pwl(
-+ 0 0 40.481u 0 40.483u -15m 42.000u -15m
-+ 42.002u 0 42.981u 0 42.983u -12m 44.500u -12m
-+ 44.502u 0 45.481u 0 45.483u -9m 47.000u -9m
-+ 47.002u 0 47.981u 0 47.983u -6m 49.500u -6m
-+ 49.502u 0 50.481u 0 50.483u -3m 52.000u -3m
-+ 52.002u 0 52.981u 0 52.983u 0m 54.500u 0m
-+ 54.502u 0 55.481u 0 55.483u 3m 57.000u 3m
-+ 57.002u 0 57.981u 0 57.983u 6m 59.500u 6m
-+ 59.502u 0 60.481u 0 60.483u 9m 62.000u 9m
-+ 62.002u 0 62.981u 0 62.983u 12m 64.500u 12m
-+ 64.502u 0 65.481u 0 65.483u 15m 67.000u 15m
-+ 67.002u 0 )
++ 0 0 0.481u 0 0.483u -15m 2.000u -15m
++ 2.002u 0 2.981u 0 2.983u -10m 4.500u -10m
++ 4.502u 0 5.481u 0 5.483u -5m 7.000u -5m
++ 7.002u 0 7.981u 0 7.983u 0m 9.500u 0m
++ 9.502u 0 10.481u 0 10.483u 5m 12.000u 5m
++ 12.002u 0 12.981u 0 12.983u 10m 14.500u 10m
++ 14.502u 0 15.481u 0 15.483u 15m 17.000u 15m
++ 17.002u 0 )
 bsw sw_in 0 v = {vstore} + v(delta)
 rsw sw_in sw 100
 csw sw 0 15p
@@ -53,16 +69,33 @@ xsamp sw vst_ctl qp_s gate_up vcm early done vctl 0 sampler
 * next stage: the search logic's early input
 cearly early 0 5f
 
-.save v(qp) v(early) v(trig)
-* trtol 1 keeps the one-shot within 0.2% of its width at a 1 ns step, where the
-* default of 7 let a 20 ns step shorten code 0 by 0.3%
-.option trtol=1
-.tran 1n 85u 0 20n uic
+.save v(qp) v(early) v(trig) v(ready) i(vm_bias)
+* the default truncation tolerance is kept, because the yield needs only the order of
+* the widths. trtol 1 moved them by at most 0.31%, and the smallest step by at most
+* 0.54 ns, for 1.7 times the time points
+.tran 1n 29.1u 0 20n
 
 .control
 run
-let width = vector(16)
 let valid = 1
+
+* bias in its working state
+* the core draws about 40 nA at slow_cold in its working state and picoamps in its off
+* state. the supply current is averaged, because the trigger edges couple into the
+* bias decoupling and swing it by a microamp for a few nanoseconds
+let ibias = -1
+let ready_min = -1
+meas tran ibias avg i(vm_bias)
+meas tran ready_min min v(ready)
+if ibias > 10n and ready_min > $&vdd/2
+  let ibias_na = ibias*1e9
+  echo "bias_na = $&ibias_na"
+else
+  let valid = 0
+  echo "error: bias not in its working state (supply current $&ibias A, ready $&ready_min V)"
+end
+
+let width = vector(16)
 let k = 0
 while k < 16
   let n = k + 1
@@ -91,12 +124,12 @@ while k < 16
 end
 
 * bit of each sampler cycle, read 2.3 us after its reset starts
-let bits = vector(11)
+let bits = vector(7)
 let offset_mv = 99
 let ordered = 1
 let k = 0
-while k < 11
-  let t = 40u + k*2.5u + 2.3u
+while k < 7
+  let t = k*2.5u + 2.3u
   let b = -1
   meas tran b find v(early) at=$&t
   if b < 0
@@ -108,12 +141,12 @@ while k < 11
       let ordered = 0
     end
     if bits[k] > bits[k-1]
-      let offset_mv = -15 + (k - 0.5)*3
+      let offset_mv = -15 + (k - 0.5)*5
     end
   end
   let k = k + 1
 end
-let offset_ok = ordered * (bits[0] eq 0) * (bits[10] eq 1)
+let offset_ok = ordered * (bits[0] eq 0) * (bits[6] eq 1)
 
 if valid > 0
   let k = 0

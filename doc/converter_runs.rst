@@ -5,7 +5,7 @@ The converter bench runs the whole circuit on transistors for 12 cycles from cod
 Its figures are taken over the last 6 cycles, which always lie after settling, because settling is counted as the first cycle from which the code stays in the band of those 6 cycles.
 The drawn deadtime and sampler are simulated from their extracted netlists.
 Every run is one thread with gear integration and reltol 1e-4, set once for every simulation in the [spice] options of the configuration, and the board network carries the time-step guard described in the note on latch flips in doc/failures/.
-The pulse_n, pulse_n_mismatch, oneshot_recovery and core_yield benches also set trtol 1, which resolves the few-nanosecond edges and steps that they measure.
+The pulse_n, pulse_n_mismatch and oneshot_recovery benches also set trtol 1, which resolves the few-nanosecond edges and steps that they measure. core_yield keeps the default, because it judges only the order of the one-shot widths.
 
 Integration check
 -----------------

@@ -146,3 +146,76 @@ The threshold follows that current, while the head start is a fixed charge, so i
 The two parts are partly correlated, which leaves 0.61 us in all.
 Larger devices in the timer cannot reduce this part, which needs a better matched bias core or a head start drawn from the unit current.
 The lowest sample lies 0.08 us inside the window.
+
+Timing-core yield
+-----------------
+
+core_yield holds the timing core to its yield row at slow_cold (ss, 1.25 V, -20 C, resistors and capacitors high) over seeds 1 to 40.
+A sample is good when the one-shot rises with every one of its 16 codes and the sampler reads late with sw 15 mV below storage and early 15 mV above, with its bits in order over the cycles between.
+The bias and the one-shot come from their schematics and the sampler from its drawn cell, extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Sequence
+     - Figures
+   * - Bias
+     - operating point with the control rail up, supply current metered
+     - ``bias_na``, the average supply current
+   * - One-shot
+     - a trigger every 1.8 us from 0.5 us, 1.55 us long, the code one step higher 100 ns after each trigger falls
+     - ``tau_code0`` to ``tau_code15``, ``min_step_ns``, ``monotonic``
+   * - Sampler
+     - seven cycles of 2.5 us from 0 us, reset for 0.48 us, sw stepped 1 ns before the reset ends by -15 to +15 mV in 5 mV steps and back 1.5 us later, bit read 2.3 us into each cycle
+     - ``offset_mv``, the middle of the step at which the bit turns, ``offset_ok`` and ``good``
+
+The start-up from a cold rail has its own bench (bias_startup), so the run starts from the operating point.
+A sample whose bias is not in its working state prints an error and fails, which needs an average supply current above 10 nA and ready high throughout.
+The current decides, because ready stays high from the operating point even with the core off.
+Seed 1 started in the off state (``.ic`` of 0 V on nbias and 1.25 V on pbias) drew 28 pA, kept ready at 1.24 V, and failed.
+Over the 40 samples below the core drew 35.2 to 52.5 nA.
+The run begins inside the first sampler reset, so the operating point holds both attenuators at vcm, as every reset leaves them.
+The one-shot and the sampler share only the bias, so the two sequences run side by side and the run ends at 29.1 us.
+The step is capped at 20 ns with the default truncation tolerance, because the row needs only the order of the widths.
+The same bench with trtol 1 gave every width of the 40 samples up to 0.31% longer, every smallest step within 0.54 ns, the same offsets and 40 good samples, for 1.7 times the time points (12136 against 6962 at seed 1).
+
+.. list-table:: ``signoff sim signoff/steady_boost.toml core_yield --corner slow_cold --samples 40``, sampler extracted, every other block from its schematic
+   :header-rows: 1
+
+   * - Figure
+     - Present bench
+     - Earlier bench
+   * - Good samples
+     - 40
+     - 40
+   * - Monotonic over 16 codes
+     - 40
+     - 40
+   * - Smallest step between codes (ns)
+     - 8.16 to 28.81
+     - 8.11 to 29.08
+   * - Code 0 and code 15 (ns)
+     - 99.0 to 180.1 and 733.8 to 1454.6
+     - 99.4 to 179.7 and 733.9 to 1461.5
+   * - Sampler offset (mV)
+     - -12.5 to 7.5, in 5 mV steps
+     - -7.5 to 7.5, in 3 mV steps
+   * - Processor time of the run, two samples at a time on a shared machine
+     - 840 s
+     - 2502 s, one sample at a time
+
+The earlier bench ramped the control rail over 10 us from 0 V, waited 40 us for the bias, ran 11 sampler cycles in 3 mV steps from 40 us and the one-shot from 56 us, ended at 85 us and set trtol 1.
+Its start-up took a tenth of its time points (seed 1), and its sampler went on through seven more reset cycles after the last judged one.
+
+Every width of the present bench lies within -0.74% and +0.34% of the earlier one, sample by sample, and every smallest step within -1.36 and +0.47 ns.
+With trtol 1 in both, the widths lie within -0.66% and +0.58%, and the smallest steps within -1.01 and +0.46 ns, because nbias still settled from the start-up in the earlier bench, as One-shot timing, section Yield bench, describes.
+
+The offsets of the two benches agree within their steps in 31 of the 40 samples and meet at a common step edge in 6 more.
+In the other 3 (seeds 10, 31 and 32) the present bench reads lower, by 1 to 3 mV beyond the steps.
+The cause is the common level.
+In the earlier bench the first reset met attenuators that the ramp had left at 0.63 V, which drew vcm down from 0.966 V to 0.825 V, and vcm then recovered by about 5 mV a cycle, to 0.889 V at the last one (seed 1, the earlier deck with vcm and the attenuators saved).
+The present bench runs every cycle at the settled vcm (0.968 V at seed 1), as the converter's resets meet it 200 us apart.
+Started with vcm at 0.83 V, the present bench gave -7.5 mV at seed 31 and -2.5 mV at seed 10, in the ranges of the earlier bench, against -12.5 and -7.5 mV at the settled vcm.
+Seed 31, whose offset lies between -15 and -10 mV, is then the closest to the limit.
+The sampler_offset bench, at tt, takes vcm from a 0.8 V source, so this dependence on the common level is not in its figures.

@@ -93,9 +93,9 @@ The same bench gave 4.12% at tt with the dummy driven from enb, and 1.55% at fas
 Yield bench
 -----------
 
-core_yield triggers the one-shot every 1.8 us from 56 us, after the tail of the bias start-up, and caps the step at 20 ns with the same integration options as the recovery bench. Trig stays high for 1.55 us, which covers the longest code 15 pulse of the mismatch samples (1.46 us). The run ends at 85 us.
+core_yield triggers the one-shot every 1.8 us from 0.5 us after an operating point with the control rail up, and caps the step at 20 ns. Trig stays high for 1.55 us, which covers the longest code 15 pulse of the mismatch samples (1.46 us). The present bench and its results are described in Mismatch, section Timing-core yield.
 
-The run ``signoff sim signoff/steady_boost.toml core_yield --corner slow_cold --samples 40 -j 2`` (every block from its schematic, on the revision before the sampler was drawn into core_yield) gave the results below. In the CI runs at 3ca9e05 and later, with the drawn sampler extracted, core_yield again gave 40 of 40 good, at about 80 s a sample. Its samples took 63 to 104 s each, two at a time on a shared 8-core machine, where the earlier bench with triggers 10 us apart and a 5 ns step took about 2.7 min.
+An earlier form of the bench triggered the one-shot from 56 us, after the tail of the bias start-up, with trtol 1 as in the recovery bench, and ended at 85 us. The run ``signoff sim signoff/steady_boost.toml core_yield --corner slow_cold --samples 40 -j 2`` of that form (every block from its schematic, on the revision before the sampler was drawn into core_yield) gave the results below. In the CI runs at 3ca9e05 and later, with the drawn sampler extracted, core_yield again gave 40 of 40 good, at about 80 s a sample. Its samples took 63 to 104 s each, two at a time on a shared 8-core machine, where the earlier bench with triggers 10 us apart and a 5 ns step took about 2.7 min.
 
 .. list-table::
    :header-rows: 1
