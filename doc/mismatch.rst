@@ -23,7 +23,7 @@ Benches
    * - sampler_offset
      - sampler with qp and gate_up in the order and spacing that switch_p gives them, sw stepped away from storage 1 ns after qp falls, search logic inputs as load
      - ``offset_mv`` and ``offset_abs_mv``
-     - 32 s
+     - 20 s
    * - switch_p_powerup
      - switch_p with storage at 1.8 V, vctl ramped from 0 V over 10 us and then over 1 ms on the same sample, sampler as the load on gate_up
      - ``gate_min_v``, and ``lsb_peak_uv`` beside it
@@ -32,6 +32,8 @@ Benches
 The sampler offset is the step of sw against storage at which the bit turns from late to early.
 The bench first steps sw by 2 mV a cycle from -16 mV to +16 mV, then sweeps again in 0.2 mV steps from 2 mV below to 1.2 mV above the transition, on the same sample, so the offset is resolved to 0.1 mV.
 The coarse sweep takes time steps of up to 2 ns and the fine sweep of up to 0.5 ns, because the coarse sweep only places the fine one.
+The first cycle of a sweep can read early close to the transition (0.5 mV below it at seed 19, in a trial fine sweep that started 1.2 mV below), so the fine sweep starts 2 mV below.
+With the earlier sweeps (both at 0.5 ns, the fine one over 2 mV each side) every one of the 30 offsets, and so the mean and three sigma, came out the same. The 30 samples took 539 s of processor time against 813 s, one at a time on a shared machine, and seed 1 took 20.0 s against 25.9 s with the two decks side by side on one core each.
 Qp is 150 ns long, near the shortest one-shot code, so the 300 ns cycles keep each sample short.
 A sample whose bits are not ordered, or whose fine sweep misses the coarse transition, prints an error and fails.
 An offset beyond the coarse sweep is printed as its bound (16.5 mV), which fails the row.
@@ -106,7 +108,7 @@ Results
 The pMOS gate sits at storage through both ramps in every sample, to the precision of the printout.
 The highest ``lsb`` of every sample comes on the 10 us ramp (below 1 uV on the 1 ms ramp), and even at slow_cold it is more than four orders of magnitude below the trip point of the driver that follows.
 
-The figures come from the CI run on a clean clone under ``taskset -c 0,1`` (``bash .ci/run``), whose circuits are those of this revision, and the times a sample from the same run, two at a time. The same benches run alone with:
+The figures come from the CI run on a clean clone under ``taskset -c 0,1`` (``bash .ci/run``), whose circuits are those of this revision, and the times a sample from the same run, two at a time, except that of sampler_offset, which is seed 1 of the present sweep alone on one core. The same benches run alone with:
 
 .. code-block:: sh
 
@@ -201,12 +203,13 @@ The same bench with trtol 1 gave every width of the 40 samples up to 0.31% longe
    * - Sampler offset (mV)
      - -12.5 to 7.5, in 5 mV steps
      - -7.5 to 7.5, in 3 mV steps
-   * - Processor time of the run, two samples at a time on a shared machine
-     - 840 s
+   * - Processor time of the run on a shared machine
+     - 840 s, two samples at a time
      - 2502 s, one sample at a time
 
 The earlier bench ramped the control rail over 10 us from 0 V, waited 40 us for the bias, ran 11 sampler cycles in 3 mV steps from 40 us and the one-shot from 56 us, ended at 85 us and set trtol 1.
 Its start-up took a tenth of its time points (seed 1), and its sampler went on through seven more reset cycles after the last judged one.
+Alone on one core (``/usr/bin/time`` of two samples, ``-j 1``) a sample takes 24.7 s against 75.0 s, and seed 1 run as a plain deck 26.6 s against 73.9 s.
 
 Every width of the present bench lies within -0.74% and +0.34% of the earlier one, sample by sample, and every smallest step within -1.36 and +0.47 ns.
 With trtol 1 in both, the widths lie within -0.66% and +0.58%, and the smallest steps within -1.01 and +0.46 ns, because nbias still settled from the start-up in the earlier bench, as One-shot timing, section Yield bench, describes.
