@@ -173,8 +173,8 @@ The ramp takes the channel track nearest the devices and the next track is left 
 The unit nets take the tracks after the empty one.
 Switch and hold copies are drawn exactly as the schematic's m, and only the sink, its dummy and the decoupling are split, into fingers of at most 5 um.
 
-The drawn cell is 218 by 31 um (6325 um2 in the signoff figure), and its extracted netlist has about 770 lines.
-The extracted wiring of the timing nets is given below (`signoff extract layout/oneshot.toml oneshot`).
+The drawn cell is 212 by 32 um (6768 um2 in the signoff figure), and its extracted netlist has about 770 lines.
+The extracted wiring of the timing nets is given below (`signoff extract signoff/oneshot.toml oneshot`).
 A selected unit adds its own wiring less twice its coupling to the ramp, because that coupling loads the ramp while the unit is held at vss and vanishes once the unit is switched onto it.
 
 .. list-table:: Extracted wiring, fF
@@ -209,121 +209,91 @@ A selected unit adds its own wiring less twice its coupling to the ramp, because
      - 0.8, 0.8, 0.0
      - -
 
-The ramp wiring sets most of code 0, so on the drawn cell the base capacitor must be small, and every timing capacitor was resized on the extracted cell as in the table below.
-These sizes are not in the schematic, because the converter and core_yield still simulate the one-shot schematic with its earlier sizes, so with the present schematic the drawn cell gives longer pulses. Both change together once the converter takes the drawn one-shot.
-Code 15 was held below the schematic's 950 ns, because slow_cold stretches the drawn code 15 by about 18% and the oneshot bench then refused a pulse that ended within 50 ns of its trigger's fall at 1.1 us (the trigger is now held 1.5 us).
+The drawn cell carries the schematic's sizes, so its wiring makes every pulse longer than the schematic's.
+signoff/oneshot.toml judges the drawn cell alone with DRC, LVS, extraction and the row one_shot_monotonic on the oneshot_table bench, which steps one one-shot through the 16 codes in a single transient.
+In that bench nbias comes from a diode of the bias unit size fed with 19.14 nA, which makes 20 nA at tt, and qp drives kit copies of the switch_p input and of the sampler's qp inverters.
+`signoff run signoff/oneshot.toml -j 3` gives SIGNOFF PASS, with the extracted pulses below (oneshot_table, extracted, fixed bias current at every corner).
+
+.. list-table:: One-shot pulse of the drawn cell, ns
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Code 0
+     - 220.7
+     - 240.7
+     - 185.1
+   * - Code 1
+     - 365.3
+     - 374.3
+     - 330.2
+   * - Codes 2 to 14
+     - 548.4 to 889.8
+     - 543.8 to 864.7
+     - 514.4 to 861.6
+   * - Steps, codes 2 to 14
+     - 27.4 to 31.0
+     - 25.8 to 29.3
+     - 28.0 to 31.4
+   * - Code 15
+     - 1341.3
+     - 1288.3
+     - 1321.2
+   * - Monotonic
+     - 1
+     - 1
+     - 1
+
+The same bench on the schematic gives 110.7, 481.2 and 949.4 ns for codes 0, 8 and 15 at tt (`signoff sim signoff/steady_boost.toml oneshot_table --corner tt`), so the drawn pulses are about 50% longer at code 8 and twice as long at code 0.
+The converter and core_yield therefore still simulate the one-shot schematic, and signoff/steady_boost.toml gives the one-shot no layout key.
+
+Resizing on the drawn cell
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two resized versions of the drawn one-shot were built and run, and neither is in the tree.
+Both carried the sizes found on the extracted cell in the schematic as well, as LVS needs, and the schematic with those sizes alone gives much shorter pulses (code 8 at 291 ns at tt), so neither could be adopted without the converter taking the extracted cell.
 
 .. list-table:: Timing capacitors, w by l in um
    :header-rows: 1
 
    * - Capacitor
      - Schematic
-     - Found on the drawn cell
+     - First resizing
+     - Second resizing
    * - base (code 0)
      - 3 by 3.06
      - 0.84 by 0.72
+     - 0.42 by 0.5
    * - from code 1
      - 3 by 2.93
+     - 3 by 2.25
      - 3 by 2.25
    * - from code 2
      - 3 by 4.04
      - 3 by 3.09
+     - 3 by 3.09
    * - code 15 only
      - 5 by 7.12
      - 5 by 4.05
+     - 5 by 5.25
    * - binary unit
      - 1.36 by 1.36
      - 1.08 by 1.08
+     - 1.08 by 1.08
 
-Figures
-~~~~~~~
+The first resizing kept the bank of mirrored pairs above.
+At tt its codes 2 to 14 ran from 362.7 to 610.9 ns, but the steps that switch bit 2 in were 22.93 and 22.61 ns against 20 ns within 10%, because a bit's net ran one track across its units, about (k - 1) pitches plus one slice long for k units, so a lone unit carried less wiring than a unit of bit 3.
+Its one_shot_recovery figure was 0.529, 0.449 and 0.718% at tt, slow_cold and fast_hot against 0.5% (oneshot and oneshot_recovery benches with the bias and switch_p schematics, extracted).
 
-The extracted columns come from `signoff run layout/oneshot.toml -j 2` with the capacitors of the table above in the schematic, which runs DRC, LVS, extraction and the benches oneshot and oneshot_recovery at tt, slow_cold and fast_hot, with the bias and switch_p schematics.
-One corner of one bench on the extracted cell is run with `signoff sim layout/oneshot.toml oneshot --corner tt`.
-The schematic columns are the code table of the present schematic, as given in the One-shot document (Figures).
-Codes 2 to 14 must step by 20 ns within 10% at tt, and code 0 must lie within 10% of 110 ns.
+The second resizing gave every binary unit a net of its own with its own switch pair and hold, on a short track over its own pins, so every unit net carried 3.30 to 3.34 fF.
+It also decoded the ramp kill and the regenerative pull-down in small gates that reach the ramp through one nMOS each, because the series stacks on the ramp left floating nodes that the next ramp shared charge with, and it delayed the precharge until the sink switch had opened, because the early precharge charged sinkd and kicked nbias by 7.6 mV.
+The dummy became 18 um, because on the drawn cell the 20 um dummy overshot at expiry.
+On its extracted cell every one-shot row held.
+Codes 2 to 14 stepped by 19.30 to 20.31 ns at tt and code 0 was 111.2 ns (oneshot_table), the bench with the real bias gave 19.60 to 20.03 ns steps at tt, and one_shot_recovery read 0.272, 0.246 and 0.333%.
+With it the converter missed at two corners, though (Drawn one-shot too long for the converter at slow_cold, in the design failure notes).
+The drawn pulses spread by +24% at slow_cold and -23% at fast_hot about tt from code 2 upwards (bench with the real bias), against about +11% and -15% for the schematic, because the wiring follows the capacitance corner and takes away the gate capacitors' compensation of the bias current.
+At slow_cold the converter settled on codes 1 and 2 with a residual of 30.3% in an 18-cycle run, and at fast_hot the sampler bit changed once outside the strobe at code 13.
 
-.. list-table:: One-shot pulse, ns
-   :header-rows: 1
-
-   * - Figure
-     - tt schematic
-     - tt extracted
-     - slow_cold schematic
-     - slow_cold extracted
-     - fast_hot schematic
-     - fast_hot extracted
-   * - Code 0
-     - 109.6
-     - 108.8
-     - 128.7
-     - 164.9
-     - 84.6
-     - 60.3
-   * - Code 1
-     - 220.6
-     - 220.7
-     - 247.6
-     - 290.4
-     - 183.0
-     - 151.5
-   * - Codes 2 to 14
-     - 361.8 to 602.4
-     - 362.7 to 610.9
-     - 400.3 to 657.2
-     - 449.9 to 736.3
-     - 308.5 to 525.0
-     - 266.4 to 467.9
-   * - Steps, codes 2 to 14
-     - -
-     - 19.80 to 22.93
-     - -
-     - 22.80 to 26.67
-     - -
-     - 16.04 to 18.41
-   * - Step from code 7 to code 8
-     - 20.04
-     - 19.80
-     - 21.40
-     - 22.80
-     - 17.97
-     - 16.04
-   * - Code 15
-     - 952.4
-     - 881.3
-     - 995.2
-     - 1043.4
-     - 850.6
-     - 687.2
-   * - Monotonic
-     - 1
-     - 1
-     - 1
-     - 1
-     - 1
-     - 1
-
-The steps that switch bit 2 in (codes 3 to 4 and 11 to 12) are 22.93 and 22.61 ns at tt, outside the 10% window, and every other step lies between 19.80 and 20.62 ns.
-A bit's net runs one track across its units, so its length is about (k - 1) pitches plus one slice for k units, and a single unit carries less wiring than a unit of bit 3.
-Taken from the steps at tt of the previous revision, whose bank was the same, one unit of bits 0 to 3 cost 20.1, 20.2, 20.8 and 20.4 ns, so bit 2 switched in against bits 1 and 0 gives the longest step.
-Closing these two steps needs the same track length for every unit of every bit.
-
-At fast_hot the extracted pulses are shorter than the schematic's, by 29% at code 0 and 11% at code 14, because the ramp wiring that sets most of code 0 follows the low capacitance corner.
-The 10% windows are set at tt only.
-
-.. list-table:: Recovery, width_shift_pct on the extracted cell (at most 0.5%)
-   :header-rows: 1
-
-   * - tt
-     - slow_cold
-     - fast_hot
-   * - 0.529
-     - 0.449
-     - 0.718
-
-At tt the largest spread is code 0, whose pulse 1.5 us after the first is 0.33% longer, and fast_hot misses by more.
-nbias is kept on a channel track of its own with the next track empty, because the first resized drawing ran en beside it (1.0 fF) and gave 0.93% at tt and 0.71% at slow_cold.
-
-The figure of one_shot_monotonic is 1 at all three corners, but `signoff run layout/oneshot.toml -j 2` ends in SIGNOFF FAIL, because signoff fails every row whose benches still take the bias and switch_p schematics and because one_shot_recovery misses at tt and fast_hot.
-With two benches side by side on a shared machine, the extracted oneshot bench takes about 9 minutes a corner and the oneshot_recovery bench about 4 minutes.
-layout/oneshot.toml stays out of CI, and the converter and core_yield still simulate the one-shot schematic, until the two bit 2 steps and the recovery hold and bias and switch_p are drawn.
+The drawn one-shot can replace its schematic once its pulses stay within the 10% of the architecture at every corner, for example with the bias-current trim that the architecture names as the fallback, or with a larger share of gate capacitance against wiring, such as a bank folded into several rows around a shorter ramp.
