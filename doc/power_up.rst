@@ -19,35 +19,36 @@ Both benches start with the storage side at rest: sw at the input voltage and th
    * - 10 us, slow_cold
      - 0.002
      - 7.63
-     - 19.7
+     - 19.6
    * - 10 us, fast_hot
      - 0.178
      - 7.58
      - 11.3
    * - 1 ms, tt
-     - 8.49
-     - 9.34
-     - 677.6
+     - 0.314
+     - 9.88
+     - 677.5
    * - 1 ms, slow_cold
-     - 0.10
+     - 0.257
      - 9.74
-     - 828.9
+     - 828.8
    * - 1 ms, fast_hot
-     - 5.30
-     - 8.69
+     - 1.019
+     - 9.04
      - 513.6
 
-The largest current on the 10 us ramp is the peak of its one switching cycle, and on the 1 ms ramp that of the first cycle on the full rail.
+The largest current on the 10 us ramp is the peak of its one switching cycle. On the 1 ms ramp it is that of the first cycle on the full rail at tt and fast_hot, and of the first cycle after ready at slow_cold.
 The first qn pulse after ready must be as long as the others. A pulse cut short opens the pMOS at code 8 with almost no inductor current, which then reverses and draws storage into the input. An early build of the matched timer did this at slow_cold (1.3 us pulse, -7.5 mA, 16.8 mV lost), and the comparator tail of pulse_n is now held biased at all times to avoid it.
 Limits are 18 mV of storage and 10 mA.
 
 Both ramps meet both limits.
 While the converter waits for ready, the input capacitor charges from 60 mV towards the 120 mV of the open source with a time constant of about 2.1 ms, so it stands near 79 mV when the first cycle starts at slow_cold, and that cycle's peak is about a fifth above the running one.
-The storage lost on the slow ramp comes from the phase of the clock at which ready rises.
-pulse_n enables its pulse from clk and ready together, so at tt and fast_hot, where ready rises while clk is high, the first pulse starts at ready on a control rail of about 0.9 V and 0.8 V.
-The one-shot is then much longer than at the full rail, the pMOS stays on past zero current, and the current reverses (-5.1 mA at tt and -3.8 mA at fast_hot).
-At slow_cold ready rises while clk is low and the first pulse waits for the next edge.
-The note on the first nMOS pulse started by ready, among the design failure notes, gives the run and the fix, which the circuits do not have yet.
+pulse_n starts a pulse only on a rising clock edge that follows ready.
+At tt and fast_hot ready rises while clk is high, and the first pulse waits for the next rising edge (850 us and 650 us), on a control rail of 1.15 V and 0.98 V.
+At slow_cold ready rises while clk is low, and the first pulse starts at the edge of 850 us.
+Every cycle of the slow ramp starts on a clock edge. At slow_cold the bench shows a reversal to -2.78 mA that a copy of it with more nodes saved does not show (-0.85 mA), which the design failure note gives in full.
+The current on the slow ramp has little margin at tt (9.88 mA), because the input capacitor charges for one more clock period before the first cycle than when ready started a pulse at once.
+The note on the first nMOS pulse started by ready, among the design failure notes, gives the runs before and after the armed state of pulse_n.
 
 Run length
 ----------
