@@ -46,7 +46,7 @@ While the converter waits for ready, the input capacitor charges from 60 mV towa
 pulse_n starts a pulse only on a rising clock edge that follows ready.
 At tt and fast_hot ready rises while clk is high, and the first pulse waits for the next rising edge (850 us and 650 us), on a control rail of 1.15 V and 0.98 V.
 At slow_cold ready rises while clk is low, and the first pulse starts at the edge of 850 us.
-Every cycle of the slow ramp starts on a clock edge. At slow_cold the bench shows a reversal to -2.78 mA that a copy of it with more nodes saved does not show (-0.85 mA), which the design failure note gives in full.
+Every cycle of the slow ramp starts on a clock edge. At slow_cold the bench shows a reversal to -2.78 mA that a copy of it with more nodes saved does not show (-0.85 mA), and the cause is not traced yet.
 The current on the slow ramp has little margin at tt (9.88 mA), because the input capacitor charges for one more clock period before the first cycle than when ready started a pulse at once.
 The note on the first nMOS pulse started by ready, among the design failure notes, gives the runs before and after the armed state of pulse_n.
 
