@@ -106,6 +106,6 @@ The same copy with the clock edge at 60 us gave a delay from clk to qn at the th
      - 59.5, 56.7
 
 The arm latch is placed last in pulse_n, so the mismatch draws of every other device stay as they were.
-``signoff sim signoff/steady_boost.toml pulse_n_mismatch --samples 30 --corner tt`` gave 13.87 ± 0.61 us, 12.41 to 14.92 us, before and after, each sample within 0.2 ns of its value before (schematic).
+``signoff sim signoff/steady_boost.toml pulse_n_mismatch --samples 30 --corner tt`` gave 13.87 ± 0.61 us, 12.41 to 14.92 us, before and after, each sample within 0.5 ns of its value before (schematic).
 With the latch placed ahead of the enable gate, the same seeds drew other values and gave 13.62 ± 0.53 us, 12.43 to 14.47 us.
 The converter at tt, slow_cold and fast_hot (``signoff sim signoff/steady_boost.toml converter``) repeated its efficiency, settling, codes and controller power, because ready is high long before its first clock edge.
