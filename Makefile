@@ -36,8 +36,10 @@ deps:
 converter: deps rtl layout
 	signoff sim $(CONFIG) converter --corner tt
 
+# temporary files under build/, because pytest prunes the numbered folders of /tmp
+# that another session on the machine may still be using
 test: deps rtl
-	python3 -m pytest -q tests
+	python3 -m pytest -q -p no:cacheprovider --basetemp=build/pytest tests
 
 signoff: deps rtl layout
 	signoff run $(CONFIG)

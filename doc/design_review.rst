@@ -107,7 +107,7 @@ Each finding below was worked through by hand against the plan. The last column 
    * - S5
      - The 32-cycle converter took 31 to 68 minutes a corner, and CI took 44 to 49 minutes on 8 cores, so it would not land on 2 cores.
      - serious
-     - The converter runs 12 cycles and is judged over the last 6, the one-shot no longer needs widely spaced triggers, so core_yield takes about 75 s a sample, and the power-up benches start with the storage side at rest, which removes the inductor ring that the inconsistent start excited. The whole of CI used 174.5 processor-minutes and took 88 minutes under ``taskset -c 0,1``, and 179.2 processor-minutes and 24 minutes on 8 cores after the falling-edge guard, so it lands on 2 cores, but it is not yet within 150 processor-minutes.
+     - The converter runs 12 cycles and is judged over the last 6. core_yield starts from the operating point with the control rail up and runs the one-shot and sampler sequences side by side, about 25 s a sample. The power-up benches start with the storage side at rest, which removes the inductor ring that the inconsistent start excited, and stop after the first switching cycle on the full rail. The models configuration times the one-shot's codes in one sequence. The whole of CI used 89.0 processor-minutes and took 16 minutes on 8 cores, and 102.2 processor-minutes and 52 minutes under ``taskset -c 0,1``.
      - converter run times and CI times in the README
    * - S6
      - The one-shot width depends on how soon the previous trigger came and on the maximum time step, because the shared nbias sags under the 25-unit sink.
@@ -127,7 +127,7 @@ Each finding below was worked through by hand against the plan. The last column 
    * - S9
      - Power-up had been run with a 10 us control-rail ramp only.
      - serious
-     - A second power-up bench ramps the control rail over 1 ms. The input capacitor charges towards the open-circuit voltage while the converter waits for ready, so the first cycle's peak current is the largest of the run.
+     - A second power-up bench ramps the control rail over 1 ms. The input capacitor charges towards the open-circuit voltage while the converter waits for ready, so the first cycle's peak current is the largest of the run. On that ramp a ready that rose while clk was high started a pulse at once on a rail near 0.9 V and lost 8.49 mV of storage at tt, so pulse_n now arms on ready only while clk is low, and the first pulse waits for the next rising edge.
      - power_up_slow_storage and power_up_slow_current rows at the three corners
    * - S10
      - ngspice can write two rows with the same time at a breakpoint, and the measurement refused the whole file.

@@ -8,7 +8,7 @@ The sink's drain jumps with the ramp when the pulse starts and again when the ra
 Code table
 ----------
 
-Every figure below comes from the oneshot bench on the schematic, run with ``signoff sim signoff/steady_boost.toml oneshot --corner C``. The bench times all 16 codes side by side, each with its own bias and its real next stages.
+Every figure below comes from the oneshot bench on the schematic, now run with ``signoff sim crossings/crossings.toml oneshot --corner C``. The bench times all 16 codes side by side, each with its own bias and its real next stages.
 
 .. list-table::
    :header-rows: 1
@@ -50,7 +50,8 @@ Every figure below comes from the oneshot bench on the schematic, run with ``sig
      - 0.09
      - 215
 
-These figures come from the CI run on a clean clone at 3ca9e05 (schematic one-shot), with gear integration and the trigger held 1.5 us.
+These figures come from the CI run on a clean clone at 3ca9e05 (schematic one-shot), with gear integration and the trigger held 1.5 us. The one-shot schematic has not changed since.
+CI no longer runs this bench, which took about 6 minutes a corner. The row one_shot_monotonic is judged on the oneshot_table bench, which steps one one-shot through the 16 codes in one transient from a bench-side bias of 20 nA at tt. In the CI run at 65571ec it gave 110.7, 481.2 and 949.4 ns for codes 0, 8 and 15 at tt, with middle steps of 19.9 to 20.2 ns, and a monotonic table at slow_cold and fast_hot, where its fixed bias current makes the pulses shorter and longer than the real bias does (code 8 at 435.8 and 519.6 ns).
 Before the dummy was retimed and the holds were added, the same bench at tt gave 110.1, 220.0, 360.6 to 601.0 and 950.7 ns, a middle step of 20.02 ns, 0.72 pJ and 0.92 nW.
 The unit capacitors are 1.36 um square, against 1.375 um before, to keep the 20 ns step with the added hold loads.
 
