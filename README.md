@@ -99,8 +99,9 @@ Each converter run simulates 2.455 ms (12 whole cycles) on one thread with gear 
 | CI run on a clean clone (`bash .ci/run`, empty HOME) | Revision | Wall time | Processor time |
 |---|---|---|---|
 | 8 cores | 65571ec | 950 s (15.8 min) | 89.0 min (88.2 user, 0.8 system) |
+| 8 cores | b11bc71 | 1068 s (17.8 min) | 100.6 min (99.7 user, 0.9 system) |
 | 2 cores, under `taskset -c 0,1` | b5bc225 | 3125 s (52.1 min) | 102.2 min (101.4 user, 0.8 system) |
 | 8 cores, before the shorter benches | 3ca9e05 | 1413 s (23.6 min) | 179.2 min (178.0 user, 1.2 system) |
 | 2 cores, before the shorter benches | 3800349 | 5289 s (88.2 min) | 174.5 min (173.5 user, 1.2 system) |
 
-Both present runs are within the 150 processor-minutes and the 120 minutes that CI has. The 2-core run was made before the arm latch of pulse_n was merged, which adds a few gates and no bench time, and while other simulations ran on the remaining six cores, which were kept off its two by `taskset`. Its clone had no lock folder beside it, so its lock check had nothing to compare. Both gave SIGNOFF PASS for deadtime, oneshot and sampler and SIGNOFF OPEN for steady_boost, with every failed row listed in signoff/pending.
+The present runs are within the 150 processor-minutes and the 120 minutes that CI has. The run at b11bc71 differs from 65571ec only in documents and in the unit tests' temporary folder, and it gave every figure of 65571ec again. The 2-core run was made before the arm latch of pulse_n was merged, which adds a few gates and no bench time, and while other simulations ran on the remaining six cores, which were kept off its two by `taskset`. Its clone had no lock folder beside it, so its lock check had nothing to compare. All three gave SIGNOFF PASS for deadtime, oneshot and sampler and SIGNOFF OPEN for steady_boost, with every failed row listed in signoff/pending.
