@@ -212,7 +212,7 @@ A selected unit adds its own wiring less twice its coupling to the ramp, because
 The drawn cell carries the schematic's sizes, so its wiring makes every pulse longer than the schematic's.
 signoff/oneshot.toml judges the drawn cell alone with DRC, LVS, extraction and the row one_shot_monotonic on the oneshot_table bench, which steps one one-shot through the 16 codes in a single transient.
 In that bench nbias comes from a diode of the bias unit size fed with 19.14 nA, which makes 20 nA at tt, and qp drives kit copies of the switch_p input and of the sampler's qp inverters.
-`signoff run signoff/oneshot.toml -j 3` gives SIGNOFF PASS, with the extracted pulses below (oneshot_table, extracted, fixed bias current at every corner).
+`signoff run signoff/oneshot.toml` gives SIGNOFF PASS, with the extracted pulses below (oneshot_table, extracted, fixed bias current at every corner, CI runs at 65571ec and b11bc71).
 
 .. list-table:: One-shot pulse of the drawn cell, ns
    :header-rows: 1

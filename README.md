@@ -48,7 +48,7 @@ Converter bench, `signoff sim signoff/steady_boost.toml converter --corner CORNE
 | One-shot at tt, codes 0, 8 and 15, schematic | 110.7, 481.2, 949.4 ns, middle steps 19.9 to 20.2 ns, monotonic at every corner | monotonic | oneshot_table (bench-side bias of 20 nA at tt) |
 | One-shot, drawn cell at tt, codes 0, 8 and 15 | 220.7, 719.5, 1341.3 ns, monotonic at every corner | monotonic | oneshot_table in signoff/oneshot.toml, extracted |
 | One-shot width shift over trigger spacing and step at tt, slow_cold, fast_hot | 0.20%, 0.20%, 0.23% | at most 0.5% (project row) | oneshot_recovery |
-| Dead-time taps at tt, sel 0 to 7, drawn cell | 2.12, 3.04, 3.55, 4.14, 4.65, 5.18, 8.00, 15.82 ns, rising at every corner | rising order | deadtime bench (`signoff sim signoff/steady_boost.toml deadtime --corner tt`), and deadtime_taps in signoff/deadtime.toml |
+| Dead-time taps at tt, sel 0 to 7, drawn cell | 2.17, 3.09, 3.60, 4.19, 4.71, 5.23, 8.05, 15.87 ns, rising at every corner | rising order | deadtime_taps in signoff/deadtime.toml, extracted |
 | Sampler bit, sw 5 mV above and below storage, drawn cell | 1 and 0 at every corner, done 39, 68 and 28 ns after the strobe at tt, slow_cold, fast_hot | 1 and 0 | sampler |
 | Sampler offset over 30 mismatch samples at tt, drawn cell | worst 7.3 mV, mean plus and minus three sigma -6.6 to 10.7 mV | under 15 mV | sampler_offset, 30 samples |
 | Timing-core yield at slow_cold, 1.25 V | 40 of 40 samples good, smallest one-shot step 8.2 to 28.8 ns, offsets -12.5 to 7.5 mV in 5 mV steps | 38 of 40 | core_yield, 40 samples, one-shot schematic, sampler extracted |
