@@ -4,7 +4,7 @@ LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_
 CONFIG := signoff/steady_boost.toml
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl layout pictures converter test signoff crossings deps clean
+.PHONY: all rtl layout pictures converter test signoff crossings sweep deps clean
 
 all: rtl
 
@@ -43,6 +43,11 @@ test: deps rtl
 
 signoff: deps rtl layout
 	signoff run $(CONFIG)
+
+# model from 10 to 120 mV at the three corners, on the model bench's block runs
+sweep: deps rtl layout
+	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q matplotlib
+	python3 model/sweep.py
 
 # block benches at the crossings of the ranges, kept out of CI
 CROSSING_BENCHES := bias_startup pulse_n oneshot deadtime switch_n switch_p sampler search

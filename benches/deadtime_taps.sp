@@ -30,7 +30,7 @@ ct5 trig5 0 10f
 ct6 trig6 0 10f
 ct7 trig7 0 10f
 
-.save v(qn) v(trig0) v(trig1) v(trig2) v(trig3) v(trig4) v(trig5) v(trig6) v(trig7)
+.save i(vctl) v(qn) v(trig0) v(trig1) v(trig2) v(trig3) v(trig4) v(trig5) v(trig6) v(trig7)
 .csparam vdd={vdd}
 .tran 0.05n 260n 0 0.2n
 
@@ -57,6 +57,16 @@ foreach sel 0 1 2 3 4 5 6 7
 end
 if found > 0
   echo "taps_rising = $&rising"
+end
+
+* energy of one line over the qn pulse, the eight copies together
+let linecharge = 1
+meas tran linecharge integ i(vctl) from=40n to=260n
+if linecharge < 0
+  let cycle_energy_pj = -linecharge*vdd/8*1e12
+  echo "cycle_energy_pj = $&cycle_energy_pj"
+else
+  echo "error: delay line supply charge not found"
 end
 .endc
 .end

@@ -33,7 +33,8 @@ vready ready_in 0 {vdd}
 rready ready_in ready 1k
 rblock block 0 1k
 
-xdut trig ready block code0 code1 code2 code3 nbias pbias qp vctl 0 oneshot
+vmshot vctl shot_supply 0
+xdut trig ready block code0 code1 code2 code3 nbias pbias qp shot_supply 0 oneshot
 
 * switch_p input inverter and level shifter
 xi0n onb qp 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -49,7 +50,7 @@ xq1p qpb qp vctl vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2
 xq2n qpd qpb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xq2p qpd qpb vctl vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-.save v(trig) v(qp)
+.save v(trig) v(qp) i(vmshot)
 .tran 1n 30u 0 5n
 
 .control
@@ -102,6 +103,25 @@ if valid > 0
   echo "monotonic = $&monotonic"
 else
   echo "error: monotonic needs every code"
+end
+
+let tdelay = -1
+meas tran tdelay trig v(trig) val=$&half rise=1 targ v(qp) val=$&half rise=1
+if tdelay > 0
+  let trigger_delay_ns = tdelay*1e9
+  echo "trigger_delay_ns = $&trigger_delay_ns"
+else
+  echo "error: qp rise after the first trigger not found"
+end
+
+* supply energy over the sixteen pulses, one pulse a slot
+let shotcharge = -1
+meas tran shotcharge integ i(vmshot) from=0.9u to=29.7u
+if shotcharge > 0
+  let pulse_energy_pj = shotcharge*vdd/16*1e12
+  echo "pulse_energy_pj = $&pulse_energy_pj"
+else
+  echo "error: one-shot supply charge not found"
 end
 .endc
 .end

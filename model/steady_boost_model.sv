@@ -78,6 +78,7 @@ module steady_boost_model;
     real e_in, e_out, e_control, e_substrate, e_source, vin_sum, worst_residual, worst_lead, span;
     string history;
     int settled;
+    int blocked_count;
 
     void'($value$plusargs("cycles=%d", cycles));
     void'($value$plusargs("window=%d", window));
@@ -108,6 +109,7 @@ module steady_boost_model;
     vin_sum = 0;
     worst_residual = 0;
     worst_lead = -1;
+    blocked_count = 0;
     for (int index = cycles - window; index < cycles; index++) begin
       e_in += input_energy[index];
       e_out += output_energy[index];
@@ -115,6 +117,7 @@ module steady_boost_model;
       e_substrate += substrate_energy[index];
       e_source += source_energy[index];
       vin_sum += input_voltage[index];
+      if (blocked[index]) blocked_count++;
       if (!blocked[index]) begin
         if ((residual[index] < 0 ? -residual[index] : residual[index]) > worst_residual)
           worst_residual = residual[index] < 0 ? -residual[index] : residual[index];
@@ -134,6 +137,7 @@ module steady_boost_model;
     $display("control_power_uw = %.6g", e_control / span * 1e6);
     $display("net_power_uw = %.6g", (e_out - e_control) / span * 1e6);
     $display("substrate_loss_uw = %.6g", e_substrate / span * 1e6);
+    $display("blocked_cycles = %0d", blocked_count);
     if (e_in > 0) begin
       $display("efficiency_pct = %.6g", 100 * (e_out - e_control) / e_in);
       $display("silicon_efficiency_pct = %.6g", 100 * (e_out - e_substrate - e_control) / e_in);
