@@ -4,7 +4,7 @@ LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_
 CONFIG := signoff/steady_boost.toml
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl layout pictures converter test signoff crossings deps clean
+.PHONY: all rtl layout pictures converter flow test signoff crossings deps clean
 
 all: rtl
 
@@ -35,6 +35,9 @@ deps:
 
 converter: deps rtl layout
 	signoff sim $(CONFIG) converter --corner tt
+
+flow:
+	flow/run.sh
 
 # temporary files under build/, because pytest prunes the numbered folders of /tmp
 # that another session on the machine may still be using
