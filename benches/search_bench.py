@@ -82,6 +82,7 @@ def main(argv=None):
                                     os.path.join(out, "search_reset.vvp"), "search_reset", out, [])
         unknown_rtl = figure(reset_rtl, "unknown_outputs")
 
+        # synthesised netlist on the kit's functional cell models
         reset_gates = compile_and_run(["rtl/search_reset.sv", NETLIST,
                                        os.path.join(models, "primitives.v"),
                                        os.path.join(models, "sky130_fd_sc_hd.v")],

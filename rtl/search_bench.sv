@@ -13,6 +13,8 @@ module search_bench;
 
   localparam real MATCHED_MV = 60.0;
   localparam real LOW_MV = 10.0;
+  // the typical one-shot table ends at about 950 ns, which at 120 mV is long enough
+  // for the current to reverse, so the search dithers on 14 and 15 there
   localparam real HIGH_MV = 160.0;
 
   // checks
@@ -331,7 +333,7 @@ module search_bench;
     return 1'b0;
   endfunction
 
-  // guard: block after a late sample at code 0, four blocked cycles, one trial
+  // low-input guard pattern
   function automatic void guard_checks();
     int last, length, trials;
     trials = 0;
@@ -434,7 +436,7 @@ module search_bench;
     reset_before[0] = 1'b1;
     rst_n = 1'b0;
 
-    // matched source, input capacitor precharged to the matched point
+    // matched source with the input capacitor at 60 mV
     open_voltage = 2 * MATCHED_MV * 1e-3;
     stage.input_voltage = MATCHED_MV * 1e-3;
     #1000 rst_n = 1'b1;
@@ -444,13 +446,13 @@ module search_bench;
     cycles(32);
     walk_last = edges - 1;
 
-    // ready low at the settled point, then the walk from 8 again
+    // ready low at the settled point, then settling again from 8
     ready_pulse(6);
     resume_first = edges;
     cycles(32);
     resume_last = edges - 1;
 
-    // input falling to the low level: code 0 and the guard
+    // low input, code 0 and the guard
     open_voltage = 2 * LOW_MV * 1e-3;
     low_first = edges;
     cycles(72);
@@ -472,7 +474,7 @@ module search_bench;
     cycles(64);
     recovery_last = edges - 1;
 
-    // high input: code 15, then a reset there
+    // high input, code 15 and a reset there
     open_voltage = 2 * HIGH_MV * 1e-3;
     high_first = edges;
     cycles(48);
