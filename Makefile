@@ -3,8 +3,9 @@ KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CONFIG := signoff/steady_boost.toml
 PYTHON_EXE ?= python3
+MODEL_PARAMETERS ?= model/parameters_tt.txt
 
-.PHONY: all rtl layout pictures converter test signoff crossings deps clean
+.PHONY: all rtl layout pictures converter search-bench test signoff crossings deps clean
 
 all: rtl
 
@@ -35,6 +36,9 @@ deps:
 
 converter: deps rtl layout
 	signoff sim $(CONFIG) converter --corner tt
+
+search-bench: rtl
+	python3 benches/search_bench.py $(MODEL_PARAMETERS)
 
 # temporary files under build/, because pytest prunes the numbered folders of /tmp
 # that another session on the machine may still be using

@@ -61,7 +61,7 @@ Converter bench, `signoff sim signoff/steady_boost.toml converter --corner CORNE
 
 Mismatch runs and their spreads are in doc/mismatch.rst, the block benches and the converter at the crossings of the ranges in doc/crossings.rst, the power-up runs in doc/power_up.rst, and the one-shot table in doc/oneshot.rst. At three crossings τN leaves its window, and the converter at the worst crossing does not settle within the bench; both stay open in signoff/pending. The ready flag of the bias rises about 15 µs before the bias current has settled within 5%, which is open too.
 
-The dead-time delay, the sampler and the one-shot are drawn (doc/layout_deadtime.png, doc/layout_sampler.png, doc/layout_oneshot.png) by layout/timing_core.py, and each passes DRC, LVS and its own row on its extracted netlist in its configuration of kind analog (signoff/deadtime.toml, signoff/sampler.toml, signoff/oneshot.toml, all SIGNOFF PASS). The dead-time and sampler devices are sized on the extracted cells, and every bench simulates those two extracted (doc/timing_core_layout.rst). The drawn one-shot carries the schematic's sizes, and its wiring makes every pulse about 50% longer, while a drawing resized on the extracted cell spread by +24% and -23% over the corners and left the converter unsettled at slow_cold. The converter and core_yield therefore still simulate the one-shot schematic, which stays open in signoff/pending. The model agreement, the model's low-input figure, the search logic's self-checking bench and its OpenROAD flow are not built yet.
+The dead-time delay, the sampler and the one-shot are drawn (doc/layout_deadtime.png, doc/layout_sampler.png, doc/layout_oneshot.png) by layout/timing_core.py, and each passes DRC, LVS and its own row on its extracted netlist in its configuration of kind analog (signoff/deadtime.toml, signoff/sampler.toml, signoff/oneshot.toml, all SIGNOFF PASS). The dead-time and sampler devices are sized on the extracted cells, and every bench simulates those two extracted (doc/timing_core_layout.rst). The drawn one-shot carries the schematic's sizes, and its wiring makes every pulse about 50% longer, while a drawing resized on the extracted cell spread by +24% and -23% over the corners and left the converter unsettled at slow_cold. The converter and core_yield therefore still simulate the one-shot schematic, which stays open in signoff/pending. The model agreement, the model's low-input figure and the OpenROAD flow of the search logic are not built yet. The search logic's self-checking bench and reset test are built, but their row has no figure until the model's parameter file model/parameters_tt.txt is committed.
 
 ## Set-up and use
 
@@ -72,7 +72,7 @@ Two commands do all the set-up on a fresh machine, from the root of a clone:
 | `make converter` | installs the Python packages (klayout among them), synthesises the search logic, draws the timing-core cells and runs the whole converter at the typical corner with the drawn deadtime and sampler, printing its figures |
 | `make test` | installs the Python packages, synthesises the search logic and runs the unit tests of the measurement code and the netlister |
 
-`make signoff` runs the whole sign-off of signoff/steady_boost.toml. `make layout` draws the dead-time delay, the sampler and the one-shot into build/layout/ with the Python named by PYTHON_EXE, which must have the klayout module, and `make pictures` renews their pictures in doc/. `make crossings` runs the block benches at the crossings of the ranges, which CI does not run. `.ci/run` installs what CI needs, runs `make test` and `make layout`, and then `signoff run` on every configuration in signoff/ (steady_boost, deadtime, oneshot and sampler).
+`make signoff` runs the whole sign-off of signoff/steady_boost.toml. `make layout` draws the dead-time delay, the sampler and the one-shot into build/layout/ with the Python named by PYTHON_EXE, which must have the klayout module, and `make pictures` renews their pictures in doc/. `make crossings` runs the block benches at the crossings of the ranges, which CI does not run. `make search-bench` runs the search logic's self-checking bench in closed loop with the real-number stage and its reset test on the RTL and on the synthesised netlist, with the stage parameters of model/parameters_tt.txt unless MODEL_PARAMETERS names another file. `.ci/run` installs what CI needs, runs `make test` and `make layout`, and then `signoff run` on every configuration in signoff/ (steady_boost, deadtime, oneshot and sampler).
 
 The project needs these tools on the machine: ngspice, Yosys with read_slang, Magic and Netgen, Python 3 with NumPy, pytest and the klayout module, the sky130A kit under $PDK_ROOT, and `signoff`, the sign-off command of this machine. `signoff run` judges every row of the locked limits and the project's own rows, and its last line is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
 
@@ -81,8 +81,8 @@ The project needs these tools on the machine: ngspice, Yosys with read_slang, Ma
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit per block, and the top level steady_boost.spice |
-| rtl/ | search logic in SystemVerilog, its Yosys script and the netlister that maps it to the kit's cell subcircuits |
-| benches/ | ngspice decks: converter, core_yield, bias_startup, power_up, power_up_slow, the mismatch benches and one block bench per block; board.inc holds the source, inductor, storage and clock that the converter and power-up benches share, and guard.inc, written by guard.py, their time-step guard |
+| rtl/ | search logic in SystemVerilog, its Yosys script, the netlister that maps it to the kit's cell subcircuits, the self-checking bench (search_bench.sv) and the reset test (search_reset.sv) |
+| benches/ | ngspice decks: converter, core_yield, bias_startup, power_up, power_up_slow, the mismatch benches and one block bench per block; board.inc holds the source, inductor, storage and clock that the converter and power-up benches share, and guard.inc, written by guard.py, their time-step guard. search_bench.py is the command bench that runs the search logic's self-checking bench and reset test in Icarus |
 | measure/ | cycle measurement run after the converter bench |
 | layout/ | the klayout.db script that draws the dead-time delay, the sampler and the one-shot, and the script that draws their pictures |
 | signoff/ | the models configuration, the analog configurations of the drawn cells, the copy of the locked limits and the pending list |
