@@ -65,12 +65,6 @@ def main(argv=None):
     try:
         if not os.path.isfile(parameters):
             raise BenchError("no parameter file %s" % options.parameters)
-        netlist = os.path.join(ROOT, NETLIST)
-        if not os.path.isfile(netlist):
-            raise BenchError("no synthesised netlist %s (make rtl)" % NETLIST)
-        if os.path.getmtime(netlist) < os.path.getmtime(os.path.join(ROOT, "rtl", "search.sv")):
-            raise BenchError("%s is older than rtl/search.sv (make rtl)" % NETLIST)
-        models = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), CELL_MODELS)
 
         # the bench's timescale must reach search.sv, so it is compiled first
         bench = compile_and_run(["model/boost_cycle.sv", "rtl/search_bench.sv", "rtl/search.sv"], [],
@@ -83,6 +77,12 @@ def main(argv=None):
         unknown_rtl = figure(reset_rtl, "unknown_outputs")
 
         # synthesised netlist on the kit's functional cell models
+        netlist = os.path.join(ROOT, NETLIST)
+        if not os.path.isfile(netlist):
+            raise BenchError("no synthesised netlist %s (make rtl)" % NETLIST)
+        if os.path.getmtime(netlist) < os.path.getmtime(os.path.join(ROOT, "rtl", "search.sv")):
+            raise BenchError("%s is older than rtl/search.sv (make rtl)" % NETLIST)
+        models = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), CELL_MODELS)
         reset_gates = compile_and_run(["rtl/search_reset.sv", NETLIST,
                                        os.path.join(models, "primitives.v"),
                                        os.path.join(models, "sky130_fd_sc_hd.v")],
