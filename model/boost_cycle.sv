@@ -72,7 +72,8 @@ module boost_cycle #(
     if (handle == 0) $fatal(1, "cannot open the parameter file %s", path);
     while ($fgets(line, handle) != 0) begin
       // comment and blank lines
-      if (line.len() < 2 || line.substr(0, 0) == "#") continue;
+      count = $sscanf(line, "%s", name);
+      if (count != 1 || name.substr(0, 0) == "#") continue;
       count = $sscanf(line, "%s %f", name, value);
       if (count != 2) $fatal(1, "unreadable line in %s: %s", path, line);
       for (int index = 0; index < entries; index++)
@@ -134,7 +135,7 @@ module boost_cycle #(
     // the code settles at the clock edge and is used after tau_n
     #(tau_n * 1e9);
 
-    if (ready) begin
+    if (ready && open_voltage > 0) begin
       // nmos on for tau_n, input capacitor and source stepped with it
       r_on = INDUCTOR_RESISTANCE + nmos_resistance;
       step = tau_n / NMOS_STEPS;
