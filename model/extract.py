@@ -56,6 +56,7 @@ def main(argv=None):
             return 1
         print(f"{name} = {main_point[name]:.6g}")
     print(f"net_power_15mv_uw = {low_point['net_power_uw']:.6g}")
+    print(f"silicon_net_power_15mv_uw = {low_point['silicon_net_power_uw']:.6g}")
     print(f"vin_15mv_mv = {low_point['vin_mv']:.6g}")
     print(f"settled_15mv = {low_point['settled']:.0f}")
     return 0

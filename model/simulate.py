@@ -7,7 +7,8 @@ from blocks import ROOT, parse_figures
 SOURCES = [os.path.join(ROOT, "model", "boost_cycle.sv"),
            os.path.join(ROOT, "model", "steady_boost_model.sv"),
            os.path.join(ROOT, "rtl", "search.sv")]
-REQUIRED = ["vin_mv", "source_power_uw", "control_power_uw", "net_power_uw", "substrate_loss_uw", "settled"]
+REQUIRED = ["vin_mv", "source_power_uw", "control_power_uw", "net_power_uw", "silicon_net_power_uw", "substrate_loss_uw",
+            "blocked_cycles", "settled"]
 
 
 class ModelError(Exception):

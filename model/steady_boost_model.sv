@@ -137,6 +137,7 @@ module steady_boost_model;
     $display("control_power_uw = %.6g", e_control / span * 1e6);
     $display("net_power_uw = %.6g", (e_out - e_control) / span * 1e6);
     $display("substrate_loss_uw = %.6g", e_substrate / span * 1e6);
+    $display("silicon_net_power_uw = %.6g", (e_out - e_substrate - e_control) / span * 1e6);
     $display("blocked_cycles = %0d", blocked_count);
     if (e_in > 0) begin
       $display("efficiency_pct = %.6g", 100 * (e_out - e_control) / e_in);

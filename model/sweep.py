@@ -16,7 +16,7 @@ INPUTS_MV = list(range(10, 125, 5))
 CYCLES = 48
 WINDOW = 8
 COLUMNS = ["corner", "input_mv", "vin_mv", "efficiency_pct", "silicon_efficiency_pct", "net_power_uw",
-           "control_power_uw", "extracted_pct", "zcs_residual_pct", "settled", "blocked_cycles", "final_codes"]
+           "silicon_net_power_uw", "control_power_uw", "extracted_pct", "zcs_residual_pct", "settled", "blocked_cycles", "final_codes"]
 
 
 def block_runs(folder, config):
@@ -39,7 +39,7 @@ def sweep(binary, parameters):
             figures = run_model(binary, path, input_mv, CYCLES, WINDOW)
             tail = figures["codes"][-WINDOW:]
             row = {"corner": corner, "input_mv": input_mv, "settled": int(figures["settled"]),
-                   "blocked_cycles": figures.get("blocked_cycles", 0),
+                   "blocked_cycles": int(figures["blocked_cycles"]),
                    "final_codes": " ".join(str(code) for code in sorted(set(tail)))}
             for name in COLUMNS:
                 if name not in row:
@@ -48,11 +48,11 @@ def sweep(binary, parameters):
     return rows
 
 
-def lowest_working_input(rows, corner):
+def lowest_working_input(rows, corner, power="net_power_uw"):
     """Lowest sweep input from which every higher point locks and gives positive net power."""
     lowest = None
     for row in sorted((row for row in rows if row["corner"] == corner), key=lambda row: -row["input_mv"]):
-        if row["settled"] and row["net_power_uw"] > 0:
+        if row["settled"] and row[power] > 0:
             lowest = row["input_mv"]
         else:
             break
@@ -79,12 +79,13 @@ def plot(rows, path):
         points = [row for row in rows if row["corner"] == corner]
         inputs = [row["vin_mv"] for row in points]
         upper.plot(inputs, [row["efficiency_pct"] for row in points], marker="o", markersize=3, label=corner)
-        lower.plot(inputs, [row["net_power_uw"] for row in points], marker="o", markersize=3, label=corner)
+        line, = lower.plot(inputs, [row["net_power_uw"] for row in points], marker="o", markersize=3, label=corner)
+        lower.plot(inputs, [row["silicon_net_power_uw"] for row in points], linestyle="--", color=line.get_color())
     upper.set_ylabel("efficiency (%)")
     upper.set_ylim(0, 100)
     upper.grid(True, alpha=0.3)
     upper.legend(loc="lower right")
-    lower.set_ylabel("net output power (uW)")
+    lower.set_ylabel("net output power (uW)\ndashed: less substrate loss")
     lower.set_xlabel("input voltage (mV)")
     lower.set_yscale("symlog", linthresh=1)
     lower.grid(True, alpha=0.3)
@@ -113,9 +114,11 @@ def main(argv=None):
     write_table(rows, args.table, f"the model bench's block runs at {revision}")
     plot(rows, args.plot)
     for corner in CORNERS:
-        lowest = lowest_working_input(rows, corner)
-        print(f"{corner}: lowest input with a locked search and positive net power "
-              f"{'none' if lowest is None else f'{lowest} mV'}")
+        for power, words in (("net_power_uw", "net power"),
+                             ("silicon_net_power_uw", "net power less the substrate loss")):
+            lowest = lowest_working_input(rows, corner, power)
+            print(f"{corner}: lowest input with a locked search and positive {words} "
+                  f"{'none' if lowest is None else f'{lowest} mV'}")
     return 0
 
 
