@@ -23,7 +23,7 @@ Each finding below was worked through by hand against the plan. The last column 
      - Power-up with storage charged leaves the level shifter and one-shot in an undefined state, and a pMOS left on rings storage into the input.
      - serious
      - switch_p powers up with the pMOS off, and the bias ready flag holds pulse_n, oneshot and the search in reset with both switches off.
-     - switch_p bench (power-up case); power_up bench with a 10 us ramp at the three corners, summarised in the power-up note; the 1 ms ramp is not built yet and is listed as pending
+     - switch_p bench (power-up case); power_up and power_up_slow benches with 10 us and 1 ms ramps at the three corners, summarised in the power-up note
    * - R3
      - Delays set by a poly resistor and a MIM capacitor spread by +27% and -23% over the corners, so τN and the one-shot step move too far.
      - serious
@@ -38,7 +38,7 @@ Each finding below was worked through by hand against the plan. The last column 
      - A one-shot range of 300 to 660 ns covers only 38 to 82 mV of input, and the dead-time taps stop at 8 ns.
      - serious
      - One-shot table from 110 to 950 ns with a fine middle, dead-time taps to 16 ns, a low-input guard that blocks the pMOS, a 0.75 uW controller target.
-     - oneshot bench over all 16 codes; the model sweep and the search bench's code-0 case are not built yet and are listed as pending
+     - oneshot bench over all 16 codes; the model sweep from 10 to 120 mV (make sweep, doc/model_sweep.csv); the guard checks of the search logic's self-checking bench at 10 mV (search_bench)
    * - R6
      - A 260 kohm load lets storage drift from 1.80 V towards 2.0 V over the run, so the zero-current point moves and settling fails.
      - serious
@@ -58,7 +58,7 @@ Each finding below was worked through by hand against the plan. The last column 
      - A late pMOS turn-on costs more in silicon than in ngspice, because the drain's vertical PNP sends body-diode current to the substrate.
      - minor
      - The dead-time table is biased late by at most 1 ns, and the model reports the substrate loss apart.
-     - the decoder table in the search logic; the model is not built yet
+     - the decoder table in the search logic; the model's substrate loss (model bench, substrate_loss_uw and silicon_net_power_15mv_uw)
    * - R10
      - Taking the mean of the two rail powers halves the controller figure.
      - minor
@@ -68,7 +68,7 @@ Each finding below was worked through by hand against the plan. The last column 
      - A strobe timed from qp moves with the level-shifter delay.
      - minor
      - The strobe follows the pMOS gate rising through vst/2 by a fixed delay.
-     - sampler bench at tt; the slow_cold run of that bench is not done yet
+     - sampler bench at the three corners in signoff/sampler.toml, on the extracted cell
    * - R12
      - A select change at the clock edge can fire the one-shot while the nMOS is on.
      - minor
@@ -78,12 +78,12 @@ Each finding below was worked through by hand against the plan. The last column 
      - The switches see about 2.5 V when sw overshoots storage by a diode drop.
      - minor
      - None in the circuit. The damper removes the negative swing, and the datasheet states the overshoot as a reliability caveat.
-     - datasheet, not written yet
+     - datasheet, caveats
    * - R14
      - At 15 mV input only 1.06 uW comes in, so the stretch row needs a controller below about 0.8 uW.
      - minor
      - The 0.75 uW controller target of R5.
-     - control_power in the converter bench; model_low_input is not built yet
+     - control_power in the converter bench; model_low_input (stretch) on the model bench
    * - S1
      - The low-input guard, once it blocks the pMOS, keeps it blocked after the input recovers, because no strobe comes and the latch keeps "late".
      - serious
