@@ -74,8 +74,11 @@ The model bench (model/extract.py, command bench model) runs the project's block
    * - Search logic leakage and energy of a cycle
      - search_power
      - idle_power_nw, cycle_energy_pj
+   * - Leakage of the one-shot and the dead-time delay at rest
+     - timing_idle
+     - oneshot_idle_nw, deadtime_idle_nw
 
-switch_node and search_power are decks written for the model. The switch_node deck holds sw at the input through the damper while the bias starts, then charges it with 8 mA from the input level to storage through both switches and the sampler's attenuator with the 15 pF of the board, and reverses the current into the nMOS diode. The search_power deck clocks the synthesised logic on its cell transistors with inverter loads on every output.
+switch_node, search_power and timing_idle are decks written for the model. The switch_node deck holds sw at the input through the damper while the bias starts, then charges it with 8 mA from the input level to storage through both switches and the sampler's attenuator with the 15 pF of the board, and reverses the current into the nMOS diode. The search_power deck clocks the synthesised logic on its cell transistors with inverter loads on every output. The timing_idle deck fires the dead-time delay into the one-shot at code 8 once on the real bias, with the one-shot's real next stages, and reads the supply current of each at rest 10 us later.
 
 The model bench prints the model's figures at 60 mV over 32 cycles (window of 8) and the net output power at 15 mV. Its row model_input holds the input voltage at 60 mV to the 54 to 66 mV window at every corner, and the stretch row model_low_input prints the net power at 15 mV. The bench takes about 3 minutes a corner on one thread. The circuit fault tests/faults/pulse_n_threshold_length.patch lengthens the threshold resistor of the τN timer to the bias resistor's length. A run of the model bench and pulse_n on a patched copy at tt read τN = 18.28 µs and a model input of 42.1 mV, so the fault moves both tau_n and model_input out of their windows. Its fault entry names tau_n, the cheaper of the two rows.
 
@@ -84,7 +87,7 @@ model/parameters_tt.txt is written by ``make parameters`` from the model bench a
 Agreement
 ---------
 
-The agreement bench (model/agreement.py) makes the same block runs, runs the model at 60 mV over 12 cycles with a window of 6, then the whole transistor converter (benches/converter.sp on the same header and netlist) over the same cycles, measured by measure/converter.py, and prints the difference of the two efficiencies. Its row model_agreement allows 3 percentage points at tt.
+The agreement bench (model/agreement.py) makes the same block runs, runs the model at 60 mV over 8 cycles with a window of 4, then the whole transistor converter (benches/converter.sp on the same header and netlist, stopped after 8 cycles) over the same cycles, measured by measure/converter.py, and prints the difference of the two efficiencies. The converter settles by cycle 2 at tt, so the window of 4 lies after settling, and the shorter run saves a third of the converter bench's time. Its row model_agreement allows 3 percentage points at tt.
 
 Results are in the datasheet, with the run that gave each figure.
 

@@ -10,14 +10,18 @@ from blocks import ROOT, BlockError, parse_figures, run_deck  # noqa: E402
 from extract import block_parameters, environment  # noqa: E402
 from simulate import ModelError, compile_model, run_model  # noqa: E402
 
-# the transistor run and the model are judged over the same cycles and window
-CYCLES = 12
-WINDOW = 6
+# the transistor run and the model are judged over the same cycles and window. the
+# converter settles by cycle 2 at tt, so 8 cycles leave a settled window of 4 and save a
+# third of the converter bench's 12
+CYCLES = 8
+WINDOW = 4
+STOP = "1.655m"
 
 
 def transistor_efficiency(env):
     folder = env["SIGNOFF_DIR"]
-    run_deck("converter", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder)
+    run_deck("converter", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder,
+             edits=[(r"\.tran\s", f".tran 1n {STOP} 0 1u uic")])
     command = [sys.executable, os.path.join(ROOT, "measure", "converter.py"), "--data",
                os.path.join(folder, "converter.dat"), "--cycles", str(CYCLES), "--window", str(WINDOW)]
     result = subprocess.run(command, capture_output=True, text=True)

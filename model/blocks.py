@@ -27,6 +27,7 @@ DECKS = {
                                "vctl_idle_na"]),
     "sampler_offset": ("sampler_offset.sp", ["offset_mv"]),
     "search_power": ("search_power.sp", ["idle_power_nw", "cycle_energy_pj"]),
+    "timing_idle": ("timing_idle.sp", ["oneshot_idle_nw", "deadtime_idle_nw"]),
 }
 MODEL_DECKS = list(DECKS)
 DECKS["converter"] = ("converter.sp", [])
@@ -87,8 +88,8 @@ def expand(path, drop_subckts, seen=None):
     return out
 
 
-def write_deck(name, header, netlist, folder):
-    """A runnable copy of a project deck on signoff's header and netlist."""
+def write_deck(name, header, netlist, folder, edits=()):
+    """A runnable copy of a project deck on signoff's header and netlist, each edit a line pattern and its text."""
     deck, _ = DECKS[name]
     try:
         with open(netlist) as handle:
@@ -100,15 +101,20 @@ def write_deck(name, header, netlist, folder):
         raise BlockError(f"{deck} is empty")
     body = [line for line in lines[1:]
             if not any(pattern.match(line) for pattern in NOMINAL.get(name, []))]
+    for pattern, text in edits:
+        hits = [index for index, line in enumerate(body) if re.match(pattern, line)]
+        if len(hits) != 1:
+            raise BlockError(f"{deck} has {len(hits)} lines matching {pattern}, one expected")
+        body[hits[0]] = text
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write("\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n")
     return path
 
 
-def run_deck(name, header, netlist, folder, timeout=1800):
+def run_deck(name, header, netlist, folder, timeout=1800, edits=()):
     """Runs one deck and returns the figures that the model reads from it."""
-    path = write_deck(name, header, netlist, folder)
+    path = write_deck(name, header, netlist, folder, edits)
     try:
         result = subprocess.run(["ngspice", "-b", os.path.basename(path)], cwd=folder, capture_output=True,
                                 text=True, timeout=timeout)
@@ -144,9 +150,13 @@ def run_all(header, netlist, folder, names=None):
 
 def model_parameters(results, vdd, vstore):
     """Model parameters from the block figures, in the units of the parameter file."""
+    missing = [name for name in MODEL_DECKS if name not in results]
+    if missing:
+        raise BlockError(f"no block figures from {', '.join(missing)}")
     pulse, shot, taps = results["pulse_n"], results["oneshot_table"], results["deadtime_taps"]
     low, high = results["switch_n"], results["switch_p"]
     node, sampler, search = results["switch_node"], results["sampler"], results["search_power"]
+    rest = results["timing_idle"]
     parameters = {"tau_n_ns": pulse["tau_n_us"] * 1e3}
     parameters.update({f"width_{code}_ns": shot[f"tau_code{code}"] for code in range(16)})
     parameters.update({f"tap_{select}_ns": taps[f"delay_sel{select}_ns"] for select in range(8)})
@@ -165,7 +175,8 @@ def model_parameters(results, vdd, vstore):
         # pulse_n's figure is its mean over a whole cycle, its pulse included
         "control_idle_power_nw": (pulse["bias_power_nw"] + pulse["vctl_power_nw"]
                                   + (low["vctl_idle_na"] + high["vctl_idle_na"] + sampler["vctl_idle_na"]) * vdd
-                                  + high["vst_ctl_idle_na"] * vstore + search["idle_power_nw"]),
+                                  + high["vst_ctl_idle_na"] * vstore + search["idle_power_nw"]
+                                  + rest["oneshot_idle_nw"] + rest["deadtime_idle_nw"]),
         "control_cycle_energy_pj": (low["vctl_energy_pj"] + high["vctl_energy_pj"] + high["vst_ctl_energy_pj"]
                                     + sampler["vctl_energy_pj"] + sampler["vst_ctl_energy_pj"]
                                     + taps["cycle_energy_pj"] + shot["pulse_energy_pj"]

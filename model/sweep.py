@@ -111,6 +111,10 @@ def main(argv=None):
         return 1
     revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                               text=True).stdout.strip() or "an unknown revision"
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                             capture_output=True, text=True).stdout.strip()
+    if changed:
+        revision += " with uncommitted changes"
     write_table(rows, args.table, f"the model bench's block runs at {revision}")
     plot(rows, args.plot)
     for corner in CORNERS:

@@ -106,6 +106,7 @@ def block_results():
                     "vctl_idle_na": 4},
         "sampler_offset": {"offset_mv": -1.5},
         "search_power": {"idle_power_nw": 0.6, "cycle_energy_pj": 0.24},
+        "timing_idle": {"oneshot_idle_nw": 200, "deadtime_idle_nw": 100},
     }
 
 
@@ -116,7 +117,7 @@ def test_parameters_from_known_block_figures():
     assert parameters["nmos_off_delay_ns"] == pytest.approx(3.0)
     assert parameters["decision_delay_ns"] == pytest.approx(48.5)
     assert parameters["sampler_offset_mv"] == -1.5
-    assert parameters["control_idle_power_nw"] == pytest.approx(70 + 40 + 4.1 * 1.35 + 2 * 1.8 + 0.6)
+    assert parameters["control_idle_power_nw"] == pytest.approx(70 + 40 + 4.1 * 1.35 + 2 * 1.8 + 0.6 + 300)
     assert parameters["control_cycle_energy_pj"] == pytest.approx(11 + 0.02 + 6 + 0.8 + 0.07 + 0.9 + 0.8 + 0.24)
 
 
@@ -126,6 +127,13 @@ def test_rail_voltages_scale_their_own_currents():
     assert high - low == pytest.approx(4.1 * 0.25)
     other = model_parameters(block_results(), 1.25, 1.6)["control_idle_power_nw"]
     assert low - other == pytest.approx(2 * 0.2)
+
+
+def test_missing_block_run_fails():
+    results = block_results()
+    del results["timing_idle"]
+    with pytest.raises(BlockError, match="timing_idle"):
+        model_parameters(results, 1.35, 1.8)
 
 
 def test_negative_block_figure_fails():
@@ -225,3 +233,16 @@ def test_lowest_working_input_stops_at_the_first_failure_from_the_top():
     assert lowest_working_input(rows, "tt") == 20
     assert lowest_working_input(list(reversed(rows)), "tt") == 20
     assert lowest_working_input(rows, "fast_hot") is None
+
+
+def test_deck_edit_replaces_one_line_or_fails(tmp_path):
+    from blocks import DECKS, write_deck
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt steady_boost a b\n.ends steady_boost\n")
+    path = write_deck("converter", "header.spice", str(netlist), str(tmp_path),
+                      edits=[(r"\.tran\s", ".tran 1n 1.655m 0 1u uic")])
+    text = open(path).read()
+    assert ".tran 1n 1.655m 0 1u uic" in text and "2.455m" not in text
+    assert DECKS["converter"][0] == "converter.sp"
+    with pytest.raises(BlockError, match="0 lines matching"):
+        write_deck("converter", "header.spice", str(netlist), str(tmp_path), edits=[(r"\.noise\s", "")])
