@@ -5,7 +5,7 @@ Search logic supply: leakage with the clock at rest, and energy of one switching
 vctl_source vctl_in 0 {vdd}
 vm_ctl vctl_in vctl 0
 
-* clock edges at 3, 5, 7 and 9 us; early alternates so that the code moves each cycle
+* clock edges at 3, 5, 7 and 9 us. early falls at 6 us, so the code steps up at 3 us and down at 7 us
 vclk clk_in 0 pulse(0 {vdd} 3u 5n 5n 2u 4u)
 rclk clk_in clk 1k
 vrst rst_in 0 pwl(0 0 0.5u 0 0.505u {vdd})

@@ -133,7 +133,7 @@ The sign-off corners are tt (1.35 V, 25 °C), slow_cold (ss transistors with hig
 Electrical characteristics
 --------------------------
 
-Unless a row says otherwise, every figure comes from the CI run on a clean clone at [[CIREV]] (``bash .ci/run``, signoff run of signoff/steady_boost.toml). The converter runs 12 cycles from code 8 at a matched 60 mV source and is judged over the last 6, which lie after settling. In every transistor figure the dead-time delay and the sampler are their drawn cells, extracted, and every other block, the one-shot among them, is its schematic with junction areas. Min and max are over the three corners, and typ is tt.
+Unless a row says otherwise, every figure comes from the CI run on a clean clone at a9d8713 (``bash .ci/run``, signoff run of signoff/steady_boost.toml). The converter runs 12 cycles from code 8 at a matched 60 mV source and is judged over the last 6, which lie after settling. In every transistor figure the dead-time delay and the sampler are their drawn cells, extracted, and every other block, the one-shot among them, is its schematic with junction areas. Min and max are over the three corners, and typ is tt.
 
 .. list-table::
    :header-rows: 1
@@ -302,41 +302,59 @@ Unless a row says otherwise, every figure comes from the CI run on a clean clone
      - power_up, power_up_slow, transistors
    * - Model efficiency
      - 60 mV, 32 cycles, window of 8
-     - [[MODEL_MIN]]
-     - [[MODEL_TT]]
-     - [[MODEL_MAX]]
+     - 90.28
+     - 93.33
+     - 93.33
      - %
      - model bench, model
    * - Model against transistors
-     - tt, 8 cycles, window of 4
+     - tt, 8 cycles, window of 4, model 93.26% against 92.24%
      -
-     - [[AGREE]]
+     - 1.02
      -
      - points
      - agreement, model and transistors
    * - Net output power at 15 mV
      - tt, without and with the substrate loss
      -
-     - [[NET15]]
+     - 0.53, −0.06
      -
      - µW
      - model bench, model
 
-The model of the last two rows is a real-number SystemVerilog description of one cycle whose parameters come from block runs at the same corner (doc/model.rst). At slow_cold and fast_hot the model read [[MODEL_CORNERS]] in the same run, against 91.89% and 88.87% on transistors. Its lock sits further from zero current than the transistors' at slow_cold, because it takes the decision at the end of the sampler's 90 ns strobe and decision time.
+The model of the last two rows is a real-number SystemVerilog description of one cycle whose parameters come from block runs at the same corner (doc/model.rst). At slow_cold and fast_hot the model read 92.82% and 90.28% in the same run, against 91.89% and 88.87% on transistors, and 0.179 and 0.625 µW of controller power against 0.171 and 0.641 µW. Its lock sits further from zero current than the transistors' at slow_cold, because it takes the decision at the end of the sampler's 90 ns strobe and decision time.
 
 Efficiency over the input range
 -------------------------------
 
 .. image:: model_sweep.png
 
-The curves come from ``make sweep`` at [[SWEEPREV]] (doc/model_sweep.csv, written with the plot by model/sweep.py): the model at each corner, with its parameters from the model bench's block runs at that corner, from 10 to 120 mV of matched input in 5 mV steps, 48 cycles with a window of 8. They are model figures, not transistor runs. The net output power is drawn without and, dashed, with the substrate loss of body-diode conduction, which ngspice does not show.
+The curves come from ``make sweep`` at c6d3f7c (doc/model_sweep.csv, written with the plot by model/sweep.py): the model at each corner, with its parameters from the model bench's block runs at that corner, from 10 to 120 mV of matched input in 5 mV steps, 48 cycles with a window of 8. They are model figures, not transistor runs. The net output power is drawn without and, dashed, with the substrate loss of body-diode conduction, which ngspice does not show.
 
-[[SWEEPTEXT]]
+The fine range of the one-shot (codes 2 to 14) holds inputs of about 55 to 80 mV at tt and slow_cold and 55 to 85 mV at fast_hot. There the model reads 89.6 to 93.7%, and the current at turn-off stays within 3.4 to 10.3% of the peak. Above that range the search dithers between codes 14 and 15, because code 15 lies far above code 14, and the turn-off current reaches 21 to 54% of the peak, which costs up to 12 points at the low end of that range. Below it the coarse codes 0 and 1 leave 20 to 52% of the peak at turn-off. Below about 20 mV the search rests at code 0 and the guard blocks the pMOS in four cycles of five, so the body diode ends most transfers.
+
+.. list-table:: Lowest input from which every higher sweep point is locked with a positive net output power (make sweep, model)
+   :header-rows: 1
+
+   * - Corner
+     - Net power as ngspice would show it
+     - Net power less the substrate loss
+   * - tt
+     - 10 mV
+     - 20 mV
+   * - slow_cold
+     - 10 mV
+     - 20 mV
+   * - fast_hot
+     - 15 mV
+     - 20 mV
+
+At 15 mV the model gives 0.53 µW of net output at tt, 0.55 µW at slow_cold and 0.15 µW at fast_hot, so the stretch row on net power at 15 mV is met as ngspice would show it. Less the substrate loss the same points give −0.06, −0.03 and −0.46 µW.
 
 One-shot and dead-time tables
 -----------------------------
 
-The one-shot widths come from the oneshot_table bench (schematic, one code after another from a bench-side bias of 19.14 nA, so its corner spread is not the real bias's), and the taps from the deadtime_taps bench of signoff/deadtime.toml (extracted cell, 10 fF load), both in the CI run at [[CIREV]]. The decoder of the search maps codes 0 and 1 to taps 7 and 6, codes 2 to 7 to tap 5, codes 8 to 11 to tap 4, codes 12 to 14 to tap 3 and code 15 to tap 1.
+The one-shot widths come from the oneshot_table bench (schematic, one code after another from a bench-side bias of 19.14 nA, so its corner spread is not the real bias's), and the taps from the deadtime_taps bench of signoff/deadtime.toml (extracted cell, 10 fF load), both in the CI run at a9d8713. The decoder of the search maps codes 0 and 1 to taps 7 and 6, codes 2 to 7 to tap 5, codes 8 to 11 to tap 4, codes 12 to 14 to tap 3 and code 15 to tap 1.
 
 .. list-table::
    :header-rows: 1
@@ -433,7 +451,7 @@ ready rises 15 to 17 µs before the bias current has settled within 5% (bias_sta
 Layout of the timing core
 -------------------------
 
-The dead-time delay, the sampler and the one-shot are drawn by layout/timing_core.py with klayout.db, one GDS cell each, and each is clean in DRC and LVS (Magic and Netgen) in its configuration of kind analog (signoff/deadtime.toml, signoff/sampler.toml and signoff/oneshot.toml, SIGNOFF PASS in the run at [[CIREV]]).
+The dead-time delay, the sampler and the one-shot are drawn by layout/timing_core.py with klayout.db, one GDS cell each, and each is clean in DRC and LVS (Magic and Netgen) in its configuration of kind analog (signoff/deadtime.toml, signoff/sampler.toml and signoff/oneshot.toml, SIGNOFF PASS in the run at a9d8713).
 
 .. list-table::
    :header-rows: 1
@@ -462,7 +480,7 @@ The dead-time delay, the sampler and the one-shot are drawn by layout/timing_cor
 Caveats
 -------
 
-- sw overshoots storage by up to a diode drop when the pMOS turns on late or off early, and rings below ground after each turn-off until the damper closes, where the nMOS drain diode clamps it. Over the settled window of the converter runs at [[CIREV]], sw peaked at 2.10, 2.58 and 1.96 V and fell to −0.45, −0.51 and −0.39 V at tt, slow_cold and fast_hot (read from the bench's waveform file). The peaks at tt and slow_cold exceed the 1.95 V rating of the 1.8 V devices. Their reliability under this overshoot has not been assessed, and the charge that the clamp injects into the substrate is not simulated.
+- sw overshoots storage by up to a diode drop when the pMOS turns on late or off early, and rings below ground after each turn-off until the damper closes, where the nMOS drain diode clamps it. Over the settled window of the converter runs at a9d8713, sw peaked at 2.10, 2.58 and 1.96 V and fell to −0.45, −0.51 and −0.39 V at tt, slow_cold and fast_hot (read from the bench's waveform file). The peaks at tt and slow_cold exceed the 1.95 V rating of the 1.8 V devices. Their reliability under this overshoot has not been assessed, and the charge that the clamp injects into the substrate is not simulated.
 - The sampler noise is an estimate from .noise at fixed operating points, because ngspice has no periodic noise analysis and its devices are silent in transient (doc/sampler_noise.rst).
 - In silicon, the vertical PNP of the pMOS drain sends most of the body-diode current to the substrate, which no ngspice run shows. The model reports this loss apart. It is small at 60 mV (0.02 µW at tt) but makes the net output negative below about 20 mV, where the low-input guard ends most transfers by the body diode.
 - The drawn one-shot is about 50% longer than its schematic, so every converter figure above comes from the one-shot schematic, and the row that asks for the extracted core at every corner is met on the schematic one-shot only.

@@ -41,7 +41,7 @@ class BlockError(Exception):
 
 
 def parse_figures(text):
-    """Figures printed as 'name = number'; a name printed twice keeps its last value."""
+    """Figures printed as 'name = number'. A name printed twice keeps its last value."""
     figures = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
