@@ -331,7 +331,7 @@ Efficiency over the input range
 
 The curves come from ``make sweep`` at c6d3f7c (doc/model_sweep.csv, written with the plot by model/sweep.py): the model at each corner, with its parameters from the model bench's block runs at that corner, from 10 to 120 mV of matched input in 5 mV steps, 48 cycles with a window of 8. They are model figures, not transistor runs. The net output power is drawn without and, dashed, with the substrate loss of body-diode conduction, which ngspice does not show.
 
-The fine range of the one-shot (codes 2 to 14) holds inputs of about 55 to 80 mV at tt and slow_cold and 55 to 85 mV at fast_hot. There the model reads 89.6 to 93.7%, and the current at turn-off stays within 3.4 to 10.3% of the peak. Above that range the search dithers between codes 14 and 15, because code 15 lies far above code 14, and the turn-off current reaches 21 to 54% of the peak, which costs up to 12 points at the low end of that range. Below it the coarse codes 0 and 1 leave 20 to 52% of the peak at turn-off. Below about 20 mV the search rests at code 0 and the guard blocks the pMOS in four cycles of five, so the body diode ends most transfers.
+The fine range of the one-shot (codes 2 to 14) holds inputs of about 55 to 80 mV at tt and slow_cold and 55 to 85 mV at fast_hot. There the model reads 89.6 to 93.7%, and the current at turn-off stays within 3.4 to 15.0% of the peak (the upper end at slow_cold, where the model takes the decision late). Above that range the search dithers between codes 14 and 15, because code 15 lies far above code 14, and the turn-off current reaches 21 to 54% of the peak, which costs up to 12 points at the low end of that range. Below it the coarse codes 0 and 1 leave 20 to 52% of the peak at turn-off. Below about 20 mV the search rests at code 0 and the guard blocks the pMOS in four cycles of five, so the body diode ends most transfers.
 
 .. list-table:: Lowest input from which every higher sweep point is locked with a positive net output power (make sweep, model)
    :header-rows: 1
