@@ -87,4 +87,4 @@ Each converter run simulates 2.455 ms (12 whole cycles) on one thread with gear 
 | 8 cores, before the model and the search logic's benches | 65571ec | 950 s (15.8 min) | 89.0 min (88.2 user, 0.8 system) |
 | 2 cores, before the model and the search logic's benches | b5bc225 | 3125 s (52.1 min) | 102.2 min (101.4 user, 0.8 system) |
 
-Every run gave SIGNOFF PASS for all four configurations. 9dc410a differs from a9d8713 only in documents and comments, and it gave the same figures. On 8 cores the same work takes more processor time than on 2, because eight simulations share the machine's memory. The 2-core run lands within the 120 minutes that CI has, but the processor time is above the 150 minutes of the run-time budget, which stays open in signoff/pending. The runs at 1622a18, a9d8713 and 9dc410a had the shared lock folder beside the clone, so their lock check compared it.
+Every run gave SIGNOFF PASS for all four configurations. 9dc410a differs from a9d8713 only in documents and comments, and it gave the same figures. On 8 cores, with eight simulations side by side, the same work took more processor time than on 2. The 2-core run lands within the 120 minutes that CI has, but the processor time is above the 150 minutes of the run-time budget, which stays open in signoff/pending. The runs at 1622a18, a9d8713 and 9dc410a had the shared lock folder beside the clone, so their lock check compared it.
