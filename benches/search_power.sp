@@ -36,7 +36,7 @@ xs2p s2l sel2 vload vload sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 
 xbln bll block 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xblp bll block vload vload sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-.save v(vctl) i(vm_ctl) v(code0) v(code1)
+.save v(vctl) i(vm_ctl)
 .tran 1n 11u 0 20n
 
 .control

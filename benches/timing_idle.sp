@@ -43,7 +43,7 @@ xq1p qpb qp vctl vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2
 xq2n qpd qpb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xq2p qpd qpb vctl vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-.save v(qp) v(trig) i(vmshot) i(vmdead)
+.save v(qp) i(vmshot) i(vmdead)
 .tran 10n 60u 0 20n
 
 .control
