@@ -81,10 +81,11 @@ Each converter run simulates 2.455 ms (12 whole cycles) on one thread with gear 
 
 | CI run on a clean clone (`bash .ci/run`, empty HOME) | Revision | Wall time | Processor time |
 |---|---|---|---|
+| 8 cores, no lock folder beside the clone | 3ff086b | 1862 s (31.0 min) | 202.5 min (200.8 user, 1.7 system) |
 | 8 cores | 9dc410a | 1838 s (30.6 min) | 205.8 min (204.0 user, 1.8 system) |
 | 2 cores, under `taskset -c 0,1` | a9d8713 | 5561 s (92.7 min) | 182.5 min (181.0 user, 1.5 system) |
 | 8 cores, before the agreement bench was shortened and the timing core's leakage was added to the model | 1622a18 | 1921 s (32.0 min) | 203.6 min (201.9 user, 1.6 system) |
 | 8 cores, before the model and the search logic's benches | 65571ec | 950 s (15.8 min) | 89.0 min (88.2 user, 0.8 system) |
 | 2 cores, before the model and the search logic's benches | b5bc225 | 3125 s (52.1 min) | 102.2 min (101.4 user, 0.8 system) |
 
-Every run gave SIGNOFF PASS for all four configurations. 9dc410a differs from a9d8713 only in documents and comments, and it gave the same figures. On 8 cores, with eight simulations side by side, the same work took more processor time than on 2. The 2-core run lands within the 120 minutes that CI has, but the processor time is above the 150 minutes of the run-time budget, which stays open in signoff/pending. The runs at 1622a18, a9d8713 and 9dc410a had the shared lock folder beside the clone, so their lock check compared it.
+Every run gave SIGNOFF PASS for all four configurations. 9dc410a differs from a9d8713 only in documents and comments, and 3ff086b from 9dc410a only in the nodes that two model decks save, and both gave the same figures. On 8 cores, with eight simulations side by side, the same work took more processor time than on 2. The 2-core run lands within the 120 minutes that CI has, but the processor time is above the 150 minutes of the run-time budget, which stays open in signoff/pending. The runs at 1622a18, a9d8713 and 9dc410a had the shared lock folder beside the clone, so their lock check compared it.
