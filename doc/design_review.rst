@@ -2,8 +2,10 @@ Design review findings
 ======================
 
 The plan was reviewed before any circuit existed, and a second review of the plan added cases S1 to S3.
-Cases S4 to S10 come from the review of the first whole circuit on transistors.
-Each finding below was worked through by hand against the plan. The last column names the bench or test that covers it and says when that is not built yet.
+Those findings were read against the plan and, where they quote the kit, against the kit's model files, and no circuit was simulated for them.
+Cases S4 to S10 come from simulations of the first whole circuit on transistors: converter runs at the three corners, the search bench at fast_hot and the power-up benches, as each row states.
+Cases R15 to R22 come from the review of the landed design at 7cbeb07, which read its files and simulated it: the whole CI on 2 cores, core_yield's 40 samples at slow_cold, converter waveforms at tt and slow_cold, edited copies of the drawn one-shot's extracted netlist, and block benches at slow_cold and fast_hot.
+The last column names the bench or test that covers each case and says when that is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -93,7 +95,7 @@ Each finding below was worked through by hand against the plan. The last column 
      - With high resistors and fast oxide together the timing spreads by 1.18, and a 16 ns step table dithers between codes that leave 23% of the peak at turn-off.
      - serious
      - Codes 2 to 14 step by 20 ns from 360 to 600 ns, which covers spreads of 0.82 to 1.18.
-     - oneshot bench at tt; the run at that crossing is not done yet and is listed as pending
+     - oneshot_table at the three corners; the one-shot and the converter at the crossings (make crossings, the crossings note), where the passives move with the transistors
    * - S3
      - Efficiency is divided by the power actually drawn, so a short τN that lifts the input to 80 mV loses 11% of the available power unseen.
      - serious
@@ -134,3 +136,29 @@ Each finding below was worked through by hand against the plan. The last column 
      - minor
      - The later of two rows with one time is kept, and only a time that falls back is refused.
      - measurement unit tests with a repeated and a falling time
+   * - R15
+     - The one-shot ends its ramp at an inverter's trip, so its widths follow the weak-inversion bias current. Code 8 spread with a sigma of 16% over 40 samples at slow_cold, and a part 3% long locks on code 1 there with about 30% of the peak left at turn-off.
+     - serious
+     - A comparator ends the ramp at the unit current times a res_high_po resistor, so the pulse is an R·C as τN is, and the current copies that make the ramp and the threshold are sized for a sigma of 3% at code 8.
+     - fine_range_coverage row on core_yield (at least 38 of 40 samples at slow_cold whose codes 2 to 14 hold 427 to 521 ns); coverage printed by oneshot_table at each corner
+   * - R16
+     - The drawn one-shot is 50% long at code 8, from ramp and unit-net wiring, a detector output routed across rows, and a sink drawn as five 5 um fingers in another model bin, which LVS merges unnoticed.
+     - serious
+     - The bank is drawn as unit slices under a straight ramp spine with end dummies, local nets by hand, a fixed track for each global net, fingers in the schematic device's bin, and no router.
+     - one_shot_coverage row of the one-shot's own configuration on its extracted cell at the three corners; the finger bin check of the layout script and its test
+   * - R19
+     - Block benches ran on an ideal bias and plain capacitive loads, and no wire load was estimated. The ideal 19.14 nA reversed the corner order of the one-shot (436 and 520 ns at slow_cold and fast_hot against 531 and 418 ns on the real bias).
+     - serious
+     - One-shot benches run on the bias block, and qp drives switch_p's input and the sampler's qp input. Estimated wire loads for the blocks not drawn are still to come.
+     - oneshot_table, oneshot_recovery and core_yield on the bias block; the rest is in the pending list (bench_loads, wire_loads)
+   * - R20
+     - With code 15 at 950 ns an 80 mV input dithers between codes 14 and 15 and turns off at -5.4 mA every other cycle, about 11 points of efficiency.
+     - serious
+     - Code 15 at about 780 ns.
+     - oneshot_table (code 15 at the three corners); the model sweep from 10 to 120 mV (make sweep)
+   * - R22
+     - The one-shot's threshold cannot be switched per pulse, because about 22 Mohm of res_high_po settles in tens of microseconds.
+     - minor
+     - The threshold is taken from pulse_n's, which is valid while qn is high, and held for the one-shot.
+     - oneshot_table and core_yield with the real pulse_n; the one-shot's energy a pulse and idle power in the model bench, and control_power on the converter bench
+

@@ -151,8 +151,8 @@ The sampler reads early = 1 with sw 5 mV above storage and early = 0 with sw 5 m
 Corner spread
 -------------
 
-The extracted taps move with the capacitance corner as well as the process, because most of each node's load is routing.
-The ratio of extracted to schematic taps is 1.0 to 1.08 at tt, 1.06 to 1.21 at slow_cold (high capacitance) and 0.88 to 0.94 at fast_hot (low capacitance).
+The ratio of extracted to schematic taps is 1.0 to 1.08 at tt, 1.06 to 1.21 at slow_cold and 0.88 to 0.94 at fast_hot.
+The extracted wiring capacitance is the same at every corner, because a corner's capacitance setting moves the kit's capacitor models and not the extraction, so this spread does not come from the wiring following the corner. Its cause is not traced.
 No single set of sizes brings that spread of about 27% inside the 10% window at all three corners, so the slow_cold taps and the two shortest fast_hot taps stay outside it.
 Closing them needs less routing on the delay nodes, such as stages whose devices share diffusion and join on li.
 
@@ -293,7 +293,7 @@ The dummy became 18 um, because on the drawn cell the 20 um dummy overshot at ex
 On its extracted cell every one-shot row held.
 Codes 2 to 14 stepped by 19.30 to 20.31 ns at tt and code 0 was 111.2 ns (oneshot_table), the bench with the real bias gave 19.60 to 20.03 ns steps at tt, and one_shot_recovery read 0.272, 0.246 and 0.333%.
 With it the converter missed at two corners, though (Drawn one-shot too long for the converter at slow_cold, in the design failure notes).
-The drawn pulses spread by +24% at slow_cold and -23% at fast_hot about tt from code 2 upwards (bench with the real bias), against about +11% and -15% for the schematic, because the wiring follows the capacitance corner and takes away the gate capacitors' compensation of the bias current.
+The drawn pulses spread by +24% at slow_cold and -23% at fast_hot about tt from code 2 upwards (bench with the real bias), against about +11% and -15% for the schematic. The wiring is the same at every corner, while the bias current moves, so the larger the wiring's share of the ramp capacitance, the less the gate capacitors' oxide compensates the bias current.
 At slow_cold the converter settled on codes 1 and 2 with a residual of 30.3% in an 18-cycle run, and at fast_hot the sampler bit changed once outside the strobe at code 13.
 
 The drawn one-shot can replace its schematic once its pulses stay within the 10% of the architecture at every corner, for example with the bias-current trim that the architecture names as the fallback, or with a larger share of gate capacitance against wiring, such as a bank folded into several rows around a shorter ramp.
