@@ -82,7 +82,7 @@ def model_bin(model, w, l):
 def check_bins(pairs):
     """exits if a drawn finger falls in another model bin than its schematic device"""
     wrong = [f"{finger['name']} (w={finger['w']:g} l={finger['l']:g} against w={device['w']:g} l={device['l']:g})"
-             for device, finger in pairs if "fet" in device["model"]
+             for device, finger in pairs if "cap_mim" not in device["model"]
              and model_bin(finger["model"], finger["w"], finger["l"]) != model_bin(device["model"], device["w"], device["l"])]
     if wrong:
         sys.exit("fingers outside the model bin of their schematic device: " + ", ".join(wrong))
@@ -101,13 +101,11 @@ def split(devices):
     return {finger["name"]: finger for _, finger in drawn}
 
 
-def flipped(device):
-    drain, gate, source = device["nets"][:3]
-    return dict(device, nets=[source, gate, drain] + device["nets"][3:])
-
-
 class Drawing:
     def __init__(self, name):
+        self.ports, devices = parse(name)
+        self.found = split(devices)
+        self.devices = {name for name, device in self.found.items() if "cap_mim" not in device["model"]}
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.name = name
@@ -135,16 +133,12 @@ class Drawing:
         start = (y1 + y2) / 2 - (count - 1) * 0.17
         for n in range(count):
             self.square("licon", cx, start + n * 0.34, 0.17)
-        li_bottom, li_top = start - 0.17, start + (count - 1) * 0.34 + 0.17
-        self.box("li", cx - 0.085, li_bottom, cx + 0.085, li_top)
-        self.mcons(cx, li_bottom, li_top)
-        self.pins.append((net, cx, li_top - 0.02, "met1", li_bottom - 0.06))
-
-    def mcons(self, cx, y1, y2):
+        y1, y2 = start - 0.17, start + (count - 1) * 0.34 + 0.17
+        self.box("li", cx - 0.085, y1, cx + 0.085, y2)
         count = max(1, int((y2 - y1 - 0.17) / 0.36 + 1e-6) + 1)
-        start = (y1 + y2) / 2 - (count - 1) * 0.18
         for n in range(count):
-            self.square("mcon", cx, start + n * 0.36, 0.17)
+            self.square("mcon", cx, (y1 + y2) / 2 - (count - 1) * 0.18 + n * 0.36, 0.17)
+        self.pins.append((net, cx, y2 - 0.02, "met1", y1 - 0.06))
 
     def mos(self, device):
         w, l = device["w"], device["l"]
@@ -164,14 +158,11 @@ class Drawing:
         self.column(x0 + 0.145, 0, w, source)
         self.column(x0 + 2 * SD + l - 0.145, 0, w, drain)
         self.x = x0 + 2 * SD + l + GAP
-        return x0, self.x - GAP
 
     def tap(self, net, height):
-        x0 = self.x
-        self.box("tap", x0, 0, x0 + 0.41, max(height, 0.41))
-        self.column(x0 + 0.205, 0, max(height, 0.41), net)
-        self.x = x0 + 0.41 + GAP
-        return x0, x0 + 0.41
+        self.box("tap", self.x, 0, self.x + 0.41, height)
+        self.column(self.x + 0.205, 0, height, net)
+        self.x += 0.41 + GAP
 
     # one well or substrate group of devices, taps and set-off positions
     def group(self, items, kind):
@@ -184,21 +175,24 @@ class Drawing:
                     sys.exit(f"{self.name}: no room to reach x = {item:g}, already at {self.x:g}")
                 self.x = item
                 continue
-            if isinstance(item, dict):
-                _, x2 = self.mos(item)
-                layer = implant[0]
-            else:
-                _, x2 = self.tap(item, height)
-                layer = implant[1]
-            self.box(layer, edge, -0.135, x2 + GAP / 2, height + 0.135)
-            edge = x2 + GAP / 2
+            self.mos(item) if isinstance(item, dict) else self.tap(item, height)
+            self.box(implant[isinstance(item, str)], edge, -0.135, self.x - GAP / 2, height + 0.135)
+            edge = self.x - GAP / 2
         if kind == "p":
             self.box("nwell", first - 0.18, -0.21, edge + 0.18, height + 0.21)
         self.x += 1.2
 
+    def rows_of(self, found, rows, ring=None):
+        """rows of groups, each a string of its well and device names, with a tap every fifth device or every fourth in the ring"""
+        for number, row in enumerate(rows):
+            if number:
+                self.row(ring=number == ring)
+            for group in row:
+                kind, *names = group.split()
+                self.group(segment([found.pop(name) for name in names], 4 if number == ring else 5), kind)
+
     # mim capacitor units below the channel
     def capacitors(self, units, x):
-        """units as (top plate, bottom plate, side), left to right from x"""
         for top, bottom, side in units:
             self.units.append((x, top, bottom, side))
             self.pins.append((bottom, x + 0.365, None, "met3", None))
@@ -233,34 +227,31 @@ class Drawing:
                 self.square("mcon", cx, cy, 0.17)
 
     # hand-given tracks and straps
-    def finish(self, ports, routes, local="", straps=None, alone=""):
-        """routes holds a table of net and track for each channel, top track first"""
-        local, alone, straps = set(local.split()), set(alone.split()), straps or {}
+    def finish(self, routes, local, straps, alone=""):
+        """routes holds a table of net and track for each row that is not mirrored"""
+        ports, local, alone = self.ports, set(local.split()), set(alone.split())
+        unplaced = sorted(self.devices - set(self.placed))
+        if unplaced or len(routes) != sum(not row["flip"] for row in self.rows):
+            sys.exit(f"{self.name}: devices not placed {unplaced}, or not one track table for each channel")
         channels = []
-        tables = iter(routes)
         for number, row in enumerate(self.rows):
-            row["channel"] = len(channels) - row["flip"]
-            if row["flip"]:
-                channels[-1]["rows"].append(number)
-                continue
-            words = next(tables, "").split()
-            channels.append({"rows": [number], "tracks": dict(zip(words[::2], map(int, words[1::2])))})
-        if next(tables, None) is not None:
-            sys.exit(f"{self.name}: more track tables than channels")
+            if not row["flip"]:
+                words = routes[len(channels)].split()
+                channels.append({"rows": [], "tracks": dict(zip(words[::2], map(int, words[1::2]))), "nets": {}})
+            row["channel"] = channel = channels[-1]
+            channel["rows"].append(row)
+            for net, x, *_ in row["pins"]:
+                channel["nets"].setdefault(net, []).append(x)
 
         # checks of the tables, which stop at the first clash
         seen = {}
         plates = {pin[0] for row in self.rows for pin in row["pins"] if pin[3] != "met1"}
         for number, channel in enumerate(channels):
-            nets, tracks = {}, channel["tracks"]
-            for row in channel["rows"]:
-                for net, x, *_ in self.rows[row]["pins"]:
-                    nets.setdefault(net, []).append(x)
-            stray = sorted(set(nets) ^ set(tracks))
+            tracks, spans = channel["tracks"], {}
+            stray = sorted(set(channel["nets"]) ^ set(tracks))
             if stray:
                 sys.exit(f"{self.name} channel {number}: nets without a track, or tracks without pins: {stray}")
-            spans = channel["spans"] = {}
-            for net, xs in nets.items():
+            for net, xs in channel["nets"].items():
                 xs = xs + ([straps[net]] if net in straps else [])
                 spans[net] = (min(xs) - 0.2, max(xs) + 0.2)
                 seen.setdefault(net, []).append(number)
@@ -269,34 +260,31 @@ class Drawing:
                     apart = abs(tracks[net] - tracks[other])
                     if net < other and apart <= (net in alone or other in alone) and left < right2 + 0.3 and left2 < right + 0.3:
                         sys.exit(f"{self.name} channel {number}: {net} and {other} meet on tracks {tracks[net]} and {tracks[other]}")
-            if len(channel["rows"]) == 2:
-                upper, lower = (self.rows[row]["pins"] for row in channel["rows"])
-                for net, x, *_ in upper:
-                    for other, x2, *_ in lower:
-                        if net != other and abs(x - x2) < 0.4 and tracks[other] < tracks[net] + 2:
-                            sys.exit(f"{self.name} channel {number}: the drops of {net} and {other} cross at x = {x:g}")
+            for net, x, *_ in channel["rows"][0]["pins"] if len(channel["rows"]) == 2 else []:
+                for other, x2, *_ in channel["rows"][1]["pins"]:
+                    if net != other and abs(x - x2) < 0.4 and tracks[other] < tracks[net] + 2:
+                        sys.exit(f"{self.name} channel {number}: the drops of {net} and {other} cross at x = {x:g}")
+            channel["spans"], channel["count"] = spans, max(tracks.values()) + 1
         for net, numbers in seen.items():
             if len(numbers) > 1 and net not in straps:
                 sys.exit(f"{self.name}: {net} lies in channels {numbers} and has no strap")
             if net in local and (len(numbers) > 1 or net in ports or net in straps or net in plates):
                 sys.exit(f"{self.name}: {net} is listed local but is a port, has a plate or leaves its channel")
-        missing = [port for port in ports if port not in seen]
-        if missing:
-            sys.exit(f"{self.name}: ports with no pin: {missing}")
-        uprights = sorted([(x, net) for net, x in straps.items()] + [(x, net) for row in self.rows for net, x, _, layer, _ in row["pins"] if layer != "met1"])
+        if set(ports) - set(seen):
+            sys.exit(f"{self.name}: ports with no pin: {sorted(set(ports) - set(seen))}")
+        uprights = sorted([(x, net) for net, x in straps.items()] + [(x, net) for net in plates for row in self.rows
+                                                                     for pin, x, _, layer, _ in row["pins"] if pin == net and layer != "met1"])
         for (x, net), (x2, other) in zip(uprights, uprights[1:]):
             if x2 - x < 0.8 - 1e-6 and net != other:
                 sys.exit(f"{self.name}: the straps or plate pins of {net} and {other} are {x2 - x:.2f} um apart")
 
+        # tracks on met2, or on li for local nets, and the drops of the pins to them
         label = self.layout.layer(*LAYERS["met2.label"])
-        labelled = set()
-        landings = {}
-        for number, channel in enumerate(channels):
-            tracks, spans = channel["tracks"], channel["spans"]
-            count = max(tracks.values()) + 1
-            owner = channel["rows"][0]
-            self.cell = self.rows[owner]["cell"]
-            for net, (left, right) in spans.items():
+        labelled, landings = set(), {}
+        for channel in channels:
+            tracks, count, owner = channel["tracks"], channel["count"], channel["rows"][0]
+            self.cell = owner["cell"]
+            for net, (left, right) in channel["spans"].items():
                 yt = TRACK_TOP - tracks[net] * PITCH
                 if net in local:
                     self.box("li", left, yt - 0.085, right, yt + 0.085)
@@ -309,10 +297,11 @@ class Drawing:
                 if net in ports and net not in labelled:
                     labelled.add(net)
                     self.cell.shapes(label).insert(db.Text(net, nm(left + 0.1), nm(yt)))
-            for side, row in enumerate(channel["rows"]):
-                self.cell = self.rows[row]["cell"]
-                for net, x, y, layer, low in self.rows[row]["pins"]:
-                    yt = TRACK_TOP - (tracks[net] if side == 0 else count - 1 - tracks[net]) * PITCH
+            for row in channel["rows"]:
+                self.cell = row["cell"]
+                ytop = TRACK_TOP - count * PITCH - 1.6
+                for net, x, y, layer, low in row["pins"]:
+                    yt = TRACK_TOP - (count - 1 - tracks[net] if row["flip"] else tracks[net]) * PITCH
                     if layer == "met1":
                         self.box("met1", x - STUB / 2, yt - 0.16, x + STUB / 2, yt + 0.16)
                         self.box("met1", x - WIRE / 2, yt, x + WIRE / 2, low)
@@ -323,7 +312,6 @@ class Drawing:
                         else:
                             self.square("via1", x, yt, 0.15)
                         continue
-                    ytop = TRACK_TOP - count * PITCH - 1.6
                     self.box("met2", x - 0.185, yt - 0.14, x + 0.185, yt + 0.14)
                     self.square("via2", x, yt, 0.2)
                     if layer == "met3":
@@ -332,168 +320,113 @@ class Drawing:
                         self.box("met3", x - 0.19, yt - 0.32, x + 0.19, yt + 0.32)
                         self.square("via3", x, yt, 0.2)
                         self.box("met4", x - 0.2, ytop - 0.3, x + 0.2, yt + 0.165)
-                for x, _, _, side_length in self.rows[row]["units"]:
-                    self.unit(x, TRACK_TOP - count * PITCH - 1.6, side_length)
+                for x, _, _, side in row["units"]:
+                    self.unit(x, ytop, side)
 
-        # rows stacked downwards, with room for the rings
-        offsets, bottom, ringed = [], 0.0, False
+        # rows stacked downwards with room for the ring, a mirrored row onto the tracks above it
+        bottom, ringed = 0.0, False
         for number, row in enumerate(self.rows):
             box = row["cell"].bbox()
             if row["flip"]:
-                count = max(channels[row["channel"]]["tracks"].values()) + 1
-                offset = offsets[-1] + 2 * TRACK_TOP - (count - 1) * PITCH
-                transform = db.Trans(0, True, 0, nm(offset))
-                bottom = offset - box.top * 0.001
+                row["offset"] = offset + 2 * TRACK_TOP - (row["channel"]["count"] - 1) * PITCH
+                bottom = row["offset"] - box.top * 0.001
             else:
-                gap = 3.2 if row["ring"] != ringed else 0.8
-                offset = 0.0 if number == 0 else bottom - gap - box.top * 0.001
-                transform = db.Trans(0, False, 0, nm(offset))
+                offset = row["offset"] = 0.0 if number == 0 else bottom - (3.2 if row["ring"] != ringed else 0.8) - box.top * 0.001
                 bottom = offset + box.bottom * 0.001
             ringed = row["ring"]
-            offsets.append(offset)
-            row["transform"] = transform
-            self.top_cell.insert(db.CellInstArray(row["cell"].cell_index(), transform))
+            row["transform"] = db.Trans(0, row["flip"], 0, nm(row["offset"]))
+            self.top_cell.insert(db.CellInstArray(row["cell"].cell_index(), row["transform"]))
         self.cell = self.top_cell
         for net, found in landings.items():
-            ys = [offsets[number] + yt for number, yt in found]
+            ys = [row["offset"] + yt for row, yt in found]
             self.box("met3", straps[net] - 0.165, min(ys) - 0.165, straps[net] + 0.165, max(ys) + 0.165)
         extent = db.Box()
         for row in self.rows:
-            if row["ring"]:
-                for layer in DEVICE_LAYERS:
-                    extent += row["cell"].bbox_per_layer(self.layout.layer(*LAYERS[layer])).transformed(row["transform"])
+            for layer in DEVICE_LAYERS if row["ring"] else ():
+                extent += row["cell"].bbox_per_layer(self.layout.layer(*LAYERS[layer])).transformed(row["transform"])
         if not extent.empty():
             self.ring(extent.left * 0.001 - 1.41, extent.bottom * 0.001 - 1.41, extent.right * 0.001 + 1.41, extent.top * 0.001 + 1.41)
         self.top_cell.flatten(-1, True)
-
-    def write(self):
         folder = os.path.join(ROOT, "build", "layout")
         os.makedirs(folder, exist_ok=True)
         self.layout.write(os.path.join(folder, self.name + ".gds"))
 
 
 def deadtime():
-    ports, devices = parse("deadtime")
-    found = split(devices)
-
-    def stage(kind, number):
-        return [name for name in (f"xs{number}{kind}", f"xcs{number}" * (kind == "n"), f"xf{number}{kind}") if name in found]
-
-    def mux(kind, *groups):
-        return [f"xm{group}{half}{kind}" for group in groups for half in "ab"]
-
     # a row for each pair of stages, with the first multiplexer level at their
     # taps and the later levels in the rows between their inputs
-    rows = [
-        [("n", ["xqninvn"] + stage("n", 1)), ("p", ["xqninvp"] + stage("p", 1) + stage("p", 2)),
-         ("n", stage("n", 2) + mux("n", "00", "10")), ("p", mux("p", "00", "10"))],
-        [("n", stage("n", 3)), ("p", stage("p", 3) + stage("p", 4)),
-         ("n", stage("n", 4) + mux("n", "01", "2") + ["xg1n", "xg2n", "xoutn"]), ("p", mux("p", "01", "2") + ["xg1p", "xg2p", "xoutp"])],
-        [("n", stage("n", 5)), ("p", stage("p", 5) + stage("p", 6)),
-         ("n", stage("n", 6) + mux("n", "02", "11")), ("p", mux("p", "02", "11"))],
-        [("n", stage("n", 7)), ("p", stage("p", 7) + stage("p", 8)),
-         ("n", stage("n", 8) + mux("n", "03") + ["xselinv0n", "xselinv1n", "xselinv2n"]), ("p", mux("p", "03") + ["xselinv0p", "xselinv1p", "xselinv2p"])],
-    ]
     drawing = Drawing("deadtime")
-    for number, row in enumerate(rows):
-        if number:
-            drawing.row()
-        for kind, names in row:
-            drawing.group(segment([found.pop(name) for name in names]), kind)
-    if found:
-        sys.exit(f"deadtime: devices not placed: {sorted(found)}")
+    drawing.rows_of(drawing.found, [
+        ["n xqninvn xs1n xf1n", "p xqninvp xs1p xf1p xs2p xf2p", "n xs2n xcs2 xf2n xm00an xm00bn xm10an xm10bn", "p xm00ap xm00bp xm10ap xm10bp"],
+        ["n xs3n xcs3 xf3n", "p xs3p xf3p xs4p xf4p", "n xs4n xcs4 xf4n xm01an xm01bn xm2an xm2bn xg1n xg2n xoutn",
+         "p xm01ap xm01bp xm2ap xm2bp xg1p xg2p xoutp"],
+        ["n xs5n xf5n", "p xs5p xf5p xs6p xf6p", "n xs6n xcs6 xf6n xm02an xm02bn xm11an xm11bn", "p xm02ap xm02bp xm11ap xm11bp"],
+        ["n xs7n xcs7 xf7n", "p xs7p xf7p xs8p xf8p", "n xs8n xcs8 xf8n xm03an xm03bn xselinv0n xselinv1n xselinv2n",
+         "p xm03ap xm03bp xselinv0p xselinv1p xselinv2p"]])
 
-    routes = [
-        "qn 0 tap2 0 qnb 1 mux00 1 slow1 2 slow2 2 mux10 2 tap1 3 mux01 4 vss 5 vctl 6 sel1b 7 sel1 8 sel0b 9 sel0 10",
-        "tap2 0 qnb 0 slow3 1 slow4 1 mux01 1 tap3 2 tap4 3 muxout 4 mux10 5 mux11 6 gm 7 trig 7 trigb 8 "
-        "vss 9 vctl 10 sel2b 11 sel2 12 sel0b 13 sel0 14",
-        "tap4 0 tap6 0 slow5 1 slow6 1 mux02 1 tap5 2 mux11 3 mux03 4 vss 5 vctl 6 sel1b 7 sel1 8 sel0b 9 sel0 10",
-        "tap6 0 slow8 0 mux03 0 slow7 1 tap8 1 tap7 2 vss 3 vctl 4 sel2b 5 sel2 6 sel1b 7 sel1 8 sel0b 9 sel0 10",
-    ]
+    routes = ["qn 0 tap2 0 qnb 1 mux00 1 slow1 2 slow2 2 mux10 2 tap1 3 mux01 4 vss 5 vctl 6 sel1b 7 sel1 8 sel0b 9 sel0 10",
+              "tap2 0 qnb 0 slow3 1 slow4 1 mux01 1 tap3 2 tap4 3 muxout 4 mux10 5 mux11 6 gm 7 trig 7 trigb 8 vss 9 vctl 10 sel2b 11 "
+              "sel2 12 sel0b 13 sel0 14", "tap4 0 tap6 0 slow5 1 slow6 1 mux02 1 tap5 2 mux11 3 mux03 4 vss 5 vctl 6 sel1b 7 sel1 8 sel0b 9 sel0 10",
+              "tap6 0 slow8 0 mux03 0 slow7 1 tap8 1 tap7 2 vss 3 vctl 4 sel2b 5 sel2 6 sel1b 7 sel1 8 sel0b 9 sel0 10"]
     local = "slow1 slow2 slow3 slow4 slow5 slow6 slow7 slow8 tap1 tap3 tap5 tap7 tap8 mux00 mux02 muxout gm trigb"
     straps = {"sel0": -1.0, "sel0b": -1.8, "sel1": -2.6, "sel1b": -3.4, "sel2": -4.2, "sel2b": -5.0, "vctl": -5.8, "vss": -6.6,
               "mux01": 31.84, "mux03": 30.56, "mux10": 29.6, "mux11": 28.65, "qnb": 19.2, "tap2": 11.17, "tap4": 9.87, "tap6": 12.28}
-    drawing.finish(ports, routes, local, straps)
-    drawing.write()
+    drawing.finish(routes, local, straps)
 
 
 def sampler():
-    ports, devices = parse("sampler")
-    found = split(devices)
+    drawing = Drawing("sampler")
+    found = drawing.found
 
     # the input pair with its sources facing, between dummies of the same size, because
     # fingers of a quarter width would fall in another model bin
     dummies = [{"name": f"xpairdummy{n}", "nets": ["vss"] * 4, "model": found["xinp"]["model"],
                 "w": found["xinp"]["w"], "l": found["xinp"]["l"]} for n in range(2)]
-    found["xinp"] = flipped(found["xinp"])
+    found["xinp"] = dict(found["xinp"], nets=[found["xinp"]["nets"][n] for n in (2, 1, 0, 3)])
     found.update((dummy["name"], dummy) for dummy in dummies)
 
     # reset and strobe chain, then the strongarm inside the ring with its reset
     # switches and output stages over the attenuators
-    rows = [
-        [("p", ["xq1p", "xq2p"]), ("n", ["xq1n", "xq2n", "xh1n", "xh2n"]), ("p", ["xh1p", "xh2p"]), ("n", ["xvcmcap"])],
-        [("n", ["xc1n", "xc2n"]), ("p", ["xc1p", "xc2p", "xc3p", "xc4p"]),
-         ("n", ["xc3n", "xc4n", "xc5n", "xg1na", "xg1nb", "xg2n", "xg3n"]),
-         ("p", ["xc5p", "xg1pa", "xg1pb", "xg2p", "xg3p", "xd1pa", "xd1pb", "xd2pa", "xd2pb", "xd2pc"]),
-         ("n", ["xd1na", "xd1nb", "xd2na", "xd2nb", "xd2nc", "xhd", "xhdb"])],
-        [("n", ["xrs", "xrr", "xtail", "xpairdummy0", "xinp", "xinm", "xpairdummy1", "xlnp", "xlnm"]),
-         ("p", ["xlpp", "xlpm", "xpdp", "xpdm", "xpop", "xpom"]),
-         ("n", ["xom1n", "xop1n", "xe1na", "xe1nb", "xe2na", "xe2nb", "xhe", "xheb"]),
-         ("p", ["xom1p", "xop1p", "xe1pa", "xe1pb", "xe2pa", "xe2pb"])],
-    ]
-    drawing = Drawing("sampler")
-    for number, row in enumerate(rows):
-        if number:
-            drawing.row(ring=number == 2)
-        for kind, names in row:
-            drawing.group(segment([found.pop(name) for name in names], 4 if number == 2 else 5), kind)
+    drawing.rows_of(found, [
+        ["p xq1p xq2p", "n xq1n xq2n xh1n xh2n", "p xh1p xh2p", "n xvcmcap"],
+        ["n xc1n xc2n", "p xc1p xc2p xc3p xc4p", "n xc3n xc4n xc5n xg1na xg1nb xg2n xg3n",
+         "p xc5p xg1pa xg1pb xg2p xg3p xd1pa xd1pb xd2pa xd2pb xd2pc", "n xd1na xd1nb xd2na xd2nb xd2nc xhd xhdb"],
+        ["n xrs xrr xtail xpairdummy0 xinp xinm xpairdummy1 xlnp xlnm", "p xlpp xlpm xpdp xpdm xpop xpom",
+         "n xom1n xop1n xe1na xe1nb xe2na xe2nb xhe xheb", "p xom1p xop1p xe1pa xe1pb xe2pa xe2pb"]], ring=2)
 
     # attenuator units, interdigitated so that each capacitor's centroid is the array's
     order = ["xcst", "xcrt", "xcsb", "xcrb", "xcrb", "xcsb", "xcrt", "xcst"] * 2
     units = [("vss", "vss", 5)]
     for n, name in enumerate(order):
-        device = found.pop(f"{name}{n // 8 * 2 + (n % 8 > 3)}")
+        device = found.pop(f"{name}{order[:n].count(name)}")
         units.append((device["nets"][0], device["nets"][1], device["w"]))
     drawing.capacitors(units + [("vss", "vss", 5)], 2.0)
-    if found:
-        sys.exit(f"sampler: devices not placed: {sorted(found)}")
 
     # the pair and latch nodes lie between vctl and vss, so that each side sees like
     # neighbours, because 2 fF between outp and outm is an offset of more than 5 mv.
     # the attenuator outputs take the tracks farthest from the strongarm, behind the
     # supplies, to avoid a kick from tail or the latch that reads as offset
-    routes = [
-        "qp 0 la 0 qpb 1 qpd 2 vctl 3 reset 3 vcm 4 vst_ctl 5 vss 6",
-        "gate_up 0 c3 0 dlyb 0 c1 1 c4 1 g1m 1 d1m 1 d2m 1 d2n 1 c2 2 sp 2 doneb 2 done 3 spb 4 im 4 strobe 5 ip 5 vctl 6 vss 7",
-        "vcm 0 im 0 reset 1 ip 1 e2m 1 tail 2 early 2 strobe 3 earlyb 3 vctl 4 dm 5 e1m 5 outp 6 outm 7 dp 8 vss 9 "
-        "vst_ctl 10 xs 11 sw 12 xr 13",
-    ]
+    routes = ["qp 0 la 0 qpb 1 qpd 2 vctl 3 reset 3 vcm 4 vst_ctl 5 vss 6",
+              "gate_up 0 c3 0 dlyb 0 c1 1 c4 1 g1m 1 d1m 1 d2m 1 d2n 1 c2 2 sp 2 doneb 2 done 3 spb 4 im 4 strobe 5 ip 5 vctl 6 vss 7",
+              "vcm 0 im 0 reset 1 ip 1 e2m 1 tail 2 early 2 strobe 3 earlyb 3 vctl 4 dm 5 e1m 5 outp 6 outm 7 dp 8 vss 9 vst_ctl 10 xs 11 sw 12 xr 13"]
     local = "qpb qpd la c1 c2 c3 c4 dlyb sp spb g1m d1m doneb d2m d2n tail dp dm outp outm e1m e2m earlyb"
     straps = {"vctl": -1.0, "vss": -1.8, "vst_ctl": -2.6, "reset": 6.2, "vcm": 7.0, "strobe": 34.6, "im": 54.9, "ip": 55.7}
-    drawing.finish(ports, routes, local, straps)
-    drawing.write()
+    drawing.finish(routes, local, straps)
 
 
 def oneshot():
-    ports, devices = parse("oneshot")
-    found = split(devices)
+    drawing = Drawing("oneshot")
+    found = drawing.found
 
     def copies(name):
         names = [other for other in found if re.fullmatch(rf"{name}(_\d+)?", other)]
         return sorted(names, key=lambda other: int(other.partition("_")[2] or 0))
 
     # enable, ready and code decode
-    drawing = Drawing("oneshot")
-    logic = [
-        ("n", ["xblkinvn", "xen3n1", "xen3n2", "xen3n3", "xeninvn", "xrdyinvn"]),
-        ("p", ["xblkinvp", "xen3p1", "xen3p2", "xen3p3", "xeninvp", "xrdyinvp"]),
-        ("n", [f"xcinv{n}n" for n in range(4)] + [f"xnor4n{n}" for n in range(4)] + ["xc1invn"]
-         + [f"xnor3n{n}" for n in range(1, 4)] + ["xc2invn"] + [f"xnand4n{n}" for n in range(4)] + ["xc15invn"]),
-        ("p", [f"xcinv{n}p" for n in range(4)] + [f"xnor4p{n}" for n in range(4)] + ["xc1invp"]
-         + [f"xnor3p{n}" for n in range(1, 4)] + ["xc2invp"] + [f"xnand4p{n}" for n in range(4)] + ["xc15invp"]),
-    ]
-    for kind, names in logic:
-        drawing.group(segment([found.pop(name) for name in names]), kind)
+    decode = ("xcinv0{0} xcinv1{0} xcinv2{0} xcinv3{0} xnor4{0}0 xnor4{0}1 xnor4{0}2 xnor4{0}3 xc1inv{0} xnor3{0}1 xnor3{0}2 "
+              "xnor3{0}3 xc2inv{0} xnand4{0}0 xnand4{0}1 xnand4{0}2 xnand4{0}3 xc15inv{0}")
+    drawing.rows_of(found, [["n xblkinvn xen3n1 xen3n2 xen3n3 xeninvn xrdyinvn", "p xblkinvp xen3p1 xen3p2 xen3p3 xeninvp xrdyinvp",
+                             "n " + decode.format("n"), "p " + decode.format("p")]])
 
     # nbias decoupling and the sink's drain overlap, with a tap beside every finger
     # because a 15 um channel leaves its far end beyond the latch-up distance of a tap
@@ -506,31 +439,25 @@ def oneshot():
     # timing slices of switch pair, hold and unit under the ramp, the binary units
     # interleaved about the bank's centre between two dummy units, and the decoded
     # capacitors of codes 1, 2 and 15 beyond the dummies
-    bits = {}
-    for name in found:
-        match = re.fullmatch(r"xcb(\d+)u(\d+)", name)
-        if match:
-            bits.setdefault(int(match[1]), []).append(name)
     order = [3, 3, 2, 3, 2, 1, 3, 0, 3, 1, 2, 3, 2, 3, 3]
-    if sorted(order) != sorted(bit for bit, names in bits.items() for _ in names):
-        sys.exit(f"oneshot: the bank order does not hold the units {sorted(bits.items())}")
-    for bit in bits:
-        centre = sum(n for n, other in enumerate(order) if other == bit) / order.count(bit)
-        if abs(centre - (len(order) - 1) / 2) > 0.5:
-            sys.exit(f"oneshot: the centroid of bit {bit} lies {centre - (len(order) - 1) / 2:g} units off centre")
+    units = [f"xcb{bit}u{order[:n].count(bit)}" for n, bit in enumerate(order)]
+    if sorted(units) != sorted(name for name in found if re.fullmatch(r"xcb\d+u\d+", name)):
+        sys.exit(f"oneshot: the bank order {order} does not hold the units of the netlist")
+    offsets = [sum(n for n, other in enumerate(order) if other == bit) / order.count(bit) - (len(order) - 1) / 2 for bit in set(order)]
+    if max(map(abs, offsets)) > 0.5:
+        sys.exit(f"oneshot: a bit's centroid lies {max(map(abs, offsets)):g} units off the bank's centre")
     slices = [(f"xtgc{name}n", f"xtgc{name}p", f"xholdc{name}", f"xcc{name}") for name in ("15", "2", "1") if f"xcc{name}" in found]
-    dummy = dict(found[bits[0][0]], nets=["vss"] * 4)
+    dummy = dict(found[units[0]], nets=["vss"] * 4)
     slices.append(dict(dummy, name="xunitdummy0"))
-    taken = {}
-    for bit in order:
-        number = taken[bit] = taken.get(bit, -1) + 1
-        slices.append(tuple(copies(name)[number] for name in (f"xtgb{bit}n", f"xtgb{bit}p", f"xholdb{bit}")) + (f"xcb{bit}u{number}",))
+    for bit, unit in zip(order, units):
+        slices.append(tuple(copies(name)[int(unit.partition("u")[2])] for name in (f"xtgb{bit}n", f"xtgb{bit}p", f"xholdb{bit}")) + (unit,))
     slices.append(dict(dummy, name="xunitdummy1"))
 
     drawing.row(flip=True, ring=True)
     items = ["vss"]
-    for item in slices:
-        items += [item, "vss"] if isinstance(item, dict) else [found[item[0]], found[item[2]], found[item[3]], "vss"]
+    for number, item in enumerate(slices):
+        items += [item] if isinstance(item, dict) else [found[item[0]], found[item[2]], found[item[3]]]
+        items += ["vss"] * (number % 2 or isinstance(item, dict))
     items += [found[name] for name in ("xcbase", "xkilltrig", "xsinksw", "xfb", "xfben")] + ["vss"]
     items += [found[name] for name in ("xdetn", "xqpn2", "xqpn1", "xqpinvn", "xkillrdy", "xkillblk")] + ["vss"]
     drawing.group(items, "n")
@@ -553,25 +480,20 @@ def oneshot():
               "code1b 10 code2 11 code2b 12 c1b 13 c1 14 code3 15 code3b 16 c2b 17 c2 18 c15b 19 c15 20 na 21 nb 22 nc 21 "
               "n4a 8 n4b 8 n4c 8 n3a 8 n3b 8",
               "nbias 0 pbias 0 qpb 1 vss 2",
-              "vctl 0 c15b 1 code3b 1 trig 1 c2b 2 code2b 2 expired 2 c1b 3 code1b 3 enb 3 code0b 4 qpm 4 c15 5 code3 5 qp 5 "
-              "c2 6 code2 6 qpb 6 c1 7 code1 7 kill 7 code0 8 en 8 ramp 10 rc15 12 rb3 12 sinkd 12 rc2 13 rb2 13 fbs 13 "
-              "rc1 14 rb1 14 readyb 14 rb0 15 block 15 nbias 15 vss 16"]
+              "vctl 0 c15b 1 code3b 1 trig 1 c2b 2 code2b 2 expired 2 c1b 3 code1b 3 enb 3 code0b 4 qpm 4 ramp 6 "
+              "c15 8 code3 8 qp 8 rc15 9 rb3 9 block 9 c2 10 code2 10 qpb 10 rc2 11 rb2 11 sinkd 11 c1 12 code1 12 kill 12 "
+              "rc1 13 rb1 13 fbs 13 nbias 13 code0 14 en 14 rb0 15 readyb 15 vss 16"]
     local = "blockb en3a en3b na nb nc n4a n4b n4c n3a n3b rb0 rb1 rb2 rb3 rc1 rc2 rc15 expired kill fbs qpm sinkd"
-    straps = {"vctl": -1.0, "vss": -1.8, "c1b": 27.6, "c1": 28.4, "c2b": 29.2, "c2": 30.0, "c15b": 30.8, "c15": 31.6,
+    straps = {"vctl": -1.0, "vss": -1.8, "c1b": 27.2, "c1": 28.0, "c2b": 28.8, "c2": 29.6, "c15": 30.4, "c15b": 31.2,
               "code3": 60.0, "code3b": 60.8, "code2": 61.6, "code2b": 62.4, "code1": 66.0, "code1b": 66.8, "code0": 76.8, "code0b": 77.6,
               "trig": 128.0, "enb": 128.8, "en": 129.6, "readyb": 130.4, "block": 131.2, "qpb": 150.0, "nbias": 157.0}
-    drawing.finish(ports, routes, local, straps, "ramp")
-    drawing.write()
+    drawing.finish(routes, local, straps, "ramp")
 
 
 def segment(devices, every=5):
     """devices with a tap at each end and after every few devices"""
-    items = []
-    for n, device in enumerate(devices):
-        if n % every == 0:
-            items.append(devices[0]["nets"][3])
-        items.append(device)
-    return items + [items[0]]
+    tap = devices[0]["nets"][3]
+    return [item for n, device in enumerate(devices) for item in [tap] * (n % every == 0) + [device]] + [tap]
 
 
 CELLS = {"deadtime": deadtime, "sampler": sampler, "oneshot": oneshot}
