@@ -1,11 +1,41 @@
 Timing core layout
 ==================
 
-The dead-time delay and the sampler are drawn by layout/timing_core.py in rows of devices, each row routed in its own met2 channel below it and the rows joined on met3 trunks.
-Every pin reaches its track through a met1 stub, which is drawn at minimum width between its contact pad and its via pad.
-Extracted, a slow node of the delay line carries about 4 fF of routing, a tap about 10 fF, qnb about 13 fF and a strobe-delay node 3 to 6 fF, against a few femtofarads of gates on the schematic.
-The delay devices are therefore sized on the extracted cells, so the schematics alone give shorter delays than the drawn cells: taps of 1.14 to 11.21 ns and a strobe delay of 4.38 ns at tt (`signoff sim signoff/steady_boost.toml deadtime sampler --corner tt -j 2`).
-Every configuration that simulates these blocks must take their layouts.
+The dead-time delay, the sampler and the one-shot are drawn by layout/timing_core.py with klayout.db, one GDS cell each.
+Devices are placed in rows, each device on its own diffusion with its gate contact below it, and each row has a channel of horizontal tracks below it at a pitch of 0.42 um.
+Every pin reaches its track on a met1 drop.
+The script contains no router and no track search: each cell lists by hand, for every channel, the track of every net in it.
+
+.. list-table:: Drawing style
+   :header-rows: 1
+
+   * - Net
+     - Drawn on
+     - Given by
+   * - local net (inverter output, slow node, ramp kill, unit net)
+     - li band in the channel of its own row, reached through an mcon
+     - the cell's list of local nets and the channel's table
+   * - global net (supplies, selects, codes, ports)
+     - met2 track
+     - the channel's table
+   * - net in more than one channel
+     - met3 strap at a fixed x, with a via2 onto its track in every channel
+     - the cell's strap table
+   * - port
+     - met2 label on its first track
+     - the netlist
+
+The one-shot's timing bank uses a second kind of row, mirrored under the channel of the row above it, so that both rows reach one channel from either side.
+The script checks its tables and stops with an error naming the nets when two nets would share a track segment, when a net listed as alone has a neighbour on the next track, when two drops from opposite sides of a shared channel would cross, when a net leaves its channel without a strap, when a local net is a port or leaves its channel, when two straps or plate pins lie closer than 0.8 um, or when a device of the netlist is not placed.
+Every port is labelled on met2.
+
+Wide devices are drawn in fingers of at most 12.5 um, and copies of m as devices of their own.
+Before drawing, the script compares the model bin of every finger with the bin of its schematic device, from the lmin, lmax, wmin and wmax of the kit's models at the typical corner, and exits with an error if they differ, because LVS merges the fingers while the extracted netlist simulates each finger in its own bin.
+tests/test_layout_bins.py feeds that check a 25 um sink in two and three fingers, which pass, and in five and four fingers, shorter fingers, a halved pMOS, an unknown model and a missing kit, which must fail.
+This is why the sampler's input devices are drawn whole (8 um by 2 um each) with their sources facing, between two dummies of the same size, and no longer as four interleaved 2 um fingers, which fell in the 2 to 3 um bin.
+The attenuator capacitors stay interdigitated with a dummy unit at each end.
+
+A tap ring with li and met1 along it, contacted every 0.6 um, surrounds the sampler's StrongARM row with its attenuator outputs and reset switches, and the one-shot's timing bank with its ramp and detector.
 
 Sizes set on the extracted cells
 --------------------------------
@@ -45,209 +75,171 @@ Sizes set on the extracted cells
 Figures
 -------
 
-Every figure below comes from the project's block benches deadtime and sampler.
-The schematic column is the schematic before the resizing, from `signoff sim CONFIG deadtime sampler --corner tt,slow_cold,fast_hot --schematic -j 1` on that revision.
-The extracted column is the drawn cell of this revision, from `signoff sim CONFIG deadtime sampler --corner tt,slow_cold,fast_hot -j 1`.
-CONFIG is a configuration of kind analog with the three corners of signoff/deadtime.toml, the two benches, the layouts of deadtime and sampler, and the schematics of bias and oneshot, which the deadtime bench also instantiates.
-The aim is every tap within 10% and the strobe delay within 20% of the schematic.
+The figures below come from the block benches deadtime_taps and sampler on the extracted cells at tt only (`signoff sim signoff/deadtime.toml deadtime_taps --corner tt`, `signoff sim signoff/sampler.toml sampler --corner tt`).
+The channel-router column is the previous drawing of the same netlists, built from its own script and run with the same commands.
+The slow_cold and fast_hot corners, the converter, core_yield and the model bench have not been run on the present drawing.
 
-.. list-table:: Dead-time taps, ns
+.. list-table:: Dead-time taps at tt, extracted, ns
    :header-rows: 1
 
    * - Select
-     - tt schematic
-     - tt extracted
-     - slow_cold schematic
-     - slow_cold extracted
-     - fast_hot schematic
-     - fast_hot extracted
+     - Channel router
+     - Hand tracks
+     - Change
    * - 0
-     - 2.02
-     - 2.17 (+7.5%)
-     - 3.90
-     - 4.56 (+16.8%)
-     - 1.12
-     - 0.99 (-11.6%)
+     - 2.172
+     - 2.122
+     - -2.3%
    * - 1
-     - 3.02
-     - 3.07 (+1.7%)
-     - 5.30
-     - 5.95 (+12.3%)
-     - 1.86
-     - 1.68 (-10.1%)
+     - 3.091
+     - 2.957
+     - -4.3%
    * - 2
-     - 3.47
-     - 3.61 (+4.3%)
-     - 6.07
-     - 7.13 (+17.4%)
-     - 2.14
-     - 2.00 (-6.7%)
+     - 3.603
+     - 3.446
+     - -4.3%
    * - 3
-     - 4.02
-     - 4.22 (+4.9%)
-     - 6.76
-     - 8.16 (+20.8%)
-     - 2.52
-     - 2.33 (-7.3%)
+     - 4.194
+     - 3.934
+     - -6.2%
    * - 4
-     - 4.55
-     - 4.69 (+3.1%)
-     - 7.68
-     - 9.04 (+17.7%)
-     - 2.90
-     - 2.72 (-6.1%)
+     - 4.706
+     - 4.417
+     - -6.2%
    * - 5
-     - 5.00
-     - 5.29 (+5.6%)
-     - 8.25
-     - 9.98 (+21.0%)
-     - 3.25
-     - 3.06 (-5.8%)
+     - 5.233
+     - 4.831
+     - -7.7%
    * - 6
-     - 8.00
-     - 8.09 (+1.2%)
-     - 12.41
-     - 14.09 (+13.5%)
-     - 5.35
-     - 5.02 (-6.1%)
+     - 8.053
+     - 7.451
+     - -7.5%
    * - 7
-     - 15.99
-     - 15.95 (-0.3%)
-     - 23.50
-     - 25.00 (+6.4%)
-     - 10.91
-     - 10.19 (-6.6%)
+     - 15.871
+     - 15.155
+     - -4.5%
 
-The taps rise in order at every corner, and the row dead_time_order holds on the extracted cell (`signoff run signoff/deadtime.toml`, SIGNOFF PASS).
-The extracted energy of one select-7 cycle is 0.91, 0.78 and 1.23 pJ at tt, slow_cold and fast_hot, against 0.39, 0.31 and 0.55 pJ on the schematic, and the leakage at fast_hot is 700 nW against 354 nW.
+The delay lengths were set with about 4 fF of routing on each slow node and 10 fF on each tap.
+The local nets now lie on li close to their row, and the extracted wiring is 2.9 to 4.3 fF on the slow nodes (3.5 to 5.2 fF before) and 6.8 to 10.5 fF on the taps (9.0 to 12.8 fF before), so every tap is up to 8% earlier.
+The taps still rise in order (taps_rising = 1), and the row dead_time_order holds.
 
-.. list-table:: Sampler, ns
+.. list-table:: Sampler at tt, extracted
    :header-rows: 1
 
    * - Figure
-     - tt schematic
-     - tt extracted
-     - slow_cold schematic
-     - slow_cold extracted
-     - fast_hot schematic
-     - fast_hot extracted
+     - Channel router
+     - Hand tracks
+   * - early with sw 5 mV above storage
+     - 1
+     - 1
+   * - early with sw 5 mV below storage
+     - 0
+     - 0
    * - strobe_delay_ns
-     - 10.37
-     - 9.53 (-8.1%)
-     - 19.77
-     - 22.16 (+12.1%)
-     - 6.06
-     - 5.10 (-15.9%)
+     - 9.48
+     - 8.37
    * - done_ns
-     - 14.78
-     - 48.90
-     - 24.76
-     - 208.76
-     - 9.83
-     - 24.77
+     - 39.0
+     - 31.2
+   * - routing on strobe, tail, dp and dm
+     - 21.5, 16.4, 23.7 and 22.8 fF
+     - 14.6, 3.3, 7.2 and 6.4 fF
 
-The sampler reads early = 1 with sw 5 mV above storage and early = 0 with sw 5 mV below at every corner on the extracted cell, so the figures of sampler_plus and sampler_minus hold, and `signoff run signoff/sampler.toml` gives SIGNOFF PASS.
+The figures of sampler_plus and sampler_minus therefore hold at tt, and the row sampler_bits holds.
 
 Corner spread
 -------------
 
+These figures were taken on the channel-router drawing, whose delay nodes carried more routing than the present ones.
 The extracted taps move with the capacitance corner as well as the process, because most of each node's load is routing.
 The ratio of extracted to schematic taps is 1.0 to 1.08 at tt, 1.06 to 1.21 at slow_cold (high capacitance) and 0.88 to 0.94 at fast_hot (low capacitance).
 No single set of sizes brings that spread of about 27% inside the 10% window at all three corners, so the slow_cold taps and the two shortest fast_hot taps stay outside it.
 Closing them needs less routing on the delay nodes, such as stages whose devices share diffusion and join on li.
 
 With standard latch devices the decision time from strobe to done was three to eight times the schematic's on the extracted sampler (up to 209 ns at slow_cold), from the routing on strobe (22 fF) and on the StrongARM's output nodes with its weak tail, and both latch halves sat in weak inversion at 1.25 V and cold.
-The latch is now built of low-vt devices, and done follows the strobe by 39, 68 and 28 ns at tt, slow_cold and fast_hot on the drawn cell (sampler bench in the final CI run), with the bit and done latch nodes each carrying about 25 fF of hold capacitance.
+The latch is now built of low-vt devices, and done follows the strobe by 39, 68 and 28 ns at tt, slow_cold and fast_hot on the channel-router drawing (sampler bench in the final CI run), with the bit and done latch nodes each carrying about 25 fF of hold capacitance.
 
 One-shot
 --------
 
-The one-shot is drawn by the same script in two rows.
-The upper row holds the enable, output and code decode logic, the sink with its overlap dummy, and the nbias decoupling, whose 15 um fingers each have a tap on both sides to stay within the latch-up distance.
-The lower row is the timing bank.
+The one-shot is drawn in two rows and a timing bank of two more.
+The first row holds the enable, ready and code decode logic, and the second the nbias decoupling and the sink's drain overlap, whose 7.5 um fingers of 15 um length each have a tap on both sides to stay within the latch-up distance.
 
-Every timing unit is a slice of its capacitor, its hold and its nMOS switch, and the units are placed in mirrored pairs around one n-well that holds the two pMOS switches of the pair.
-Every unit net therefore has the same pins at the same distances, and the units of one bit are adjacent, in the order code 15, bit 3, bit 2, bit 1, bit 0, code 2 and code 1.
-The ramp drivers and the base capacitor close the row.
-The ramp takes the channel track nearest the devices and the next track is left empty, because a net beside the ramp adds its coupling to every code and a unit net there adds load that leaves when its bit is selected.
-The unit nets take the tracks after the empty one.
-Switch and hold copies are drawn exactly as the schematic's m, and only the sink, its dummy and the decoupling are split, into fingers of at most 5 um.
+The bank is a row of pMOS switches in one n-well over a shared channel, and a mirrored row of nMOS devices under it.
+Every unit is a slice of its nMOS switch, its hold and its capacitor unit, with its pMOS switch straight above the nMOS one, stepped under the ramp, which runs on one met2 track with the tracks on either side left empty.
+The script takes the units, switches and holds from the netlist by name (xcb<bit>u<n>, xtgb<bit>n and p, xholdb<bit>, copies of m in order), and the binary units are placed in the order 3 3 2 3 2 1 3 0 3 1 2 3 2 3 3, so that every bit's centroid is the bank's centre, between a dummy unit at each end.
+The capacitors of codes 15, 2 and 1 lie beyond the left dummy, and the base capacitor, the ramp kill, the sink switch, the detector, the regenerative pull-down and the output stage beyond the right one, so that the detector output (expired) stays inside the bank.
+The 25 um sink is drawn as two 12.5 um fingers, in the model bin of its schematic device.
+The unit nets and expired are local nets on li, and the codes reach the bank on straps from the decode row.
 
-The drawn cell is 212 by 32 um (6768 um2 in the signoff figure), and its extracted netlist has about 770 lines.
-The extracted wiring of the timing nets is given below (`signoff extract signoff/oneshot.toml oneshot`).
-A selected unit adds its own wiring less twice its coupling to the ramp, because that coupling loads the ramp while the unit is held at vss and vanishes once the unit is switched onto it.
+The drawn cell is 8940 um2 in the signoff figure.
+The extracted wiring of the timing nets is given below, from the extracted netlist of the oneshot_table run at tt.
 
-.. list-table:: Extracted wiring, fF
+.. list-table:: Extracted wiring of the one-shot, fF
    :header-rows: 1
 
    * - Net
-     - Wiring
-     - Coupling to ramp
-     - Added by one selected unit
+     - Channel router
+     - Slices under the ramp
+     - Coupling to ramp, slices
    * - ramp
-     - 40.8 (16.5 to vss)
+     - 42.2
+     - 53.2 (14.2 to vss)
      - -
+   * - expired
+     - 50.5
+     - 6.5
      - -
-   * - rb0
-     - 3.3
-     - 0.7
-     - 1.96
-   * - rb1
-     - 7.0
-     - 1.5
-     - 2.05
-   * - rb2
-     - 15.2
-     - 3.0
-     - 2.28
-   * - rb3
-     - 29.4
-     - 6.2
-     - 2.13
+   * - rb0, rb1, rb2, rb3
+     - 3.4, 7.3, 15.8, 30.5
+     - 3.3, 9.1, 19.2, 35.2
+     - 0.4, 0.7, 1.4, 2.7
    * - rc1, rc2, rc15
-     - 3.8, 4.0, 4.5
-     - 0.8, 0.8, 0.0
-     - -
+     - 4.0, 4.3, 5.3
+     - 3.9, 4.2, 5.3
+     - 0.3, 0.3, 0.3
 
-The drawn cell carries the schematic's sizes, so its wiring makes every pulse longer than the schematic's.
+The ramp carries more wiring than before, because the bank reaches its channel from both sides and every ramp pin drops across half of a 17-track channel, which also holds the select lines of both switch types, the unit nets and the supplies.
+The interleaved unit nets are longer than adjacent ones, so the unit nets carry more as well.
 signoff/oneshot.toml judges the drawn cell alone with DRC, LVS, extraction and the row one_shot_monotonic on the oneshot_table bench, which steps one one-shot through the 16 codes in a single transient.
 In that bench nbias comes from a diode of the bias unit size fed with 19.14 nA, which makes 20 nA at tt, and qp drives kit copies of the switch_p input and of the sampler's qp inverters.
-`signoff run signoff/oneshot.toml` gives SIGNOFF PASS, with the extracted pulses below (oneshot_table, extracted, fixed bias current at every corner, CI runs at 65571ec and b11bc71).
 
-.. list-table:: One-shot pulse of the drawn cell, ns
+.. list-table:: One-shot pulse at tt, ns
    :header-rows: 1
 
    * - Figure
-     - tt
-     - slow_cold
-     - fast_hot
+     - Schematic
+     - Channel router, extracted
+     - Slices under the ramp, extracted
    * - Code 0
+     - 110.7
      - 220.7
-     - 240.7
-     - 185.1
+     - 200.2
    * - Code 1
+     - 220.3
      - 365.3
-     - 374.3
-     - 330.2
-   * - Codes 2 to 14
-     - 548.4 to 889.8
-     - 543.8 to 864.7
-     - 514.4 to 861.6
-   * - Steps, codes 2 to 14
-     - 27.4 to 31.0
-     - 25.8 to 29.3
-     - 28.0 to 31.4
+     - 325.5
+   * - Code 8
+     - 481.2
+     - 719.5
+     - 646.2
    * - Code 15
-     - 1341.3
-     - 1288.3
-     - 1321.2
+     - 949.4
+     - 1341.2
+     - 1175.6
+   * - Steps, codes 2 to 14
+     - 19.9 to 20.2
+     - 27.4 to 31.0
+     - 23.4 to 30.5
    * - Monotonic
      - 1
      - 1
      - 1
 
-The same bench on the schematic gives 110.7, 481.2 and 949.4 ns for codes 0, 8 and 15 at tt (`signoff sim signoff/steady_boost.toml oneshot_table --corner tt`), so the drawn pulses are about 50% longer at code 8 and twice as long at code 0.
+The schematic column is `signoff sim signoff/steady_boost.toml oneshot_table --corner tt`, and the extracted columns are `signoff sim signoff/oneshot.toml oneshot_table --corner tt` on each drawing.
+Code 8 is still 34% longer than on the schematic, and code 0 81% longer.
 The converter and core_yield therefore still simulate the one-shot schematic, and signoff/steady_boost.toml gives the one-shot no layout key.
+The slow_cold and fast_hot corners and one_shot_recovery have not been run on this drawing.
 
 Resizing on the drawn cell
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -283,7 +275,7 @@ Both carried the sizes found on the extracted cell in the schematic as well, as 
      - 1.08 by 1.08
      - 1.08 by 1.08
 
-The first resizing kept the bank of mirrored pairs above.
+The first resizing kept the channel-router drawing's bank, in which the units were placed in mirrored pairs around one n-well for the two pMOS switches of each pair, with the units of one bit adjacent.
 At tt its codes 2 to 14 ran from 362.7 to 610.9 ns, but the steps that switch bit 2 in were 22.93 and 22.61 ns against 20 ns within 10%, because a bit's net ran one track across its units, about (k - 1) pitches plus one slice long for k units, so a lone unit carried less wiring than a unit of bit 3.
 Its one_shot_recovery figure was 0.529, 0.449 and 0.718% at tt, slow_cold and fast_hot against 0.5% (oneshot and oneshot_recovery benches with the bias and switch_p schematics, extracted).
 

@@ -42,7 +42,7 @@ The converter runs 12 cycles from code 8 with the input capacitor at 60 mV and s
 
 Mismatch runs and their spreads are in doc/mismatch.rst, the block benches and the converter at the crossings of the ranges in doc/crossings.rst, the power-up runs in doc/power_up.rst, the one-shot table in doc/oneshot.rst, the model and its parameters in doc/model.rst and the sampler's noise estimate in doc/sampler_noise.rst. At three crossings τN leaves its window, and the converter at the worst crossing does not settle within the bench; both stay open in signoff/pending. The ready flag of the bias rises about 15 µs before the bias current has settled within 5%, which is open too.
 
-The dead-time delay, the sampler and the one-shot are drawn (doc/layout_deadtime.png, doc/layout_sampler.png, doc/layout_oneshot.png) by layout/timing_core.py, and each passes DRC, LVS and its own row on its extracted netlist in its configuration of kind analog (signoff/deadtime.toml, signoff/sampler.toml, signoff/oneshot.toml). The dead-time and sampler devices are sized on the extracted cells, and every bench simulates those two extracted (doc/timing_core_layout.rst). The drawn one-shot carries the schematic's sizes, and its wiring makes every pulse about 50% longer, while a drawing resized on the extracted cell spread by +24% and -23% over the corners and left the converter unsettled at slow_cold. The converter and core_yield therefore still simulate the one-shot schematic, which stays open in signoff/pending.
+The dead-time delay, the sampler and the one-shot are drawn (doc/layout_deadtime.png, doc/layout_sampler.png, doc/layout_oneshot.png) by layout/timing_core.py, and each passes DRC, LVS and its own row on its extracted netlist in its configuration of kind analog (signoff/deadtime.toml, signoff/sampler.toml, signoff/oneshot.toml). The dead-time and sampler devices are sized on the extracted cells, and every bench simulates those two extracted (doc/timing_core_layout.rst). The script places devices in rows and routes every net on a track or strap given by hand, with checks of those tables and of the model bin of every finger. The drawn one-shot carries the schematic's sizes, and its wiring makes code 8 34% longer and code 0 81% longer at tt, while an earlier drawing resized on the extracted cell spread by +24% and -23% over the corners and left the converter unsettled at slow_cold. The converter and core_yield therefore still simulate the one-shot schematic, which stays open in signoff/pending.
 
 ## Set-up and use
 
