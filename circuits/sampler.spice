@@ -71,9 +71,17 @@ xg3p strobe spb vctl vctl sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=
 * weak tail stretches the decision over several nanoseconds, which also keeps
 * it resolved at a 0.5 ns maximum time step
 xtail tail strobe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 8 by 2 um pair keeps the mismatch near 1.2 mv
-xinp dp xs tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xinm dm xr tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 8 by 2 um a side keeps the pair mismatch near 1.2 mv. each side is four 2 um
+* instances and not m=4, because copies share one mismatch draw, and 2 um devices
+* keep the common-centroid layout in the schematic's model bin
+xinp0 dp xs tail vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinp1 dp xs tail vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinp2 dp xs tail vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinp3 dp xs tail vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinm0 dm xr tail vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinm1 dm xr tail vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinm2 dm xr tail vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinm3 dm xr tail vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * latch in low-vt devices, 2 by 0.5 um for matching behind the pair gain. with
 * standard devices both latch halves sat near 0.6 v in weak inversion at 1.25 v and
 * cold, and the drawn cell took 250 ns to decide

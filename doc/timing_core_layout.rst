@@ -32,7 +32,9 @@ Every port is labelled on met2.
 Wide devices are drawn in fingers of at most 12.5 um, and copies of m as devices of their own.
 Before drawing, the script compares the model bin of every finger with the bin of its schematic device, from the lmin, lmax, wmin and wmax of the kit's models at the typical corner, and exits with an error if they differ, because LVS merges the fingers while the extracted netlist simulates each finger in its own bin.
 tests/test_layout_bins.py feeds that check a 25 um sink in two and three fingers, which pass, and in five and four fingers, shorter fingers, a halved pMOS, an unknown model and a missing kit, which must fail.
-This is why the sampler's input devices are drawn whole (8 um by 2 um each) with their sources facing, between two dummies of the same size, and no longer as four interleaved 2 um fingers, which fell in the 2 to 3 um bin.
+An 8 um wide device cannot be split inside its bin, which starts at 7 um, so the sampler's input pair is four separate 2 um by 2 um instances a side in the netlist (xinp0 to xinp3 and xinm0 to xinm3, each with its own mismatch draw), and every drawn device is its schematic device.
+They are placed in common centroid (ABBA BAAB) between two dummies of the same size, with taps outside the dummies and at the centre only.
+The right half is mirrored, so that of the four drains on either side three face a tail source and one faces the centre tap.
 The attenuator capacitors stay interdigitated with a dummy unit at each end.
 
 A tap ring with li and met1 along it, contacted every 0.6 um, surrounds the sampler's StrongARM row with its attenuator outputs and reset switches, and the one-shot's timing bank with its ramp and detector.
@@ -75,9 +77,80 @@ Sizes set on the extracted cells
 Figures
 -------
 
-The figures below come from the block benches deadtime_taps and sampler on the extracted cells at tt only (`signoff sim signoff/deadtime.toml deadtime_taps --corner tt`, `signoff sim signoff/sampler.toml sampler --corner tt`).
-The channel-router column is the previous drawing of the same netlists, built from its own script and run with the same commands.
-The slow_cold and fast_hot corners, the converter, core_yield and the model bench have not been run on the present drawing.
+The figures below come from the block benches deadtime_taps and sampler on the extracted cells.
+The channel-router column is the drawing before the hand-track one, built from its own script and run with the same commands, on the same netlists except that its sampler pair was two 8 um devices, each drawn as four 2 um fingers.
+The converter, core_yield and the model bench have not been run on the present drawing.
+
+Sampler
+~~~~~~~
+
+The sampler figures come from `signoff sim signoff/sampler.toml sampler --corner tt,slow_cold,fast_hot -j 2`, and the whole-pair column from the same bench at tt on the drawing of the previous revision, with each 8 um input device whole between two 8 um dummies.
+
+.. list-table:: Sampler at tt, extracted
+   :header-rows: 1
+
+   * - Figure
+     - Channel router
+     - Whole pair
+     - Common centroid
+   * - early with sw 5 mV above storage
+     - 1
+     - 1
+     - 1
+   * - early with sw 5 mV below storage
+     - 0
+     - 0
+     - 0
+   * - strobe_delay_ns
+     - 9.48
+     - 8.37
+     - 8.46
+   * - done_ns
+     - 39.0
+     - 31.2
+     - 32.6
+   * - routing on strobe, tail, dp and dm
+     - 21.5, 16.4, 23.7 and 22.8 fF
+     - 14.6, 3.3, 7.2 and 6.4 fF
+     - 18.7, 10.3, 11.1 and 10.2 fF
+
+.. list-table:: Sampler over the corners, common centroid, extracted
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - early with sw 5 mV above storage
+     - 1
+     - 1
+     - 1
+   * - early with sw 5 mV below storage
+     - 0
+     - 0
+     - 0
+   * - strobe_delay_ns
+     - 8.46
+     - 19.60
+     - 4.57
+   * - done_ns
+     - 32.6
+     - 56.9
+     - 23.0
+
+The figures of sampler_plus and sampler_minus therefore hold at every corner, and the row sampler_bits holds.
+The common-centroid pair spans ten devices in place of four, so its tail, drain and strobe nets are about 20 um longer, and done_ns is 1.4 ns longer at tt than with the whole pair.
+A first placement in the order ABBA ABBA, in which every dm drain faced a tail source while two dp drains faced the centre tap (2.45 fF from dm to tail against 1.23 fF from dp), read late with sw 5 mV above storage at fast_hot.
+In the present order the two couplings are 2.04 and 1.64 fF.
+
+The offset over 30 mismatch samples at tt (`signoff sim signoff/steady_boost.toml sampler_offset --corner tt --samples 30 -j 2`, seeds 1 to 30, sampler extracted) is under 15 mV in every sample, with a mean of 2.89 mV, a standard deviation of 3.17 mV and a worst sample of 7.9 mV (seed 5), so the mean plus and minus three standard deviations lies from -6.63 to 12.41 mV and both sampler_offset rows hold.
+The channel-router drawing gave 2.03 mV, 2.89 mV and 7.3 mV (Mismatch, Results).
+Note that the kit draws mismatch in instance order, and the extracted netlist numbers its devices in its own order, so a seed does not give the same draw to a device here as on the earlier drawings.
+
+Dead-time taps
+~~~~~~~~~~~~~~
+
+The taps come from `signoff sim signoff/deadtime.toml deadtime_taps --corner tt`, at tt only.
 
 .. list-table:: Dead-time taps at tt, extracted, ns
    :header-rows: 1
@@ -122,30 +195,6 @@ The slow_cold and fast_hot corners, the converter, core_yield and the model benc
 The delay lengths were set with about 4 fF of routing on each slow node and 10 fF on each tap.
 The local nets now lie on li close to their row, and the extracted wiring is 2.9 to 4.3 fF on the slow nodes (3.5 to 5.2 fF before) and 6.8 to 10.5 fF on the taps (9.0 to 12.8 fF before), so every tap is up to 8% earlier.
 The taps still rise in order (taps_rising = 1), and the row dead_time_order holds.
-
-.. list-table:: Sampler at tt, extracted
-   :header-rows: 1
-
-   * - Figure
-     - Channel router
-     - Hand tracks
-   * - early with sw 5 mV above storage
-     - 1
-     - 1
-   * - early with sw 5 mV below storage
-     - 0
-     - 0
-   * - strobe_delay_ns
-     - 9.48
-     - 8.37
-   * - done_ns
-     - 39.0
-     - 31.2
-   * - routing on strobe, tail, dp and dm
-     - 21.5, 16.4, 23.7 and 22.8 fF
-     - 14.6, 3.3, 7.2 and 6.4 fF
-
-The figures of sampler_plus and sampler_minus therefore hold at tt, and the row sampler_bits holds.
 
 Corner spread
 -------------

@@ -183,13 +183,15 @@ class Drawing:
         self.x += 1.2
 
     def rows_of(self, found, rows, ring=None):
-        """rows of groups, each a string of its well and device names, with a tap every fifth device or every fourth in the ring"""
+        """rows of groups, each a string of its well and device names, with a tap every fifth device, every fourth in
+        the ring, or every n-th after a well written with its n (n5)"""
         for number, row in enumerate(rows):
             if number:
                 self.row(ring=number == ring)
             for group in row:
                 kind, *names = group.split()
-                self.group(segment([found.pop(name) for name in names], 4 if number == ring else 5), kind)
+                every = int(kind[1:] or (4 if number == ring else 5))
+                self.group(segment([found.pop(name) for name in names], every), kind[0])
 
     # mim capacitor units below the channel
     def capacitors(self, units, x):
@@ -378,12 +380,13 @@ def sampler():
     drawing = Drawing("sampler")
     found = drawing.found
 
-    # the input pair with its sources facing, between dummies of the same size, because
-    # fingers of a quarter width would fall in another model bin
-    dummies = [{"name": f"xpairdummy{n}", "nets": ["vss"] * 4, "model": found["xinp"]["model"],
-                "w": found["xinp"]["w"], "l": found["xinp"]["l"]} for n in range(2)]
-    found["xinp"] = dict(found["xinp"], nets=[found["xinp"]["nets"][n] for n in (2, 1, 0, 3)])
-    found.update((dummy["name"], dummy) for dummy in dummies)
+    # the input pair in common centroid (ABBA BAAB) between two dummies, with taps outside
+    # the dummies and at the centre only. the right half is mirrored, so that the drains
+    # of both sides face the same neighbours
+    pair = "xinp0 xinm0 xinm1 xinp1 xinm2 xinp2 xinp3 xinm3".split()
+    for name in pair[4:]:
+        found[name] = dict(found[name], nets=[found[name]["nets"][n] for n in (2, 1, 0, 3)])
+    found.update((name, dict(found["xinp0"], name=name, nets=["vss"] * 4)) for name in ("xpairdummy0", "xpairdummy1"))
 
     # reset and strobe chain, then the strongarm inside the ring with its reset
     # switches and output stages over the attenuators
@@ -391,7 +394,7 @@ def sampler():
         ["p xq1p xq2p", "n xq1n xq2n xh1n xh2n", "p xh1p xh2p", "n xvcmcap"],
         ["n xc1n xc2n", "p xc1p xc2p xc3p xc4p", "n xc3n xc4n xc5n xg1na xg1nb xg2n xg3n",
          "p xc5p xg1pa xg1pb xg2p xg3p xd1pa xd1pb xd2pa xd2pb xd2pc", "n xd1na xd1nb xd2na xd2nb xd2nc xhd xhdb"],
-        ["n xrs xrr xtail xpairdummy0 xinp xinm xpairdummy1 xlnp xlnm", "p xlpp xlpm xpdp xpdm xpop xpom",
+        ["n xrs xrr xtail", "n5 xpairdummy0 " + " ".join(pair) + " xpairdummy1 xlnp xlnm", "p xlpp xlpm xpdp xpdm xpop xpom",
          "n xom1n xop1n xe1na xe1nb xe2na xe2nb xhe xheb", "p xom1p xop1p xe1pa xe1pb xe2pa xe2pb"]], ring=2)
 
     # attenuator units, interdigitated so that each capacitor's centroid is the array's
@@ -405,12 +408,13 @@ def sampler():
     # the pair and latch nodes lie between vctl and vss, so that each side sees like
     # neighbours, because 2 fF between outp and outm is an offset of more than 5 mv.
     # the attenuator outputs take the tracks farthest from the strongarm, behind the
-    # supplies, to avoid a kick from tail or the latch that reads as offset
+    # supplies, to avoid a kick from tail or the latch that reads as offset. the strobe
+    # strap crosses the strongarm row over the tap beside the right dummy, clear of the pair
     routes = ["qp 0 la 0 qpb 1 qpd 2 vctl 3 reset 3 vcm 4 vst_ctl 5 vss 6",
               "gate_up 0 c3 0 dlyb 0 c1 1 c4 1 g1m 1 d1m 1 d2m 1 d2n 1 c2 2 sp 2 doneb 2 done 3 spb 4 im 4 strobe 5 ip 5 vctl 6 vss 7",
               "vcm 0 im 0 reset 1 ip 1 e2m 1 tail 2 early 2 strobe 3 earlyb 3 vctl 4 dm 5 e1m 5 outp 6 outm 7 dp 8 vss 9 vst_ctl 10 xs 11 sw 12 xr 13"]
     local = "qpb qpd la c1 c2 c3 c4 dlyb sp spb g1m d1m doneb d2m d2n tail dp dm outp outm e1m e2m earlyb"
-    straps = {"vctl": -1.0, "vss": -1.8, "vst_ctl": -2.6, "reset": 6.2, "vcm": 7.0, "strobe": 34.6, "im": 54.9, "ip": 55.7}
+    straps = {"vctl": -1.0, "vss": -1.8, "vst_ctl": -2.6, "reset": 6.2, "vcm": 7.0, "strobe": 41.4, "im": 54.9, "ip": 55.7}
     drawing.finish(routes, local, straps)
 
 
