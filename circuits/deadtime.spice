@@ -8,52 +8,51 @@ xqninvn qnb qn vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd
 * delay line
 * a slow and a fast inverter a stage, so every tap rises when qn falls. only the
 * falling edge of each slow node is timed, by its nmos length and gate load.
-* the lengths are set on the extracted cell, where every slow node carries about
-* 4 ff and every tap about 10 ff of routing, so this netlist alone runs fast.
-* stage 1 has no long device, because the routing alone sets the shortest tap.
+* the lengths are set on the extracted cell, where every slow node carries 3 to
+* 4 ff and every tap 7 to 11 ff of routing, so this netlist alone runs fast.
 * the fast pmos are five times the minimum width to drive the tap routing
 xs1p slow1 qnb vctl vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs1n slow1 qnb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs1n slow1 qnb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xf1p tap1 slow1 vctl vctl sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 xf1n tap1 slow1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 xs2p slow2 tap1 vctl vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs2n slow2 tap1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.65 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs2n slow2 tap1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.74 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcs2 vss slow2 vss vss sky130_fd_pr__nfet_01v8 w=1.16 l=1.16 ad=0.3364 as=0.3364 pd=2.9 ps=2.9
 xf2p tap2 slow2 vctl vctl sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 xf2n tap2 slow2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 xs3p slow3 tap2 vctl vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs3n slow3 tap2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs3n slow3 tap2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcs3 vss slow3 vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 xf3p tap3 slow3 vctl vctl sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 xf3n tap3 slow3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 xs4p slow4 tap3 vctl vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs4n slow4 tap3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.33 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs4n slow4 tap3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.44 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcs4 vss slow4 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.8 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xf4p tap4 slow4 vctl vctl sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 xf4n tap4 slow4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 xs5p slow5 tap4 vctl vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs5n slow5 tap4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs5n slow5 tap4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.33 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xf5p tap5 slow5 vctl vctl sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 xf5n tap5 slow5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 xs6p slow6 tap5 vctl vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs6n slow6 tap5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs6n slow6 tap5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.61 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcs6 vss slow6 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.6 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xf6p tap6 slow6 vctl vctl sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 xf6n tap6 slow6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 xs7p slow7 tap6 vctl vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs7n slow7 tap6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs7n slow7 tap6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.52 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcs7 vss slow7 vss vss sky130_fd_pr__nfet_01v8 w=1.88 l=1.88 ad=0.5452 as=0.5452 pd=4.34 ps=4.34
 xf7p tap7 slow7 vctl vctl sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 xf7n tap7 slow7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 xs8p slow8 tap7 vctl vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs8n slow8 tap7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs8n slow8 tap7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.26 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcs8 vss slow8 vss vss sky130_fd_pr__nfet_01v8 w=2.54 l=2.54 ad=0.7366 as=0.7366 pd=5.66 ps=5.66
 xf8p tap8 slow8 vctl vctl sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 xf8n tap8 slow8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -56,7 +56,7 @@ Sizes set on the extracted cells
    * - deadtime
      - slow nMOS lengths, stages 1 to 8
      - 2.5, 1.5, 1, 1, 1.2, 1.2, 2, 4 um
-     - 0.15, 0.65, 0.3, 0.33, 0.3, 0.42, 1.4, 3.2 um
+     - 0.3, 0.74, 0.38, 0.44, 0.33, 0.61, 1.52, 3.26 um (0.15, 0.65, 0.3, 0.33, 0.3, 0.42, 1.4, 3.2 um on the channel-router drawing)
    * - deadtime
      - fast pMOS, stage 1 and stages 2 to 8
      - 0.84 um
@@ -150,60 +150,122 @@ Note that the kit draws mismatch in instance order, and the extracted netlist nu
 Dead-time taps
 ~~~~~~~~~~~~~~
 
-The taps come from `signoff sim signoff/deadtime.toml deadtime_taps --corner tt`, at tt only.
+The taps come from `signoff sim signoff/deadtime.toml deadtime_taps --corner tt,slow_cold,fast_hot -j 2`.
+The delay lengths were first set on the channel-router drawing, with about 4 fF of routing on each slow node and 10 fF on each tap.
+The local nets now lie on li close to their row, and the extracted wiring is 2.9 to 4.3 fF on the slow nodes (3.5 to 5.2 fF before) and 6.8 to 10.5 fF on the taps (9.0 to 12.8 fF before), so with those lengths every tap was up to 8% earlier at tt.
+The slow nMOS lengths were then set again on the present drawing at tt (table of sizes above), and every tap at tt is now within 0.2% of the channel-router drawing.
 
 .. list-table:: Dead-time taps at tt, extracted, ns
    :header-rows: 1
 
    * - Select
      - Channel router
-     - Hand tracks
-     - Change
+     - Hand tracks, first lengths
+     - Hand tracks, present lengths
+     - Change against channel router
    * - 0
      - 2.172
      - 2.122
-     - -2.3%
+     - 2.168
+     - -0.2%
    * - 1
      - 3.091
      - 2.957
-     - -4.3%
+     - 3.096
+     - +0.2%
    * - 2
      - 3.603
      - 3.446
-     - -4.3%
+     - 3.605
+     - +0.1%
    * - 3
      - 4.194
      - 3.934
-     - -6.2%
+     - 4.195
+     - 0.0%
    * - 4
      - 4.706
      - 4.417
-     - -6.2%
+     - 4.702
+     - -0.1%
    * - 5
      - 5.233
      - 4.831
-     - -7.7%
+     - 5.237
+     - +0.1%
    * - 6
      - 8.053
      - 7.451
-     - -7.5%
+     - 8.054
+     - 0.0%
    * - 7
      - 15.871
      - 15.155
-     - -4.5%
+     - 15.875
+     - 0.0%
 
-The delay lengths were set with about 4 fF of routing on each slow node and 10 fF on each tap.
-The local nets now lie on li close to their row, and the extracted wiring is 2.9 to 4.3 fF on the slow nodes (3.5 to 5.2 fF before) and 6.8 to 10.5 fF on the taps (9.0 to 12.8 fF before), so every tap is up to 8% earlier.
-The taps still rise in order (taps_rising = 1), and the row dead_time_order holds.
+.. list-table:: Dead-time taps at slow_cold and fast_hot, extracted, ns
+   :header-rows: 1
+
+   * - Select
+     - slow_cold, channel router
+     - slow_cold, present
+     - fast_hot, channel router
+     - fast_hot, present
+   * - 0
+     - 4.631
+     - 4.560 (-1.5%)
+     - 1.012
+     - 1.025 (+1.2%)
+   * - 1
+     - 6.024
+     - 5.964 (-1.0%)
+     - 1.679
+     - 1.683 (+0.3%)
+   * - 2
+     - 7.229
+     - 7.118 (-1.5%)
+     - 1.978
+     - 2.002 (+1.2%)
+   * - 3
+     - 8.247
+     - 8.070 (-2.1%)
+     - 2.332
+     - 2.378 (+2.0%)
+   * - 4
+     - 9.130
+     - 8.944 (-2.0%)
+     - 2.671
+     - 2.710 (+1.5%)
+   * - 5
+     - 10.078
+     - 9.797 (-2.8%)
+     - 3.035
+     - 3.102 (+2.2%)
+   * - 6
+     - 14.169
+     - 13.885 (-2.0%)
+     - 4.991
+     - 5.044 (+1.1%)
+   * - 7
+     - 25.075
+     - 24.791 (-1.1%)
+     - 10.183
+     - 10.231 (+0.5%)
+
+The taps rise in order at every corner (taps_rising = 1), and the row dead_time_order holds.
+The present taps are 1.0 to 2.8% earlier than those of the channel-router drawing at slow_cold and 0.3 to 2.2% later at fast_hot, so they spread a little less over the corners.
+In the deadtime bench, which loads each tap with the one-shot's trigger input in place of 10 fF, the channel-router drawing gave 2.17 to 15.95 ns at tt, 4.56 to 25.00 ns at slow_cold and 0.99 to 10.19 ns at fast_hot, and the present taps in deadtime_taps lie within 1.0%, 1.8% and 3.5% of those figures at the three corners (the largest being tap 0 at fast_hot, 35 ps later).
+The row dead_time_early (the pMOS gate falls at most 0.5 ns before sw reaches storage) is judged on the converter bench, which has not been run on the present drawing.
+In deadtime_taps no fast_hot tap is earlier than on the channel-router drawing, so the taps do not bring the gate earlier there.
 
 Corner spread
 -------------
 
-These figures were taken on the channel-router drawing, whose delay nodes carried more routing than the present ones.
-The extracted taps move with the capacitance corner as well as the process, because most of each node's load is routing.
-The ratio of extracted to schematic taps is 1.0 to 1.08 at tt, 1.06 to 1.21 at slow_cold (high capacitance) and 0.88 to 0.94 at fast_hot (low capacitance).
-No single set of sizes brings that spread of about 27% inside the 10% window at all three corners, so the slow_cold taps and the two shortest fast_hot taps stay outside it.
-Closing them needs less routing on the delay nodes, such as stages whose devices share diffusion and join on li.
+On the channel-router drawing the ratio of extracted to schematic taps was 1.0 to 1.08 at tt, 1.06 to 1.21 at slow_cold and 0.88 to 0.94 at fast_hot.
+The extracted wiring capacitance is the same at every corner, because a corner's capacitance setting moves the kit's capacitor models and not the extraction, so this spread does not come from the wiring following the corner, and its cause has not been traced.
+No single set of sizes brought that spread of about 27% inside the 10% window at all three corners, so the slow_cold taps and the two shortest fast_hot taps stayed outside it.
+The schematic with the present lengths has not been run, so the ratios of the present drawing are not known.
 
 With standard latch devices the decision time from strobe to done was three to eight times the schematic's on the extracted sampler (up to 209 ns at slow_cold), from the routing on strobe (22 fF) and on the StrongARM's output nodes with its weak tail, and both latch halves sat in weak inversion at 1.25 V and cold.
 The latch is now built of low-vt devices, and done follows the strobe by 39, 68 and 28 ns at tt, slow_cold and fast_hot on the channel-router drawing (sampler bench in the final CI run), with the bit and done latch nodes each carrying about 25 fF of hold capacitance.
