@@ -6,6 +6,13 @@
 .ic v(sw)=0.06 v(vst)={vstore} v(vst_ctl)={vstore} v(xdut.xswp.por)={vstore} v(xdut.xswp.lsa)={vstore}
 + v(xdut.xswp.d1)={vstore} v(xdut.xswp.gate)={vstore}
 
+* start-up damping
+* 2 kohm across the inductor for the first microsecond, while the rail is still below
+* 0.15 v. the cells that start from 0 v under uic settle within a nanosecond and leave sw
+* 8 uv off vin, and the undamped inductor then rang at 3.6 mhz for 50 us, which the
+* truncation check followed at 10 ns steps on the 1 ms ramp
+bstart sw vin i=v(sw,vin)*u(1u-time)/2k
+
 .save v(vst) i(vm_l) v(vctl) v(xdut.ready)
 
 .control
