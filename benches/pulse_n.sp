@@ -30,11 +30,17 @@ vnload vctlload nsink 0
 xpload psrc pbias vctlload vctlload sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vpload psrc 0 0
 
+* time-step guard
+* breakpoints 20, 10 and 5 ns before each clock edge bound the steps into it, so the
+* idle steps of up to 1 us between pulses end short of the edge. nothing is connected to it
+vguard guard 0 pwl(0 0 80n 1m 90n 0 95n 1m 100n 0 {period/2} 0) r=0 td={tclk-100n}
+rguard guard 0 1g
+
 .save v(ready) v(qn) v(qn_late) v(damp) i(vpulse) i(vbias)
 .csparam vdd={vdd}
 .csparam tclk={tclk}
 .csparam period={period}
-.tran 10n {tstop} 0 50n uic
+.tran 10n {tstop} 0 1u uic
 
 .control
 run
