@@ -44,9 +44,10 @@ if gmin > -10 and lsbmax > -10
   echo "lsb_peak_fast_uv = $&lsbworst"
 end
 
+* nothing in the 1 ms ramp moves faster than the ramp, so it takes steps of up to 2 us
 alterparam tramp=1m
 reset
-tran 100n 1.2m 0 500n
+tran 100n 1.2m 0 2u
 let gslow = -99
 let lsbslow = -99
 meas tran gslow min v(xdut.gate)
