@@ -44,7 +44,8 @@ xldp doneload done vlogic vlogic sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 a
 .csparam vstore={vstore}
 .csparam vdd={vdd}
 .csparam tcycle={tcycle}
-.tran 0.1n 11u 0 0.5n
+* steps of up to 2 ns. the truncation check keeps them short through each decision and edge
+.tran 0.1n 11u 0 2n
 
 .control
 run
