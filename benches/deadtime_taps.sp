@@ -32,7 +32,8 @@ ct7 trig7 0 10f
 
 .save i(vctl) v(qn) v(trig0) v(trig1) v(trig2) v(trig3) v(trig4) v(trig5) v(trig6) v(trig7)
 .csparam vdd={vdd}
-.tran 0.05n 260n 0 0.2n
+* steps of up to 0.5 ns. the truncation check keeps them short through each edge
+.tran 0.05n 260n 0 0.5n
 
 .control
 run
