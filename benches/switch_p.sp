@@ -35,7 +35,8 @@ xsampler sw vst_ctl on gate_up vcm early done vctlsampler 0 sampler
 .csparam tfirst={tfirst}
 .csparam tpulse={tpulse}
 .csparam tperiod={tperiod}
-.tran 0.1n 15u 0 1n
+* steps of up to 5 ns. the truncation check keeps them short through each edge
+.tran 0.1n 15u 0 5n
 
 .control
 run
