@@ -7,7 +7,7 @@
 + v(xdut.xswp.d1)={vstore} v(xdut.xswp.gate)={vstore}
 
 * start-up damping
-* 2 kohm across the inductor for the first microsecond, while the rail is still below
+* 2 kohm across the inductor for the first microsecond, while the rail is at most
 * 0.15 v. the cells that start from 0 v under uic settle within a nanosecond and leave sw
 * 8 uv off vin, and the undamped inductor then rang at 3.6 mhz for 50 us, which the
 * truncation check followed at 10 ns steps on the 1 ms ramp
