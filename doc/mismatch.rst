@@ -31,7 +31,7 @@ Benches
 
 The sampler offset is the step of sw against storage at which the bit turns from late to early.
 The bench first steps sw by 2 mV a cycle from -16 mV to +16 mV, then sweeps again in 0.2 mV steps from 2 mV below to 1.2 mV above the transition, on the same sample, so the offset is resolved to 0.1 mV.
-The coarse sweep takes time steps of up to 2 ns and the fine sweep of up to 0.5 ns, because the coarse sweep only places the fine one.
+The coarse sweep takes time steps of up to 2 ns and the fine sweep of up to 0.5 ns, because the coarse sweep only places the fine one. A fine sweep at 2 ns moved 7 of the 30 offsets by one fine step, so it keeps 0.5 ns.
 The first cycle of a sweep can read early close to the transition (0.5 mV below it at seed 19, in a trial fine sweep that started 1.2 mV below), so the fine sweep starts 2 mV below.
 With the earlier sweeps (both at 0.5 ns, the fine one over 2 mV each side) every one of the 30 offsets, and so the mean and three sigma, came out the same. The 30 samples took 539 s of processor time against 813 s, one at a time on a shared machine, and seed 1 took 20.0 s against 25.9 s with the two decks side by side on one core each.
 Qp is 150 ns long, near the shortest one-shot code, so the 300 ns cycles keep each sample short.
@@ -40,6 +40,7 @@ An offset beyond the coarse sweep is printed as its bound (16.5 mV), which fails
 
 The power-on state of switch_p is judged on the pMOS gate, which must stay within 0.1 V of storage over both ramps.
 The level shifter node that the power-on hold keeps low (``lsb``) is printed beside it, because the gate does not move at all and only ``lsb`` shows what the mismatch does.
+The 1 ms ramp takes time steps of up to 2 us and the 10 us ramp of up to 5 ns, because the peak of ``lsb`` on the short ramp, a few microvolts, follows the step. pulse_n_mismatch takes steps of up to 1 us between pulses, with breakpoints just before each clock edge. Bench run time compares both with their earlier steps, which the times a sample in the table above still describe.
 In the sampler bench vcm comes from a 0.8 V source through 100 kohm, as in the sampler block bench, because an error of vcm is common to both attenuators.
 
 Results

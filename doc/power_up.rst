@@ -76,5 +76,6 @@ A saved run of each bench at tt counted the accepted time points.
      - 4953, 2462
      - 13210, 12530
 
-On the 1 ms ramp the first 50 us, with the rail below 70 mV, take steps of about 10 ns, and the edges and cycles during the ramp are part of what the bench proves, so its run shortens by only one falling edge and one rising edge.
+On the 1 ms ramp the first 50 us, with the rail below 70 mV, took steps of about 10 ns, and the edges and cycles during the ramp are part of what the bench proves, so its run shortens by only one falling edge and one rising edge.
+Those 10 ns steps followed a ring of sw of a few microvolts that the start under uic excites, and both benches now damp the inductor with 2 kohm for the first microsecond. On the 1 ms ramp at tt the first 20 us then take 119 time points in place of 2101 and the whole run 6693 in place of 11387. Bench run time gives the figures before and after.
 Alone on one core (``/usr/bin/time`` of ``signoff sim signoff/steady_boost.toml power_up --corner tt -j 1``, and likewise for power_up_slow), power_up took 87 s against 169 s for the earlier run length, and power_up_slow 250 s against 252 s, measured one after the other on the same machine.

@@ -71,7 +71,7 @@ The project needs these tools on the machine: ngspice, Icarus Verilog, Yosys wit
 | signoff/ | the models configuration, the analog configurations of the drawn cells, the copy of the locked limits and the pending list |
 | crossings/ | the configuration of the crossings of the ranges, kept out of CI |
 | tests/ | unit tests, with synthetic waveforms in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | datasheet, design review table, model, one-shot timing, mismatch, crossings, power-up, sampler noise and converter run notes, the model sweep and layout pictures, design failure notes in doc/failures/ |
+| doc/ | datasheet, design review table, model, one-shot timing, mismatch, crossings, power-up, sampler noise, converter run and bench run time notes, the model sweep and layout pictures, design failure notes in doc/failures/ |
 
 The drawn one-shot does not yet replace its schematic in the converter, and signoff/pending lists that with the other open items.
 
@@ -89,3 +89,5 @@ Each converter run simulates 2.455 ms (12 whole cycles) on one thread with gear 
 | 2 cores, before the model and the search logic's benches | b5bc225 | 3125 s (52.1 min) | 102.2 min (101.4 user, 0.8 system) |
 
 Every run gave SIGNOFF PASS for all four configurations. 9dc410a differs from a9d8713 only in documents and comments, and 3ff086b from 9dc410a only in the nodes that two model decks save, and both gave the same figures. On 8 cores, with eight simulations side by side, the same work took more processor time than on 2. The 2-core run lands within the 120 minutes that CI has, but the processor time is above the 150 minutes of the run-time budget, which stays open in signoff/pending. The runs at 1622a18, a9d8713 and 9dc410a had the shared lock folder beside the clone, so their lock check compared it.
+
+After the run at 3ff086b the pulse_n, switch_p, sampler and deadtime_taps benches were given longer time steps where nothing switches, and the power-up benches a damped start. doc/bench_time.rst compares their figures and processor times with the earlier decks, bench by bench. The whole of CI has not been run again since.
