@@ -1,5 +1,6 @@
 Steady-Boost converter at the 60 mV matched point
-.option num_threads=1
+* klu, because it solves the large matrix of the kit cells about a fifth faster than the default
+.option num_threads=1 klu
 .csparam vdd={vdd}
 .csparam vstore={vstore}
 .include ../circuits/steady_boost.spice

@@ -1,5 +1,6 @@
 Search logic on the kit's cell transistors
-.option num_threads=1
+* klu, because it solves the large matrix of the kit cells about a fifth faster than the default
+.option num_threads=1 klu
 .csparam vdd={vdd}
 
 vctl_source vctl_in 0 {vdd}

@@ -1,5 +1,6 @@
 Search logic supply: leakage with the clock at rest, and energy of one switching cycle
-.option num_threads=1
+* klu, because it solves the large matrix of the kit cells about a fifth faster than the default
+.option num_threads=1 klu
 .csparam vdd={vdd}
 
 vctl_source vctl_in 0 {vdd}

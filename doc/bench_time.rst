@@ -134,6 +134,15 @@ pulse_n's ``vctl_power_nw`` at fast_hot read 61.3 nW against 56.7 nW in the CI r
 
 At slow_cold power_up_slow now reverses to -0.86 mA after its first cycle and loses 0.103 mV of storage, against -2.78 mA and 0.257 mV in the CI run. A copy of the earlier bench with more nodes saved had already read -0.85 mA, so the reversal follows incidental details of the run. Both readings are far inside the 18 mV limit, and the row is set by fast_hot.
 
+Linear solver
+-------------
+
+ngspice solves with Sparse 1.3 unless a deck asks for KLU. The converter, the two power-up benches, the search bench and the search-power deck hold the kit's cell netlist of the search logic, whose matrix is large enough for KLU to pay, and they set ``.option klu``.
+Two cycles of the converter at fast_hot, run side by side from the netlist of one converter run with the old one-shot schematic, took 166.8 s of analysis with Sparse and 130.9 s with KLU, with 4102 and 4098 time points.
+Measured over the second cycle, efficiency was 88.3996 and 88.3997%, the residual 1.19 and 1.18%, and the early turn-on 0.514 and 0.515 ns.
+The search bench took 289 s against 380 s at tt with no checkpoint missed either way, and pulse_n and three seeds of sampler_offset gave the same figures to every printed digit with either solver (``signoff sim signoff/steady_boost.toml search pulse_n sampler_offset --corner tt --samples 3 -j 3``, both trees side by side).
+sampler_offset took 125 s against 102 s with KLU in that pair, so the small block decks keep Sparse. sampler_noise must keep it in any case, because KLU breaks .noise.
+
 Tried and left out
 ------------------
 
