@@ -1,4 +1,46 @@
-.subckt oneshot trig ready block code0 code1 code2 code3 nbias pbias qp vctl vss
+.subckt oneshot trig ready block code0 code1 code2 code3 nbias pbias threshold qp vctl vss
+
+* ramp sources
+xsrc0 src pbias vctl vctl sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsrc1 src pbias vctl vctl sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsrc2 src pbias vctl vctl sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsrc3 src pbias vctl vctl sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsrc4 src pbias vctl vctl sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsrc5 src pbias vctl vctl sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsrc6 src pbias vctl vctl sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsrc7 src pbias vctl vctl sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsrc8 src pbias vctl vctl sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsrc9 src pbias vctl vctl sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsrc10 src pbias vctl vctl sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsrc11 src pbias vctl vctl sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsrc12 src pbias vctl vctl sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsrc13 src pbias vctl vctl sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsrc14 src pbias vctl vctl sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsrc15 src pbias vctl vctl sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* comparator pair
+xcin1 cla ramp ctail vctl sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcin2 clb threshold ctail vctl sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcla cla cla vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclb clb clb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcma cma cla vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcmb cout clb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcpa cma cma vctl vctl sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcpb cout cma vctl vctl sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xctail ctail runb vctl vctl sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xctrickle ctail pbias vctl vctl sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcrst cout run vctl vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtripp trip cout vctl vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtripn trip cout vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* top switch
+xsrcsw ramp run src vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsrcdum run pbias run vctl sky130_fd_pr__pfet_01v8 w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xrst ramp runb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrstd ramp settle vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsetp settle run vctl vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsetn settle run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsetc vss settle vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * enable
 xblkinvp blockb block vctl vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -9,49 +51,38 @@ xen3p3 enb blockb vctl vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 xen3n1 enb trig en3a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xen3n2 en3a ready en3b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xen3n3 en3b blockb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xeninvp en enb vctl vctl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xeninvn en enb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
-* ramp precharge, only while trig is low
-* the ramp runs down from vctl through an nbias mirror, so pbias is left unconnected
-xpre ramp trig vctl vctl sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* ramp kill
-* with trig already high, ready rising or block falling must not start a pulse,
-* so the ramp is held expired until trig falls and re-arms it
+xeninvp en enb vctl vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xeninvn en enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrginvp trigb trig vctl vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtrginvn trigb trig vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrdyinvp readyb ready vctl vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrdyinvn readyb ready vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkilltrig ramp trig kill vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkillrdy kill readyb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkillblk kill block vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* nbias decoupling
-* holds the shared nbias within about a millivolt while the sink switches, because
-* a weak-inversion mirror moves about 3% per millivolt
-xnbdec vss nbias vss vss sky130_fd_pr__nfet_01v8 w=15 l=15 ad=4.35 as=4.35 pd=30.58 ps=30.58
-* 25 x iu, switched at the drain
-xsink sinkd nbias vss vss sky130_fd_pr__nfet_01v8 w=25 l=2 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xsinksw ramp en sinkd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* qpb falls as sinkd rises and rises as the ramp collapses at expiry, so this overlap
-* returns both drain steps of the sink to nbias as they happen. driven from enb, it held
-* the expiry step until trig fell, and nbias was still recovering at the next pulse
-xsinkdum qpb nbias qpb vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* trip detector
-* strong pmos and weak long nmos put the trip about a pmos threshold below vctl,
-* so the ramp ends with every timing capacitor still inverted
-xdetp expired ramp vctl vctl sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdetn expired ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* regenerative pull-down once expired rises
-xfb ramp expired fbs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfben fbs en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* done latch
+xdbn1 doneb trip vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdbn2 doneb done vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdbn3 doneb trig kill vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdbn4 kill readyb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdbn5 kill block vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdbp1 dbp1 trip vctl vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdbp2 dbp2 done dbp1 vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdbp3 doneb trig dbp2 vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdbp4 dbp3 readyb dbp2 vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdbp5 doneb block dbp3 vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdnp1 dnp trigb vctl vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdnp2 done doneb dnp vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdnn1 done trigb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdnn2 done doneb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* output
-xqpp1 qpm enb vctl vctl sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xqpp2 qp expired qpm vctl sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xqpn1 qp enb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xqpn2 qp expired vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xqpinvp qpb qp vctl vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xqpinvn qpb qp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* run and output
+xrunp1 runb en vctl vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrunp2 runb doneb vctl vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrunn1 runb en runm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrunn2 runm doneb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xruninvp run runb vctl vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xruninvn run runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xqpp qp runb vctl vctl sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xqpn qp runb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * code decode
 xcinv0p code0b code0 vctl vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -91,59 +122,41 @@ xnand4n3 nc code3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 xc15invp c15 c15b vctl vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xc15invn c15 c15b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* deselected units held at vss
-* a floating unit is discharged by the leakage of its open switch while the ramp rests
-* at 0 V, so at fast_hot the next pulse depended on the time since the last one.
-* the binary holds follow the bit weight like the switches, to keep every unit's load equal
-xholdb0 rb0 code0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xholdb1 rb1 code1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
-xholdb2 rb2 code2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
-xholdb3 rb3 code3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8
-xholdc1 rc1 c1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xholdc2 rc2 c2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xholdc15 rc15 c15b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* unit switches and holds
+xswb0 ramp code0 rb0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xholdb0 rb0 code0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xswb1 ramp code1 rb1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xholdb1 rb1 code1b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xswb2 ramp code2 rb2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xholdb2 rb2 code2b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xswb3 ramp code3 rb3 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xholdb3 rb3 code3b vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xswc1 ramp c1 rc1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xholdc1 rc1 c1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xswc2 ramp c2 rc2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xholdc2 rc2 c2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xswc15 ramp c15 rc15 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xholdc15 rc15 c15b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* timing capacitors, gate on the ramp
-* code 0
-xcbase vss ramp vss vss sky130_fd_pr__nfet_01v8 w=3 l=3.06 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xtgc1n ramp c1 rc1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtgc1p ramp c1b rc1 vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* from code 1
-xcc1 vss rc1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=2.93 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xtgc2n ramp c2 rc2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtgc2p ramp c2b rc2 vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* from code 2
-xcc2 vss rc2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=4.04 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xtgc15n ramp c15 rc15 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtgc15p ramp c15b rc15 vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* code 15 only
-xcc15 vss rc15 vss vss sky130_fd_pr__nfet_01v8 w=5 l=7.12 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* binary 20 ns units
-* every unit carries one minimum switch (m follows the weight) so the switch
-* parasitics scale with the bit and the middle steps stay equal.
-* 1.36 um square units give 20 ns with the switch and hold loads
-xtgb0n ramp code0 rb0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtgb0p ramp code0b rb0 vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcb0u0 vss rb0 vss vss sky130_fd_pr__nfet_01v8 w=1.36 l=1.36 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
-xtgb1n ramp code1 rb1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
-xtgb1p ramp code1b rb1 vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
-xcb1u0 vss rb1 vss vss sky130_fd_pr__nfet_01v8 w=1.36 l=1.36 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
-xcb1u1 vss rb1 vss vss sky130_fd_pr__nfet_01v8 w=1.36 l=1.36 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
-xtgb2n ramp code2 rb2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
-xtgb2p ramp code2b rb2 vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
-xcb2u0 vss rb2 vss vss sky130_fd_pr__nfet_01v8 w=1.36 l=1.36 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
-xcb2u1 vss rb2 vss vss sky130_fd_pr__nfet_01v8 w=1.36 l=1.36 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
-xcb2u2 vss rb2 vss vss sky130_fd_pr__nfet_01v8 w=1.36 l=1.36 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
-xcb2u3 vss rb2 vss vss sky130_fd_pr__nfet_01v8 w=1.36 l=1.36 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
-xtgb3n ramp code3 rb3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8
-xtgb3p ramp code3b rb3 vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8
-xcb3u0 vss rb3 vss vss sky130_fd_pr__nfet_01v8 w=1.36 l=1.36 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
-xcb3u1 vss rb3 vss vss sky130_fd_pr__nfet_01v8 w=1.36 l=1.36 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
-xcb3u2 vss rb3 vss vss sky130_fd_pr__nfet_01v8 w=1.36 l=1.36 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
-xcb3u3 vss rb3 vss vss sky130_fd_pr__nfet_01v8 w=1.36 l=1.36 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
-xcb3u4 vss rb3 vss vss sky130_fd_pr__nfet_01v8 w=1.36 l=1.36 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
-xcb3u5 vss rb3 vss vss sky130_fd_pr__nfet_01v8 w=1.36 l=1.36 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
-xcb3u6 vss rb3 vss vss sky130_fd_pr__nfet_01v8 w=1.36 l=1.36 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
-xcb3u7 vss rb3 vss vss sky130_fd_pr__nfet_01v8 w=1.36 l=1.36 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
+* timing capacitors, gate on vctl
+xcbase ramp vctl ramp vss sky130_fd_pr__nfet_01v8 w=3 l=1.45 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcc1 rc1 vctl rc1 vss sky130_fd_pr__nfet_01v8 w=3 l=5.8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcc2 rc2 vctl rc2 vss sky130_fd_pr__nfet_01v8 w=3 l=6.45 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcc15 rc15 vctl rc15 vss sky130_fd_pr__nfet_01v8 w=5 l=4.95 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcb0u0 rb0 vctl rb0 vss sky130_fd_pr__nfet_01v8 w=1.66 l=1.66 ad=0.4814 as=0.4814 pd=3.9 ps=3.9
+xcb1u0 rb1 vctl rb1 vss sky130_fd_pr__nfet_01v8 w=1.66 l=1.66 ad=0.4814 as=0.4814 pd=3.9 ps=3.9
+xcb1u1 rb1 vctl rb1 vss sky130_fd_pr__nfet_01v8 w=1.66 l=1.66 ad=0.4814 as=0.4814 pd=3.9 ps=3.9
+xcb2u0 rb2 vctl rb2 vss sky130_fd_pr__nfet_01v8 w=1.66 l=1.66 ad=0.4814 as=0.4814 pd=3.9 ps=3.9
+xcb2u1 rb2 vctl rb2 vss sky130_fd_pr__nfet_01v8 w=1.66 l=1.66 ad=0.4814 as=0.4814 pd=3.9 ps=3.9
+xcb2u2 rb2 vctl rb2 vss sky130_fd_pr__nfet_01v8 w=1.66 l=1.66 ad=0.4814 as=0.4814 pd=3.9 ps=3.9
+xcb2u3 rb2 vctl rb2 vss sky130_fd_pr__nfet_01v8 w=1.66 l=1.66 ad=0.4814 as=0.4814 pd=3.9 ps=3.9
+xcb3u0 rb3 vctl rb3 vss sky130_fd_pr__nfet_01v8 w=1.66 l=1.66 ad=0.4814 as=0.4814 pd=3.9 ps=3.9
+xcb3u1 rb3 vctl rb3 vss sky130_fd_pr__nfet_01v8 w=1.66 l=1.66 ad=0.4814 as=0.4814 pd=3.9 ps=3.9
+xcb3u2 rb3 vctl rb3 vss sky130_fd_pr__nfet_01v8 w=1.66 l=1.66 ad=0.4814 as=0.4814 pd=3.9 ps=3.9
+xcb3u3 rb3 vctl rb3 vss sky130_fd_pr__nfet_01v8 w=1.66 l=1.66 ad=0.4814 as=0.4814 pd=3.9 ps=3.9
+xcb3u4 rb3 vctl rb3 vss sky130_fd_pr__nfet_01v8 w=1.66 l=1.66 ad=0.4814 as=0.4814 pd=3.9 ps=3.9
+xcb3u5 rb3 vctl rb3 vss sky130_fd_pr__nfet_01v8 w=1.66 l=1.66 ad=0.4814 as=0.4814 pd=3.9 ps=3.9
+xcb3u6 rb3 vctl rb3 vss sky130_fd_pr__nfet_01v8 w=1.66 l=1.66 ad=0.4814 as=0.4814 pd=3.9 ps=3.9
+xcb3u7 rb3 vctl rb3 vss sky130_fd_pr__nfet_01v8 w=1.66 l=1.66 ad=0.4814 as=0.4814 pd=3.9 ps=3.9
 
 .ends oneshot

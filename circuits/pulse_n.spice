@@ -1,4 +1,4 @@
-.subckt pulse_n clk ready nbias pbias qn qn_late damp vctl vss
+.subckt pulse_n clk ready nbias pbias qn qn_late damp threshold vctl vss
 
 * clk buffer, delays qn behind damp
 xclkap clka clk vctl vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -167,5 +167,13 @@ xarmn3 armn armed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 * minimum size, because armed settles a half period before the edge that it enables
 xarminvp armed armedb vctl vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xarminvn armed armedb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* threshold hold for the one-shot
+* vref collapses once qn falls, so the switch opens on qn itself, ahead of qnb cutting the
+* threshold sources. the dummy on qnb takes back the channel charge that the switch leaves
+* on the hold node, and the hold is 0.5 pF so that vref still settles within a few us of qn rising
+xthsw threshold qn vref vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xthdum threshold qnb threshold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xthcap threshold vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 .ends pulse_n
