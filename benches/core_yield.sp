@@ -13,22 +13,37 @@ vstctl_source vst_ctl 0 {vstore}
 vm_bias vctl vctl_bias 0
 xbias nbias pbias vcm ready vctl_bias 0 bias
 
-* one-shot: a trigger every 1.8 us from 0.5 us, the code one step higher each time
-* trig stays high for 1.55 us because slow samples reach 1.3 us at code 15, and the
-* code moves 100 ns after trig falls, while the ramp is precharged
-vtrig trig_in 0 pulse(0 {vdd} 0.5u 2n 2n 1.55u 1.8u)
+* threshold from pulse_n
+* one clock edge at 0.5 us, so qn has fallen and the threshold is held before the first trigger
+vclk clk_in 0 pwl(0 0 0.5u 0 0.505u {vdd})
+rclk clk_in clk 1k
+xpulse clk ready nbias pbias qn qn_late damp threshold vctl 0 pulse_n
+xqnp qnload qn vctl vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xqnn qnload qn 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlatep lateload qn_late vctl vctl sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlaten lateload qn_late 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdampp dampload damp vctl vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdampn dampload damp 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* one-shot: a trigger every 1.2 us from 18 us, the code one step higher each time
+* trig stays high for 1 us, which covers code 15 with 20% to spare, and the code moves
+* 100 ns after trig falls
+vtrig trig_in 0 pulse(0 {vdd} 18u 2n 2n 1u 1.2u)
 rtrig trig_in trig 1k
-vcode0 code0_in 0 pulse(0 {vdd} 2.15u 2n 2n 1.8u 3.6u)
-vcode1 code1_in 0 pulse(0 {vdd} 3.95u 2n 2n 3.6u 7.2u)
-vcode2 code2_in 0 pulse(0 {vdd} 7.55u 2n 2n 7.2u 14.4u)
-vcode3 code3_in 0 pulse(0 {vdd} 14.75u 2n 2n 14.4u 28.8u)
+vcode0 code0_in 0 pulse(0 {vdd} 19.1u 2n 2n 1.2u 2.4u)
+vcode1 code1_in 0 pulse(0 {vdd} 20.3u 2n 2n 2.4u 4.8u)
+vcode2 code2_in 0 pulse(0 {vdd} 22.7u 2n 2n 4.8u 9.6u)
+vcode3 code3_in 0 pulse(0 {vdd} 27.5u 2n 2n 9.6u 19.2u)
 rcode0 code0_in code0 1k
 rcode1 code1_in code1 1k
 rcode2 code2_in code2 1k
 rcode3 code3_in code3 1k
-xshot trig ready 0 code0 code1 code2 code3 nbias pbias qp vctl 0 oneshot
-* next stages: pmos driver input and sampler reset switches
-cqp qp 0 30f
+xshot trig ready 0 code0 code1 code2 code3 nbias pbias threshold qp vctl 0 oneshot
+
+* next stages: pmos switch with its gate load, sampler qp input
+xswp qp vst_ctl vst_ctl vst_ctl switch_gate_up vctl 0 switch_p
+xsampn qpb qp 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsampp qpb qp vctl vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * sampler: reset while qp_s is high, sw then steps by delta about vst, strobe after gate_up
 * the run starts inside the first reset, so the operating point holds both attenuators
@@ -69,11 +84,11 @@ xsamp sw vst_ctl qp_s gate_up vcm early done vctl 0 sampler
 * next stage: the search logic's early input
 cearly early 0 5f
 
-.save v(qp) v(early) v(trig) v(ready) i(vm_bias)
+.save v(qp) v(qn) v(early) v(trig) v(ready) i(vm_bias)
 * the default truncation tolerance is kept, because the yield needs only the order of
 * the widths. trtol 1 moved them by at most 0.31%, and the smallest step by at most
 * 0.54 ns, for 1.7 times the time points
-.tran 1n 29.1u 0 20n
+.tran 1n 37.2u 0 20n
 
 .control
 run
@@ -95,17 +110,26 @@ else
   echo "error: bias not in its working state (supply current $&ibias A, ready $&ready_min V)"
 end
 
+* threshold held before the first trigger
+let qnfall = -1
+meas tran qnfall when v(qn)=$&vdd/2 fall=1
+if qnfall < 1u or qnfall > 17.9u
+  let valid = 0
+  echo "error: qn did not fall before the first trigger"
+end
+
 let width = vector(16)
 let k = 0
 while k < 16
   let n = k + 1
   let w = -1
   meas tran w trig v(qp) val=$&vdd/2 rise=$&n targ v(qp) val=$&vdd/2 fall=$&n
-  if w > 0
+  * a pulse that lasts until trig falls was cut by the trigger, not ended by its ramp
+  if w > 0 and w < 0.97u
     let width[k] = w*1e9
   else
     let valid = 0
-    echo "error: one-shot pulse for code $&k not found"
+    echo "error: one-shot pulse for code $&k not found or cut by the trigger"
   end
   let k = k + 1
 end
@@ -157,6 +181,12 @@ if valid > 0
   end
   echo "min_step_ns = $&min_step"
   echo "monotonic = $&monotonic"
+  let code8_ns = width[8]
+  echo "code8_ns = $&code8_ns"
+
+  * fine range against the 427 to 521 ns of the 54 to 66 mV window
+  let coverage = (width[2] le 427) * (width[14] ge 521)
+  echo "coverage = $&coverage"
   echo "offset_mv = $&offset_mv"
   echo "offset_ok = $&offset_ok"
   let good = monotonic * offset_ok

@@ -19,7 +19,8 @@ vsel seldrv 0 pwl(0 0 150n 0 152n {vdd} 250n {vdd} 252n 0)
 rqn qndrv qn 1k
 xdut qn sel0 sel1 sel2 trig dvctl 0 deadtime
 xbias nbias pbias vcm ready vctl 0 bias
-xshot trig ready 0 0 0 0 vctl nbias pbias qp vctl 0 oneshot
+* the one-shot is only the load of trig here, so its threshold input is tied low
+xshot trig ready 0 0 0 0 vctl nbias pbias 0 qp vctl 0 oneshot
 * pmos driver and sampler inputs
 cqp qp 0 30f
 .ends dline

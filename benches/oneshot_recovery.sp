@@ -9,26 +9,44 @@ vstctl vst_ctl 0 {vstore}
 rone vctl one 1k
 rzero zero 0 1k
 
-* triggers at 1 us, 2.5 us and 202.5 us
-* the first follows the operating point, the second comes 1.5 us after it and the
-* third 200 us after the second
-vtrig trigdrv 0 pwl(0 0 1u 0 1.002u {vdd} 2.2u {vdd} 2.202u 0
-+ 2.5u 0 2.502u {vdd} 3.7u {vdd} 3.702u 0
-+ 202.5u 0 202.502u {vdd} 203.7u {vdd} 203.702u 0)
+* clock edges at 0.5 us and 200.5 us, so pulse_n holds a fresh threshold before the
+* first and the third trigger, as in the converter
+vclk clkdrv 0 pwl(0 0 0.5u 0 0.505u {vdd} 100.5u {vdd} 100.505u 0 200.5u 0 200.505u {vdd})
 
-.subckt shot trigdrv code0 code1 code2 code3 qp vctl vst_ctl
+* triggers at 16 us, 17.5 us and 217.5 us
+* the first follows the operating point and the first qn, the second comes 1.5 us after
+* it and the third 200 us after the second
+vtrig trigdrv 0 pwl(0 0 16u 0 16.002u {vdd} 17.2u {vdd} 17.202u 0
++ 17.5u 0 17.502u {vdd} 18.7u {vdd} 18.702u 0
++ 217.5u 0 217.502u {vdd} 218.7u {vdd} 218.702u 0)
+
+.subckt shot clkdrv trigdrv code0 code1 code2 code3 qp vctl vst_ctl
 xbias nbias pbias vcm bias_ready vctl 0 bias
+rclk clkdrv clk 1k
+xpulse clk bias_ready nbias pbias qn qn_late damp threshold vctl 0 pulse_n
+xqnp qnload qn vctl vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xqnn qnload qn 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlatep lateload qn_late vctl vctl sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlaten lateload qn_late 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdampp dampload damp vctl vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdampn dampload damp 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 rtrig trigdrv trig 1k
-xdut trig bias_ready 0 code0 code1 code2 code3 nbias pbias qp vctl 0 oneshot
+xdut trig bias_ready 0 code0 code1 code2 code3 nbias pbias threshold qp vctl 0 oneshot
 xswp qp vst_ctl vst_ctl vst_ctl gate_up vctl 0 switch_p
 * sampler qp input
 xsampn qpb qp 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsampp qpb qp vctl vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends shot
 
-xs0  trigdrv zero zero zero zero qp0  vctl vst_ctl shot
-xs8  trigdrv zero zero zero one  qp8  vctl vst_ctl shot
-xs15 trigdrv one  one  one  one  qp15 vctl vst_ctl shot
+* time points every nanosecond over the first two pulses of the fine run
+* a breakpoint source bounds the steps only there, because a 1 ns maximum step over the
+* first qn would take most of the bench time
+vsteps steps 0 pulse(0 1m 15.95u 1n 1n 0 2n)
+rsteps steps 0 1g
+
+xs0  clkdrv trigdrv zero zero zero zero qp0  vctl vst_ctl shot
+xs8  clkdrv trigdrv zero zero zero one  qp8  vctl vst_ctl shot
+xs15 clkdrv trigdrv one  one  one  one  qp15 vctl vst_ctl shot
 
 .save v(trigdrv) v(qp0) v(qp8) v(qp15)
 
@@ -36,16 +54,17 @@ xs15 trigdrv one  one  one  one  qp15 vctl vst_ctl shot
 let half = vdd/2
 
 * pulses 1 and 2 at the 1 ns step, pulses 1 to 3 at the 20 ns step
-* the 1 ns run stops before the 200 us rest, which at that step would take most of
-* the bench time, so its rested pulse is the one that follows the operating point
+* the 1 ns run stops before the 200 us rest, so its rested pulse is the one that follows
+* the first qn
 let found = 1
 let widths = vector(15)
 let run = 0
 foreach tmax 1n 20n
   if run = 0
-    tran 0.1n 4u 0 $tmax
+    tran 0.1n 19u 0 20n
   else
-    tran 0.1n 204u 0 $tmax
+    alter @vsteps[pulse] = [ 0 1m 1 1n 1n 0 2n ]
+    tran 0.1n 219u 0 20n
   end
   let code_index = 0
   foreach code 0 8 15

@@ -13,7 +13,7 @@ xbias nbias pbias vcm ready vctl 0 bias
 vclk clksrc 0 pulse(0 {vdd} {tclk} 5n 5n {period/2-5n} {period})
 rclk clksrc clk 1k
 
-xdut clk ready nbias pbias qn qn_late damp vctl 0 pulse_n
+xdut clk ready nbias pbias qn qn_late damp threshold vctl 0 pulse_n
 
 * next stages: deadtime input, switch_n and damper drivers
 xqnlp qnload qn vctl vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -21,6 +21,8 @@ xqnln qnload qn 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 xlatelp lateload qn_late vctl vctl sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xlateln lateload qn_late 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cdamp damp 0 5f
+* one-shot comparator input on the held threshold
+xthload vctl threshold vctl vctl sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * other bias users
 xnload nsink nbias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -27,7 +27,12 @@ vsel2 sel2_in 0 pwl(0 0 10u {vdd})
 rsel2 sel2_in sel2 1k
 
 xdead qn sel0 sel1 sel2 trig dead_supply 0 deadtime
-xshot trig ready block code0 code1 code2 code3 nbias pbias qp shot_supply 0 oneshot
+* threshold from pulse_n, whose qn falls near 40 us with the qn of the delay
+vclk clk_in 0 pwl(0 0 26u 0 26.005u {vdd})
+rclk clk_in clk 1k
+xpulse clk ready nbias pbias qn_pulse qn_late damp threshold vctl 0 pulse_n
+
+xshot trig ready block code0 code1 code2 code3 nbias pbias threshold qp shot_supply 0 oneshot
 
 * switch_p input inverter and level shifter
 xi0n onb qp 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -1,24 +1,29 @@
 .subckt oneshot trig ready block code0 code1 code2 code3 nbias pbias threshold qp vctl vss
 
 * ramp sources
-xsrc0 src pbias vctl vctl sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsrc1 src pbias vctl vctl sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsrc2 src pbias vctl vctl sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsrc3 src pbias vctl vctl sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsrc4 src pbias vctl vctl sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsrc5 src pbias vctl vctl sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsrc6 src pbias vctl vctl sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsrc7 src pbias vctl vctl sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsrc8 src pbias vctl vctl sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsrc9 src pbias vctl vctl sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsrc10 src pbias vctl vctl sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsrc11 src pbias vctl vctl sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsrc12 src pbias vctl vctl sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsrc13 src pbias vctl vctl sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsrc14 src pbias vctl vctl sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsrc15 src pbias vctl vctl sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* sixteen copies of 8 by 4 um, each its own instance so that each draws its own mismatch,
+* which gives the ramp current a quarter of the spread of one copy. they come first,
+* because the kit draws mismatch in instance order
+xsrc0 src pgate vctl vctl sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsrc1 src pgate vctl vctl sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsrc2 src pgate vctl vctl sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsrc3 src pgate vctl vctl sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsrc4 src pgate vctl vctl sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsrc5 src pgate vctl vctl sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsrc6 src pgate vctl vctl sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsrc7 src pgate vctl vctl sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsrc8 src pgate vctl vctl sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsrc9 src pgate vctl vctl sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsrc10 src pgate vctl vctl sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsrc11 src pgate vctl vctl sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsrc12 src pgate vctl vctl sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsrc13 src pgate vctl vctl sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsrc14 src pgate vctl vctl sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsrc15 src pgate vctl vctl sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* comparator pair
+* comparator
+* the ramp ends where it crosses the threshold held from pulse_n, so a width is the unit
+* current times a res_high_po resistor against the same current into gate oxide
 xcin1 cla ramp ctail vctl sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xcin2 clb threshold ctail vctl sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xcla cla cla vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -28,14 +33,30 @@ xcmb cout clb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps
 xcpa cma cma vctl vctl sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcpb cout cma vctl vctl sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xctail ctail runb vctl vctl sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* a trickle keeps ctail near its working level between pulses, because a tail step from
+* 0 V kicked the ramp and the held threshold through the pair
 xctrickle ctail pbias vctl vctl sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* cout is held high at rest, so the done latch reads no trip when a pulse starts
 xcrst cout run vctl vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtripp trip cout vctl vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xtripn trip cout vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* top switch
+* ramp switch
 xsrcsw ramp run src vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsrcdum run pbias run vctl sky130_fd_pr__pfet_01v8 w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
+* src falls from vctl to the ramp as a pulse starts, and its overlap with pgate is returned
+* by this dummy, which run steps the other way
+xsrcdum run pgate run vctl sky130_fd_pr__pfet_01v8 w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
+
+* source gate hold
+* pgate follows pbias at rest and holds while trig is high, so the sources' own steps stay
+* off the shared pbias and every pulse starts from the same gate charge
+xgsw pgate trigb pbias vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgdum pgate trig pgate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgcap pgate vctl sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+
+* ramp reset
+* held for a few ns after run rises, so the charge on src goes to vss before the ramp is
+* released. without it the charge on src lifted the ramp past the threshold at once
 xrst ramp runb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrstd ramp settle vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xsetp settle run vctl vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -59,6 +80,8 @@ xrdyinvp readyb ready vctl vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 
 xrdyinvn readyb ready vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * done latch
+* set by the trip, or by trig rising while ready is low or block high, and cleared when trig
+* falls, so a pulse only starts on a rising trig and the sources stop at the trip
 xdbn1 doneb trip vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdbn2 doneb done vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdbn3 doneb trig kill vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -123,6 +146,8 @@ xc15invp c15 c15b vctl vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 xc15invn c15 c15b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * unit switches and holds
+* deselected units are held at vss, where the ramp rests, and every switch and hold grows
+* with its bit so the middle steps stay equal
 xswb0 ramp code0 rb0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xholdb0 rb0 code0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xswb1 ramp code1 rb1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -138,25 +163,26 @@ xholdc2 rc2 c2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xswc15 ramp c15 rc15 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xholdc15 rc15 c15b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* timing capacitors, gate on vctl
+* timing capacitors
+* gate on vctl and channel on the ramp, which stays below 0.3 V, so every unit is inverted
 xcbase ramp vctl ramp vss sky130_fd_pr__nfet_01v8 w=3 l=1.45 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xcc1 rc1 vctl rc1 vss sky130_fd_pr__nfet_01v8 w=3 l=5.8 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xcc2 rc2 vctl rc2 vss sky130_fd_pr__nfet_01v8 w=3 l=6.45 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xcc15 rc15 vctl rc15 vss sky130_fd_pr__nfet_01v8 w=5 l=4.95 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xcb0u0 rb0 vctl rb0 vss sky130_fd_pr__nfet_01v8 w=1.66 l=1.66 ad=0.4814 as=0.4814 pd=3.9 ps=3.9
-xcb1u0 rb1 vctl rb1 vss sky130_fd_pr__nfet_01v8 w=1.66 l=1.66 ad=0.4814 as=0.4814 pd=3.9 ps=3.9
-xcb1u1 rb1 vctl rb1 vss sky130_fd_pr__nfet_01v8 w=1.66 l=1.66 ad=0.4814 as=0.4814 pd=3.9 ps=3.9
-xcb2u0 rb2 vctl rb2 vss sky130_fd_pr__nfet_01v8 w=1.66 l=1.66 ad=0.4814 as=0.4814 pd=3.9 ps=3.9
-xcb2u1 rb2 vctl rb2 vss sky130_fd_pr__nfet_01v8 w=1.66 l=1.66 ad=0.4814 as=0.4814 pd=3.9 ps=3.9
-xcb2u2 rb2 vctl rb2 vss sky130_fd_pr__nfet_01v8 w=1.66 l=1.66 ad=0.4814 as=0.4814 pd=3.9 ps=3.9
-xcb2u3 rb2 vctl rb2 vss sky130_fd_pr__nfet_01v8 w=1.66 l=1.66 ad=0.4814 as=0.4814 pd=3.9 ps=3.9
-xcb3u0 rb3 vctl rb3 vss sky130_fd_pr__nfet_01v8 w=1.66 l=1.66 ad=0.4814 as=0.4814 pd=3.9 ps=3.9
-xcb3u1 rb3 vctl rb3 vss sky130_fd_pr__nfet_01v8 w=1.66 l=1.66 ad=0.4814 as=0.4814 pd=3.9 ps=3.9
-xcb3u2 rb3 vctl rb3 vss sky130_fd_pr__nfet_01v8 w=1.66 l=1.66 ad=0.4814 as=0.4814 pd=3.9 ps=3.9
-xcb3u3 rb3 vctl rb3 vss sky130_fd_pr__nfet_01v8 w=1.66 l=1.66 ad=0.4814 as=0.4814 pd=3.9 ps=3.9
-xcb3u4 rb3 vctl rb3 vss sky130_fd_pr__nfet_01v8 w=1.66 l=1.66 ad=0.4814 as=0.4814 pd=3.9 ps=3.9
-xcb3u5 rb3 vctl rb3 vss sky130_fd_pr__nfet_01v8 w=1.66 l=1.66 ad=0.4814 as=0.4814 pd=3.9 ps=3.9
-xcb3u6 rb3 vctl rb3 vss sky130_fd_pr__nfet_01v8 w=1.66 l=1.66 ad=0.4814 as=0.4814 pd=3.9 ps=3.9
-xcb3u7 rb3 vctl rb3 vss sky130_fd_pr__nfet_01v8 w=1.66 l=1.66 ad=0.4814 as=0.4814 pd=3.9 ps=3.9
+xcc1 rc1 vctl rc1 vss sky130_fd_pr__nfet_01v8 w=3 l=5.27 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcc2 rc2 vctl rc2 vss sky130_fd_pr__nfet_01v8 w=3 l=6.36 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcc15 rc15 vctl rc15 vss sky130_fd_pr__nfet_01v8 w=5 l=5.33 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcb0u0 rb0 vctl rb0 vss sky130_fd_pr__nfet_01v8 w=1.77 l=1.77 ad=0.5133 as=0.5133 pd=4.12 ps=4.12
+xcb1u0 rb1 vctl rb1 vss sky130_fd_pr__nfet_01v8 w=1.77 l=1.77 ad=0.5133 as=0.5133 pd=4.12 ps=4.12
+xcb1u1 rb1 vctl rb1 vss sky130_fd_pr__nfet_01v8 w=1.77 l=1.77 ad=0.5133 as=0.5133 pd=4.12 ps=4.12
+xcb2u0 rb2 vctl rb2 vss sky130_fd_pr__nfet_01v8 w=1.77 l=1.77 ad=0.5133 as=0.5133 pd=4.12 ps=4.12
+xcb2u1 rb2 vctl rb2 vss sky130_fd_pr__nfet_01v8 w=1.77 l=1.77 ad=0.5133 as=0.5133 pd=4.12 ps=4.12
+xcb2u2 rb2 vctl rb2 vss sky130_fd_pr__nfet_01v8 w=1.77 l=1.77 ad=0.5133 as=0.5133 pd=4.12 ps=4.12
+xcb2u3 rb2 vctl rb2 vss sky130_fd_pr__nfet_01v8 w=1.77 l=1.77 ad=0.5133 as=0.5133 pd=4.12 ps=4.12
+xcb3u0 rb3 vctl rb3 vss sky130_fd_pr__nfet_01v8 w=1.77 l=1.77 ad=0.5133 as=0.5133 pd=4.12 ps=4.12
+xcb3u1 rb3 vctl rb3 vss sky130_fd_pr__nfet_01v8 w=1.77 l=1.77 ad=0.5133 as=0.5133 pd=4.12 ps=4.12
+xcb3u2 rb3 vctl rb3 vss sky130_fd_pr__nfet_01v8 w=1.77 l=1.77 ad=0.5133 as=0.5133 pd=4.12 ps=4.12
+xcb3u3 rb3 vctl rb3 vss sky130_fd_pr__nfet_01v8 w=1.77 l=1.77 ad=0.5133 as=0.5133 pd=4.12 ps=4.12
+xcb3u4 rb3 vctl rb3 vss sky130_fd_pr__nfet_01v8 w=1.77 l=1.77 ad=0.5133 as=0.5133 pd=4.12 ps=4.12
+xcb3u5 rb3 vctl rb3 vss sky130_fd_pr__nfet_01v8 w=1.77 l=1.77 ad=0.5133 as=0.5133 pd=4.12 ps=4.12
+xcb3u6 rb3 vctl rb3 vss sky130_fd_pr__nfet_01v8 w=1.77 l=1.77 ad=0.5133 as=0.5133 pd=4.12 ps=4.12
+xcb3u7 rb3 vctl rb3 vss sky130_fd_pr__nfet_01v8 w=1.77 l=1.77 ad=0.5133 as=0.5133 pd=4.12 ps=4.12
 
 .ends oneshot

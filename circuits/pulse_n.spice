@@ -49,7 +49,7 @@ xtsrc tsrc pbias vctl vctl sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16
 xtsw ramp qnb tsrc vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtrst ramp enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * gate on vctl, so the channel stays inverted over the whole ramp
-xtcap ramp vctl ramp vss sky130_fd_pr__nfet_01v8 w=12.3 l=12.3 ad=3.567 as=3.567 pd=25.18 ps=25.18
+xtcap ramp vctl ramp vss sky130_fd_pr__nfet_01v8 w=12.48 l=12.48 ad=3.619 as=3.619 pd=25.54 ps=25.54
 
 * ramp head start
 * inj climbs to vctl at one unit within a few us and lifts the ramp by vctl*cinj/cramp.
@@ -96,7 +96,7 @@ xcrst clb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 * and through it nbias stay within about a millivolt as the one-shot starts
 xcanp cancel qnb vctl vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xcann cancel qnb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcancap cancel pbias sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcancap cancel pbias sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
 * second stage
 * small gate keeps clb light, same w/l as the mirror at a quarter of its current
@@ -167,6 +167,15 @@ xarmn3 armn armed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 * minimum size, because armed settles a half period before the edge that it enables
 xarminvp armed armedb vctl vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xarminvn armed armedb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* drain pull-ups
+* the switched source drains return to vctl at once when qn falls, so their step meets the
+* cancellation step at the same instant. left to the sources, they rose over about 0.5 us,
+* and pbias dipped by 10 mV just as the one-shot started
+xtpull tsrc qn vctl vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrpull rsrc qn vctl vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcpull cmain qn vctl vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xipull isrc qn vctl vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * threshold hold for the one-shot
 * vref collapses once qn falls, so the switch opens on qn itself, ahead of qnb cutting the
