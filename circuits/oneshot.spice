@@ -32,7 +32,7 @@ xcma cma cla vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=
 xcmb cout clb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcpa cma cma vctl vctl sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcpb cout cma vctl vctl sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xctail ctail runb vctl vctl sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xctail ctail runb vctl vctl sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * a trickle keeps ctail near its working level between pulses, because a tail step from
 * 0 V kicked the ramp and the held threshold through the pair
 xctrickle ctail pbias vctl vctl sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -55,13 +55,18 @@ xgdum pgate trig pgate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xgcap pgate vctl sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * ramp reset
-* held for a few ns after run rises, so the charge on src goes to vss before the ramp is
-* released. without it the charge on src lifted the ramp past the threshold at once
+* held for some tens of ns after run rises, so the charge on src goes to vss before the ramp
+* is released. with a slow edge on the reset gate, it let go early and src lifted the ramp
+* by about a third of the threshold, which followed the mismatch of the delay
 xrst ramp runb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrstd ramp settle vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsetp settle run vctl vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsetn settle run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsetc vss settle vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsetp setdel run vctl vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsetn setdel run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsetc vss setdel vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xset1p setb setdel vctl vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xset1n setb setdel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xset2p settle setb vctl vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xset2n settle setb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * enable
 xblkinvp blockb block vctl vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -165,24 +170,24 @@ xholdc15 rc15 c15b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 
 * timing capacitors
 * gate on vctl and channel on the ramp, which stays below 0.3 V, so every unit is inverted
-xcbase ramp vctl ramp vss sky130_fd_pr__nfet_01v8 w=3 l=1.45 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xcc1 rc1 vctl rc1 vss sky130_fd_pr__nfet_01v8 w=3 l=5.27 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xcc2 rc2 vctl rc2 vss sky130_fd_pr__nfet_01v8 w=3 l=6.36 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xcc15 rc15 vctl rc15 vss sky130_fd_pr__nfet_01v8 w=5 l=5.33 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xcb0u0 rb0 vctl rb0 vss sky130_fd_pr__nfet_01v8 w=1.77 l=1.77 ad=0.5133 as=0.5133 pd=4.12 ps=4.12
-xcb1u0 rb1 vctl rb1 vss sky130_fd_pr__nfet_01v8 w=1.77 l=1.77 ad=0.5133 as=0.5133 pd=4.12 ps=4.12
-xcb1u1 rb1 vctl rb1 vss sky130_fd_pr__nfet_01v8 w=1.77 l=1.77 ad=0.5133 as=0.5133 pd=4.12 ps=4.12
-xcb2u0 rb2 vctl rb2 vss sky130_fd_pr__nfet_01v8 w=1.77 l=1.77 ad=0.5133 as=0.5133 pd=4.12 ps=4.12
-xcb2u1 rb2 vctl rb2 vss sky130_fd_pr__nfet_01v8 w=1.77 l=1.77 ad=0.5133 as=0.5133 pd=4.12 ps=4.12
-xcb2u2 rb2 vctl rb2 vss sky130_fd_pr__nfet_01v8 w=1.77 l=1.77 ad=0.5133 as=0.5133 pd=4.12 ps=4.12
-xcb2u3 rb2 vctl rb2 vss sky130_fd_pr__nfet_01v8 w=1.77 l=1.77 ad=0.5133 as=0.5133 pd=4.12 ps=4.12
-xcb3u0 rb3 vctl rb3 vss sky130_fd_pr__nfet_01v8 w=1.77 l=1.77 ad=0.5133 as=0.5133 pd=4.12 ps=4.12
-xcb3u1 rb3 vctl rb3 vss sky130_fd_pr__nfet_01v8 w=1.77 l=1.77 ad=0.5133 as=0.5133 pd=4.12 ps=4.12
-xcb3u2 rb3 vctl rb3 vss sky130_fd_pr__nfet_01v8 w=1.77 l=1.77 ad=0.5133 as=0.5133 pd=4.12 ps=4.12
-xcb3u3 rb3 vctl rb3 vss sky130_fd_pr__nfet_01v8 w=1.77 l=1.77 ad=0.5133 as=0.5133 pd=4.12 ps=4.12
-xcb3u4 rb3 vctl rb3 vss sky130_fd_pr__nfet_01v8 w=1.77 l=1.77 ad=0.5133 as=0.5133 pd=4.12 ps=4.12
-xcb3u5 rb3 vctl rb3 vss sky130_fd_pr__nfet_01v8 w=1.77 l=1.77 ad=0.5133 as=0.5133 pd=4.12 ps=4.12
-xcb3u6 rb3 vctl rb3 vss sky130_fd_pr__nfet_01v8 w=1.77 l=1.77 ad=0.5133 as=0.5133 pd=4.12 ps=4.12
-xcb3u7 rb3 vctl rb3 vss sky130_fd_pr__nfet_01v8 w=1.77 l=1.77 ad=0.5133 as=0.5133 pd=4.12 ps=4.12
+xcbase ramp vctl ramp vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcc1 rc1 vctl rc1 vss sky130_fd_pr__nfet_01v8 w=3 l=4.04 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcc2 rc2 vctl rc2 vss sky130_fd_pr__nfet_01v8 w=3 l=5.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcc15 rc15 vctl rc15 vss sky130_fd_pr__nfet_01v8 w=5 l=4.45 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcb0u0 rb0 vctl rb0 vss sky130_fd_pr__nfet_01v8 w=1.61 l=1.61 ad=0.4669 as=0.4669 pd=3.8 ps=3.8
+xcb1u0 rb1 vctl rb1 vss sky130_fd_pr__nfet_01v8 w=1.61 l=1.61 ad=0.4669 as=0.4669 pd=3.8 ps=3.8
+xcb1u1 rb1 vctl rb1 vss sky130_fd_pr__nfet_01v8 w=1.61 l=1.61 ad=0.4669 as=0.4669 pd=3.8 ps=3.8
+xcb2u0 rb2 vctl rb2 vss sky130_fd_pr__nfet_01v8 w=1.61 l=1.61 ad=0.4669 as=0.4669 pd=3.8 ps=3.8
+xcb2u1 rb2 vctl rb2 vss sky130_fd_pr__nfet_01v8 w=1.61 l=1.61 ad=0.4669 as=0.4669 pd=3.8 ps=3.8
+xcb2u2 rb2 vctl rb2 vss sky130_fd_pr__nfet_01v8 w=1.61 l=1.61 ad=0.4669 as=0.4669 pd=3.8 ps=3.8
+xcb2u3 rb2 vctl rb2 vss sky130_fd_pr__nfet_01v8 w=1.61 l=1.61 ad=0.4669 as=0.4669 pd=3.8 ps=3.8
+xcb3u0 rb3 vctl rb3 vss sky130_fd_pr__nfet_01v8 w=1.61 l=1.61 ad=0.4669 as=0.4669 pd=3.8 ps=3.8
+xcb3u1 rb3 vctl rb3 vss sky130_fd_pr__nfet_01v8 w=1.61 l=1.61 ad=0.4669 as=0.4669 pd=3.8 ps=3.8
+xcb3u2 rb3 vctl rb3 vss sky130_fd_pr__nfet_01v8 w=1.61 l=1.61 ad=0.4669 as=0.4669 pd=3.8 ps=3.8
+xcb3u3 rb3 vctl rb3 vss sky130_fd_pr__nfet_01v8 w=1.61 l=1.61 ad=0.4669 as=0.4669 pd=3.8 ps=3.8
+xcb3u4 rb3 vctl rb3 vss sky130_fd_pr__nfet_01v8 w=1.61 l=1.61 ad=0.4669 as=0.4669 pd=3.8 ps=3.8
+xcb3u5 rb3 vctl rb3 vss sky130_fd_pr__nfet_01v8 w=1.61 l=1.61 ad=0.4669 as=0.4669 pd=3.8 ps=3.8
+xcb3u6 rb3 vctl rb3 vss sky130_fd_pr__nfet_01v8 w=1.61 l=1.61 ad=0.4669 as=0.4669 pd=3.8 ps=3.8
+xcb3u7 rb3 vctl rb3 vss sky130_fd_pr__nfet_01v8 w=1.61 l=1.61 ad=0.4669 as=0.4669 pd=3.8 ps=3.8
 
 .ends oneshot
