@@ -1,14 +1,57 @@
 One-shot timing
 ===============
 
-The one-shot sets the pMOS on-time. The ramp node is precharged to vctl while trig is low, and a trigger starts a 25-unit sink on the shared nbias, which discharges the ramp and the selected bank of MOS timing capacitors. The pulse ends when the ramp falls about a pMOS threshold below vctl. Codes 2 to 14 add one 20 ns unit a step, and codes 0, 1 and 15 use capacitors of their own.
+The one-shot sets the pMOS on-time. A trigger starts sixteen copies of the unit current into the ramp node and the selected bank of MOS timing capacitors, and a comparator ends the pulse where the ramp crosses a threshold made by the unit current in a res_high_po resistor. A width is then the resistor times the gate capacitance, and it no longer follows the bias current or a device threshold.
 
-The sink's drain jumps with the ramp when the pulse starts and again when the ramp collapses at expiry, and its overlap capacitance couples both steps into nbias. A dummy of 20 um overlap driven from the inverse of qp moves at those two instants and returns most of that charge at once, so nbias has settled again when the next trigger comes. Every deselected timing unit is held at vss by a small nMOS, because a floating unit is discharged by the leakage of its open switch while the ramp rests at 0 V and would load the next ramp by an amount that depends on the time since the last pulse.
+The threshold is pulse_n's own. pulse_n's vref (four units into 0.8 of the bias resistor) is live while qn is high and collapses after qn falls, so a switch opened by qn itself keeps it on a 0.5 pF hold inside pulse_n, and the one-shot reads that hold through its threshold port. pulse_n is not drawn, so the resistor stays out of the drawn core. The switch opens ahead of qnb cutting vref's sources, and a dummy on qnb takes back most of its channel charge. The held value moves up by about 0.8 mV (0.4%) at qn's fall and drifts by about 0.01 mV/us at tt (oneshot_table, schematic).
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - trig
+     - input
+     - rising edge starts a pulse, low re-arms
+   * - ready, block
+     - input
+     - a pulse starts only with ready high and block low when trig rises
+   * - code0 to code3
+     - input
+     - code of the pulse width
+   * - nbias
+     - input
+     - not used by this one-shot
+   * - pbias
+     - input
+     - gate of the unit-current copies
+   * - threshold
+     - input
+     - held threshold from pulse_n
+   * - qp
+     - output
+     - high for the pulse
+   * - vctl, vss
+     - supply
+     -
+
+Normal operation
+----------------
+
+A pulse starts when trig rises with ready high and block low. The ramp sources are sixteen 8 by 4 um pMOS copies of the unit current, each its own instance, with their drains joined on src. Their gates sit on pgate, which follows pbias through a switch while trig is low and holds on a 0.45 pF capacitor while trig is high. The sources' own steps therefore land on pgate and not on the shared pbias, and every pulse starts from the same gate charge. A 36 um dummy on run returns most of the overlap charge of src.
+
+When run rises, src (at vctl at rest) is connected to the ramp while the ramp reset still holds it at vss. A long-channel delay, squared by two inverters, releases the reset some tens of ns later, so the charge on src has gone to vss and the ramp starts from 0 V. The comparator is a pMOS pair with current-mirror loads whose tail is switched on by run. A trickle from pbias holds the tail node near its working level between pulses. The comparator output sets a latch that turns run off, which stops the sources and the tail and resets the ramp. The latch is cleared when trig falls. It is also set when trig rises with ready low or block high, so a later rise of ready or fall of block does not start a pulse.
+
+Codes 2 to 14 add one 20 ns unit a step through four binary groups of 1.61 um square units. Code 0 is the base capacitance and the fixed delays, and codes 1, 2 and 15 switch in capacitors of their own. Every deselected unit is held at vss, where the ramp rests.
 
 Code table
 ----------
 
-Every figure below comes from the oneshot bench on the schematic, now run with ``signoff sim crossings/crossings.toml oneshot --corner C``. The bench times all 16 codes side by side, each with its own bias and its real next stages.
+The figures come from ``signoff sim signoff/steady_boost.toml oneshot_table --corner C`` on the schematic. The bench runs on the bias block and pulse_n, which holds its threshold after one clock edge, and loads qp with a switch_p instance and the sampler's qp inverter. It triggers every 1.8 us from 18 us, one code higher each time.
 
 .. list-table::
    :header-rows: 1
@@ -17,51 +60,53 @@ Every figure below comes from the oneshot bench on the schematic, now run with `
      - tt
      - slow_cold
      - fast_hot
+   * - Held threshold (mV)
+     - 211.1
+     - 170.5
+     - 265.0
    * - Code 0 (ns)
-     - 110.5
-     - 128.8
-     - 86.5
-   * - Code 1 (ns)
-     - 220.7
-     - 247.9
-     - 183.7
+     - 116.2
+     - 155.1
+     - 97.1
    * - Codes 2 to 14 (ns)
-     - 361.8 to 602.4
-     - 400.4 to 657.3
-     - 308.8 to 525.3
+     - 361.1 to 606.8
+     - 411.1 to 656.7
+     - 328.3 to 546.3
+   * - Code 8 (ns)
+     - 484.2
+     - 534.4
+     - 437.0
    * - Code 15 (ns)
-     - 952.4
-     - 995.8
-     - 850.6
-   * - Step from code 7 to code 8 (ns)
-     - 20.05
-     - 21.40
-     - 18.02
-   * - Monotonic over 16 codes
-     - 1
-     - 1
-     - 1
-   * - Energy of a code 8 pulse (pJ)
-     - 0.68
-     - 0.55
-     - 0.94
-   * - Leakage (nW)
-     - 0.94
-     - 0.09
-     - 215
+     - 786.5
+     - 837.8
+     - 712.4
+   * - Middle steps (ns)
+     - 20.36 to 20.65
+     - 20.26 to 20.81
+     - 17.91 to 18.71
+   * - Coverage margin (ns)
+     - 65.9
+     - 15.9
+     - 25.3
+   * - Comparator lag at code 8 (ns)
+     - 10.1
+     - 34.9
+     - 4.3
+   * - Energy of a pulse, mean of the 16 codes (pJ)
+     - 4.42
+     - 1.89
+     - 10.10
 
-These figures come from the CI run on a clean clone at 3ca9e05 (schematic one-shot), with gear integration and the trigger held 1.5 us. The one-shot schematic has not changed since.
-CI no longer runs this bench, which took about 6 minutes a corner. The row one_shot_monotonic is judged on the oneshot_table bench, which steps one one-shot through the 16 codes in one transient from a bench-side bias of 20 nA at tt. In the CI run at 65571ec it gave 110.7, 481.2 and 949.4 ns for codes 0, 8 and 15 at tt, with middle steps of 19.9 to 20.2 ns, and a monotonic table at slow_cold and fast_hot, where its fixed bias current makes the pulses shorter and longer than the real bias does (code 8 at 435.8 and 519.6 ns).
-Before the dummy was retimed and the holds were added, the same bench at tt gave 110.1, 220.0, 360.6 to 601.0 and 950.7 ns, a middle step of 20.02 ns, 0.72 pJ and 0.92 nW.
-The unit capacitors are 1.36 um square, against 1.375 um before, to keep the 20 ns step with the added hold loads.
+Code 8 reads 10.4% long at slow_cold and 9.7% short at fast_hot against tt. The one-shot draws 12.4 nW at rest at tt (timing_idle deck, run with the dead-time schematic), so with a pulse of 4.42 pJ it takes about 35 nW at 5 kHz. At rest it draws 24.6 nW at slow_cold and 254 nW at fast_hot (oneshot_table, before the first trigger), mostly leakage of the sixteen sources and the timing capacitors.
+
+The coverage margin is the smaller of 427 ns less code 2 and code 14 less 521 ns, the fine range against the τP of the 54 to 66 mV window. The comparator lag runs from the ramp crossing the threshold to qp falling through vctl/2. It meets the 5 ns aim only at fast_hot and is not cancelled, and at slow_cold it adds about 5% to every code.
 
 Recovery
 --------
 
-The oneshot_recovery bench triggers codes 0, 8 and 15 three times: from the operating point, 1.5 us after the first trigger, and 200 us after the second. It runs once with a 1 ns maximum step over the first two pulses and once with a 20 ns maximum step over all three. Its figure (``width_shift_pct``) is, for each code, the spread of the five widths as a share of the shortest, and the largest of the three codes. The one_shot_recovery row allows at most 0.5%.
+The oneshot_recovery bench runs codes 0, 8 and 15, each with its own bias and pulse_n. pulse_n fires at 0.5 us and 200.5 us, and the one-shot is triggered at 16 us, 17.5 us and 217.5 us. The first run bounds the time points to 1 ns over the first two pulses with a breakpoint source and stops at 19 us, and the second runs to 219 us with a 20 ns maximum step. ``width_shift_pct`` is, for each code, the spread of its five widths as a share of the shortest, and the largest of the three codes.
 
-The table comes from ``signoff sim signoff/steady_boost.toml oneshot_recovery --corner C`` on the schematic, and the CI runs at 3ca9e05 and later gave the same width_shift_pct (0.200, 0.198 and 0.230%).
-Both runs use gear integration with reltol 1e-4 and trtol 1. With the default trtol of 7 the 20 ns step shortened code 0 by 0.3%, and the bench gave 0.47% at tt.
+The table comes from ``signoff sim signoff/steady_boost.toml oneshot_recovery --corner C`` on the schematic. The row one_shot_recovery allows at most 0.5%.
 
 .. list-table::
    :header-rows: 1
@@ -71,49 +116,47 @@ Both runs use gear integration with reltol 1e-4 and trtol 1. With the default tr
      - slow_cold
      - fast_hot
    * - Code 0, first pulse at the 1 ns step and spread of five (ns)
-     - 111.34, 0.22
-     - 130.07, 0.26
-     - 87.02, 0.06
+     - 116.01, 0.37
+     - 154.74, 0.81
+     - 96.98, 0.19
    * - Code 8, first pulse at the 1 ns step and spread of five (ns)
-     - 483.34, 0.51
-     - 530.57, 0.54
-     - 417.71, 0.45
+     - 482.40, 2.00
+     - 539.35, 3.28
+     - 447.08, 1.07
    * - Code 15, first pulse at the 1 ns step and spread of five (ns)
-     - 953.28, 1.33
-     - 996.81, 0.65
-     - 851.36, 1.96
+     - 783.14, 3.34
+     - 851.39, 5.30
+     - 735.70, 1.77
    * - ``width_shift_pct``
-     - 0.20
-     - 0.20
-     - 0.23
+     - 0.43
+     - 0.62
+     - 0.24
 
-The largest term at fast_hot is the code 15 pulse that follows another code 15 pulse by 1.5 us, which reads 0.2% long.
-
-The same bench gave 4.12% at tt with the dummy driven from enb, and 1.55% at fast_hot with the dummy driven from qpb but the deselected units floating.
+The 1 ns and 20 ns runs agree within 0.1 ns, so the spread is not a matter of the time step. Every code reads longest on its third pulse and shortest on its first, 2 to 3.5 us after qn has fallen, which points to pbias still settling after pulse_n's turn-off. The row is missed at slow_cold. Each corner took about 9 to 12 minutes, two at a time.
 
 Yield bench
 -----------
 
-core_yield triggers the one-shot every 1.8 us from 0.5 us after an operating point with the control rail up, and caps the step at 20 ns. Trig stays high for 1.55 us, which covers the longest code 15 pulse of the mismatch samples (1.46 us). The present bench and its results are described in Mismatch, section Timing-core yield.
+core_yield starts from the operating point with the rail up, fires pulse_n at 0.5 us and triggers the one-shot every 1.2 us from 18 us, with trig high for 1 us. The sampler's sequence runs beside pulse_n's on-time, sharing only the bias. Every sample prints ``coverage``, 1 when code 2 is at most 427 ns and code 14 at least 521 ns, and ``code8_ns``. A sample whose qn has not fallen before the first trigger, or whose pulse is missing or cut by the trigger, prints an error and no figure.
 
-An earlier form of the bench triggered the one-shot from 56 us, after the tail of the bias start-up, with trtol 1 as in the recovery bench, and ended at 85 us. The run ``signoff sim signoff/steady_boost.toml core_yield --corner slow_cold --samples 40 -j 2`` of that form (every block from its schematic, on the revision before the sampler was drawn into core_yield) gave the results below. In the CI runs at 3ca9e05 and later, with the drawn sampler extracted, core_yield again gave 40 of 40 good, at about 80 s a sample. Its samples took 63 to 104 s each, two at a time on a shared 8-core machine, where the earlier bench with triggers 10 us apart and a 5 ns step took about 2.7 min.
+The run ``signoff sim signoff/steady_boost.toml core_yield --corner slow_cold --samples 40 -j 2`` (one-shot, pulse_n and bias from their schematics, sampler extracted) gave the results below. Its samples took about 125 s each, two at a time on a shared 8-core machine.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Result over 40 samples
-   * - Good samples
+   * - Good samples (monotonic one-shot and sampler offset)
      - 40
-   * - Monotonic over 16 codes
-     - 40
+   * - Fine range held (coverage)
+     - 37
+   * - Code 8 (ns)
+     - 463.6 to 584.0, mean 522.4, σ 29.4 (5.6%)
+   * - Code 2 and code 14 (ns)
+     - 353.9 to 434.3 and 580.1 to 733.3
    * - Smallest step between codes (ns)
-     - 8.1
-   * - Code 0 and code 15 (ns)
-     - 99.4 to 179.7 and 734.0 to 1461.5
+     - 0.9
    * - Sampler offset (mV)
-     - -7.5 to 4.5
-   * - Wall time of the run
-     - 27.3 min
+     - -2.5 to 12.5
 
-The earlier deck, run on this one-shot at slow_cold for samples 1 and 2 (schematic), gave the same sampler offsets (-1.5 and 1.5 mV) and codes 8 and 15 within 0.6%. Its code 0 read 1.7% and 3.0% shorter, because it fired at 40 us while nbias still settled after the start-up, and its smallest steps read 0.9 and 0.5 ns smaller (17.7 and 26.2 ns against 18.6 and 26.6 ns). That slow settling lengthens the pulses in the order in which the codes rise, so the smallest step of a sample can read up to about 1 ns large.
+The three samples that miss the fine range have code 2 at 428.6, 431.6 and 434.3 ns. σ of code 8 is nearly twice the 3% that the window needs at slow_cold. Where that spread comes from has not been broken down.
