@@ -304,10 +304,14 @@ class Drawing:
                 ytop = TRACK_TOP - count * PITCH - 1.6
                 for net, x, y, layer, low in row["pins"]:
                     yt = TRACK_TOP - (count - 1 - tracks[net] if row["flip"] else tracks[net]) * PITCH
+                    # a drop that lands beside one of its net from the other side joins it on met1
+                    near = [x2 for other, x2, *_ in owner["pins"] if row["flip"] and other == net and 1e-6 < abs(x - x2) < 0.4]
                     if layer == "met1":
-                        self.box("met1", x - STUB / 2, yt - 0.16, x + STUB / 2, yt + 0.16)
+                        self.box("met1", min([x] + near) - STUB / 2, yt - 0.16, max([x] + near) + STUB / 2, yt + 0.16)
                         self.box("met1", x - WIRE / 2, yt, x + WIRE / 2, low)
                         self.box("met1", x - STUB / 2, low, x + STUB / 2, y + 0.08)
+                        if near:
+                            continue
                         if net in local:
                             self.square("mcon", x, yt, 0.17)
                             self.box("li", x - 0.085, yt - 0.165, x + 0.085, yt + 0.165)
@@ -422,75 +426,59 @@ def oneshot():
     drawing = Drawing("oneshot")
     found = drawing.found
 
-    def copies(name):
-        names = [other for other in found if re.fullmatch(rf"{name}(_\d+)?", other)]
-        return sorted(names, key=lambda other: int(other.partition("_")[2] or 0))
-
-    # enable, ready and code decode
+    # code decode over the switches and enable over the done latch
     decode = ("xcinv0{0} xcinv1{0} xcinv2{0} xcinv3{0} xnor4{0}0 xnor4{0}1 xnor4{0}2 xnor4{0}3 xc1inv{0} xnor3{0}1 xnor3{0}2 "
               "xnor3{0}3 xc2inv{0} xnand4{0}0 xnand4{0}1 xnand4{0}2 xnand4{0}3 xc15inv{0}")
-    drawing.rows_of(found, [["n xblkinvn xen3n1 xen3n2 xen3n3 xeninvn xrdyinvn", "p xblkinvp xen3p1 xen3p2 xen3p3 xeninvp xrdyinvp",
-                             "n " + decode.format("n"), "p " + decode.format("p")]])
+    drawing.x = 12.0
+    drawing.rows_of(found, [["n " + decode.format("n"), "p " + decode.format("p")]])
+    drawing.x = 165.0
+    drawing.rows_of(found, [["n xblkinvn xen3n1 xen3n2 xen3n3 xeninvn", "p xblkinvp xen3p1 xen3p2 xen3p3 xeninvp"]])
+    # nbias is a port of the block that the one-shot leaves unconnected
+    drawing.pins.append(("nbias", drawing.x, -0.3, "met1", -0.6))
 
-    # nbias decoupling and the sink's drain overlap, with a tap beside every finger
-    # because a 15 um channel leaves its far end beyond the latch-up distance of a tap
-    # at every fifth device
-    drawing.row()
-    drawing.group([125.0] + segment([found.pop(name) for name in copies("xnbdec") + copies("xsinkdum")], 1), "n")
-    # pbias is a port of the block that the one-shot leaves unconnected
-    drawing.pins.append(("pbias", drawing.x, -0.3, "met1", -0.6))
+    # the sixteen sources in one well about the comparator pair, then the comparator,
+    # the settle delay, the done latch and the output, with the gate capacitor below
+    drawing.row(ring=True)
+    sources = [found.pop(f"xsrc{n}") for n in range(16)]
+    pair = [found.pop(name) for name in ("xcin1_0", "xcin1_1", "xctail", "xcin2_0", "xcin2_1")]
+    dummies = [found.pop(name) for name in ("xctrickle", "xsrcdum_0", "xsrcdum_1", "xsrcdum_2")]
+    drawing.group(segment(sources[:8] + pair + sources[8:] + dummies, 2), "p")
+    drawing.rows_of(found, [["n4 xcla xclb xcma xcmb xtripn xsetn xsetc xset1n xset2n",
+                             "p4 xcpa xcpb xcrst xtripp xsetp xset1p xset2p xdbp1 xdbp2 xdbp3 xdbp4 xdbp5 xdnp1 xdnp2 "
+                             "xtrginvp xrdyinvp xrunp1 xrunp2 xruninvp xqpp",
+                             "n4 xdbn1 xdbn2 xdbn3 xdbn4 xdbn5 xdnn1 xdnn2 xtrginvn xrdyinvn xrunn1 xrunn2 xruninvn xqpn xgsw xgdum"]])
+    drawing.capacitors([("pgate", "vctl", 15)], drawing.placed["xcla"])
+    found.pop("xgcap")
 
-    # timing slices of switch pair, hold and unit under the ramp, the binary units
-    # interleaved about the bank's centre between two dummy units, and the decoded
-    # capacitors of codes 1, 2 and 15 beyond the dummies
-    order = [3, 3, 2, 3, 2, 1, 3, 0, 3, 1, 2, 3, 2, 3, 3]
+    # timing bank mirrored under the sources, the binary units interleaved about the unit of
+    # bit 0 between the holds and the switches, a dummy unit at each end and the decoded
+    # capacitors beyond
+    half = [3, 2, 3, 1, 3, 2, 3]
+    order = half + [0] + half[::-1]
     units = [f"xcb{bit}u{order[:n].count(bit)}" for n, bit in enumerate(order)]
     if sorted(units) != sorted(name for name in found if re.fullmatch(r"xcb\d+u\d+", name)):
         sys.exit(f"oneshot: the bank order {order} does not hold the units of the netlist")
-    offsets = [sum(n for n, other in enumerate(order) if other == bit) / order.count(bit) - (len(order) - 1) / 2 for bit in set(order)]
-    if max(map(abs, offsets)) > 0.5:
-        sys.exit(f"oneshot: a bit's centroid lies {max(map(abs, offsets)):g} units off the bank's centre")
-    slices = [(f"xtgc{name}n", f"xtgc{name}p", f"xholdc{name}", f"xcc{name}") for name in ("15", "2", "1") if f"xcc{name}" in found]
+    names = [f"b{bit}" for bit in range(4)] + ["c1", "c2", "c15"]
     dummy = dict(found[units[0]], nets=["vss"] * 4)
-    slices.append(dict(dummy, name="xunitdummy0"))
-    for bit, unit in zip(order, units):
-        slices.append(tuple(copies(name)[int(unit.partition("u")[2])] for name in (f"xtgb{bit}n", f"xtgb{bit}p", f"xholdb{bit}")) + (unit,))
-    slices.append(dict(dummy, name="xunitdummy1"))
-
+    bank = [dict(dummy, name="xunitdummy0")] + [found.pop(name) for name in units[:7]]
+    bank += [found.pop(f"xhold{name}") for name in names] + [found.pop(units[7])]
+    bank += [found.pop(name) for name in [f"xsw{name}" for name in names] + ["xcbase", "xrst", "xrstd", "xsrcsw"]]
+    bank += [found.pop(name) for name in units[8:]] + [dict(dummy, name="xunitdummy1"), found.pop("xcc2"), found.pop("xcc1")]
     drawing.row(flip=True, ring=True)
-    items = ["vss"]
-    for number, item in enumerate(slices):
-        items += [item] if isinstance(item, dict) else [found[item[0]], found[item[2]], found[item[3]]]
-        items += ["vss"] * (number % 2 or isinstance(item, dict))
-    items += [found[name] for name in ("xcbase", "xkilltrig", "xsinksw", "xfb", "xfben")] + ["vss"]
-    items += [found[name] for name in ("xdetn", "xqpn2", "xqpn1", "xqpinvn", "xkillrdy", "xkillblk")] + ["vss"]
-    drawing.group(items, "n")
-    drawing.group(segment([found[name] for name in copies("xsink")], 1), "n")
+    drawing.x = drawing.placed["xcin1_0"] - 45
+    drawing.group(segment([found.pop("xcc15")] + bank, 3), "n")
 
-    # the pmos switches in one well over their nmos partners
-    drawing.row(ring=True)
-    items = ["vctl"]
-    for number, item in enumerate(slices):
-        if not isinstance(item, dict):
-            items += [drawing.placed[item[0]], found[item[1]]]
-        if number % 3 == 2:
-            items += [drawing.placed[item[3] if not isinstance(item, dict) else item["name"]] + 1.16 - 0.205, "vctl"]
-    items += [drawing.placed["xcbase"] + 0.5, found["xpre"], drawing.placed["xdetn"] + 0.6, found["xdetp"]]
-    items += [drawing.placed[copies("xsink")[0]], "vctl"] + [found[name] for name in ("xqpp1", "xqpp2", "xqpinvp")] + ["vctl"]
-    drawing.group(items, "p")
-    drawing.rows[2:] = drawing.rows[:1:-1]
-
-    routes = ["vctl 0 block 1 blockb 2 en3a 3 trig 4 enb 5 en3b 6 ready 7 en 3 readyb 6 vss 8 code0 2 code0b 7 code1 9 "
-              "code1b 10 code2 11 code2b 12 c1b 13 c1 14 code3 15 code3b 16 c2b 17 c2 18 c15b 19 c15 20 na 21 nb 22 nc 21 "
-              "n4a 8 n4b 8 n4c 8 n3a 8 n3b 8",
-              "nbias 0 pbias 0 qpb 1 vss 2",
-              "vctl 0 c15b 1 code3b 1 trig 1 c2b 2 code2b 2 expired 2 c1b 3 code1b 3 enb 3 code0b 4 qpm 4 ramp 6 "
-              "c15 8 code3 8 qp 8 rc15 9 rb3 9 block 9 c2 10 code2 10 qpb 10 rc2 11 rb2 11 sinkd 11 c1 12 code1 12 kill 12 "
-              "rc1 13 rb1 13 fbs 13 nbias 13 code0 14 en 14 rb0 15 readyb 15 vss 16"]
-    local = "blockb en3a en3b na nb nc n4a n4b n4c n3a n3b rb0 rb1 rb2 rb3 rc1 rc2 rc15 expired kill fbs qpm sinkd"
-    straps = {"vctl": -1.0, "vss": -1.8, "c1b": 27.2, "c1": 28.0, "c2b": 28.8, "c2": 29.6, "c15": 30.4, "c15b": 31.2,
-              "code3": 60.0, "code3b": 60.8, "code2": 61.6, "code2b": 62.4, "code1": 66.0, "code1b": 66.8, "code0": 76.8, "code0b": 77.6,
-              "trig": 128.0, "enb": 128.8, "en": 129.6, "readyb": 130.4, "block": 131.2, "qpb": 150.0, "nbias": 157.0}
+    routes = ["vss 0 nbias 0 vctl 1 code0 2 block 2 code0b 3 n4a 3 n4b 3 n4c 3 n3a 3 n3b 3 blockb 3 code1 4 en3a 4 en 4 code1b 5 trig "
+              "5 code2 6 enb 6 code2b 7 en3b 7 code3 8 ready 8 code3b 9 c1b 10 c1 11 c2b 12 c2 13 na 14 nc 14 c15 14 c15b 15 nb 16",
+              "pgate 0 code0b 1 code2b 1 c1b 1 ctail 1 cma 1 trig 1 code3b 2 c15b 2 cla 2 cout 2 dbp1 2 dbp2 2 dbp3 2 trigb 2 code0 3 "
+              "code1 3 threshold 3 pbias 3 code2 4 c1 4 clb 4 trip 4 kill 4 runm 4 src 5 setdel 5 ready 5 rc2 6 setb 6 block 6 c2 7 "
+              "settle 7 done 7 rc1 8 en 8 doneb 9 readyb 10 dnp 11 qp 11 vctl 12 runb 13 rc15 14 run 14 vss 15 rb0 16 code1b 17 c2b "
+              "17 ramp 17 rb3 19 rb2 20 rb1 21 code3 22 c15 22"]
+    local = ("blockb en3a en3b enb na nb nc n4a n4b n4c n3a n3b ramp src cla clb ctail cma cout trip setdel setb settle "
+             "rb0 rb1 rb2 rb3 rc1 rc2 rc15 trigb readyb run runb runm doneb done kill dbp1 dbp2 dbp3 dnp")
+    straps = {"vctl": -1.0, "vss": -1.8, "code0b": 32.4, "code1b": 33.7, "code2b": 35.1, "code3b": 37.2, "c1b": 38.6, "c2b": 39.9,
+              "c15b": 42.0, "code0": 46.2, "code1": 48.3, "code2": 49.7, "code3": 51.0, "c1": 53.1, "c2": 54.5, "c15": 55.9,
+              "trig": 184.0, "ready": 184.8, "block": 185.6, "en": 186.4}
     drawing.finish(routes, local, straps, "ramp")
 
 
