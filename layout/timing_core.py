@@ -440,14 +440,14 @@ def oneshot():
     # the settle delay, the done latch and the output, with the gate capacitor below
     drawing.row(ring=True)
     sources = [found.pop(f"xsrc{n}") for n in range(16)]
-    pair = [found.pop(name) for name in ("xcin1_0", "xcin1_1", "xctail", "xcin2_0", "xcin2_1")]
-    dummies = [found.pop(name) for name in ("xctrickle", "xsrcdum_0", "xsrcdum_1", "xsrcdum_2")]
+    pair = [found.pop(name) for name in ("xctrickle", "xcpa", "xcin1_0", "xcin1_1", "xctail", "xcin2_0", "xcin2_1", "xcpb", "xcrst", "xtripp")]
+    dummies = [found.pop(name) for name in ("xsrcdum_0", "xsrcdum_1", "xsrcdum_2")]
     drawing.group(segment(sources[:8] + pair + sources[8:] + dummies, 2), "p")
-    drawing.rows_of(found, [["n4 xcla xclb xcma xcmb xtripn xsetn xsetc xset1n xset2n",
-                             "p4 xcpa xcpb xcrst xtripp xsetp xset1p xset2p xdbp1 xdbp2 xdbp3 xdbp4 xdbp5 xdnp1 xdnp2 "
+    drawing.rows_of(found, [["n4 xsetn xsetc xset1n xset2n",
+                             "p4 xsetp xset1p xset2p xdbp1 xdbp2 xdbp3 xdbp4 xdbp5 xdnp1 xdnp2 "
                              "xtrginvp xrdyinvp xrunp1 xrunp2 xruninvp xqpp",
                              "n4 xdbn1 xdbn2 xdbn3 xdbn4 xdbn5 xdnn1 xdnn2 xtrginvn xrdyinvn xrunn1 xrunn2 xruninvn xqpn xgsw xgdum"]])
-    drawing.capacitors([("pgate", "vctl", 15)], drawing.placed["xcla"])
+    drawing.capacitors([("pgate", "vctl", 15)], drawing.placed["xsetn"])
     found.pop("xgcap")
 
     # timing bank mirrored under the sources, the binary units interleaved about the unit of
@@ -462,24 +462,24 @@ def oneshot():
     dummy = dict(found[units[0]], nets=["vss"] * 4)
     bank = [dict(dummy, name="xunitdummy0")] + [found.pop(name) for name in units[:7]]
     bank += [found.pop(f"xhold{name}") for name in names] + [found.pop(units[7])]
-    bank += [found.pop(name) for name in [f"xsw{name}" for name in names] + ["xcbase", "xrst", "xrstd", "xsrcsw"]]
+    bank += [found.pop(name) for name in [f"xsw{name}" for name in names] + ["xcbase", "xrst", "xrstd", "xsrcsw", "xcla", "xclb", "xcma", "xcmb", "xtripn"]]
     bank += [found.pop(name) for name in units[8:]] + [dict(dummy, name="xunitdummy1"), found.pop("xcc2"), found.pop("xcc1")]
     drawing.row(flip=True, ring=True)
-    drawing.x = drawing.placed["xcin1_0"] - 45
-    drawing.group(segment([found.pop("xcc15")] + bank, 3), "n")
+    drawing.x = drawing.placed["xcin1_0"] - 67
+    drawing.group(segment([found.pop("xcc15")] + bank, 1), "n")
 
     routes = ["vss 0 nbias 0 vctl 1 code0 2 block 2 code0b 3 n4a 3 n4b 3 n4c 3 n3a 3 n3b 3 blockb 3 code1 4 en3a 4 en 4 code1b 5 trig "
               "5 code2 6 enb 6 code2b 7 en3b 7 code3 8 ready 8 code3b 9 c1b 10 c1 11 c2b 12 c2 13 na 14 nc 14 c15 14 c15b 15 nb 16",
-              "pgate 0 code0b 1 code2b 1 c1b 1 ctail 1 cma 1 trig 1 code3b 2 c15b 2 cla 2 cout 2 dbp1 2 dbp2 2 dbp3 2 trigb 2 code0 3 "
-              "code1 3 threshold 3 pbias 3 code2 4 c1 4 clb 4 trip 4 kill 4 runm 4 src 5 setdel 5 ready 5 rc2 6 setb 6 block 6 c2 7 "
-              "settle 7 done 7 rc1 8 en 8 doneb 9 readyb 10 dnp 11 qp 11 vctl 12 runb 13 rc15 14 run 14 vss 15 rb0 16 code1b 17 c2b "
-              "17 ramp 17 rb3 19 rb2 20 rb1 21 code3 22 c15 22"]
+              "pgate 0 pbias 1 cout 2 setdel 2 dbp1 2 dbp2 2 dbp3 2 trigb 2 ctail 3 setb 3 done 3 runm 3 trig 4 threshold 5 doneb 5 "
+              "src 6 readyb 6 block 7 cla 8 dnp 8 ready 8 en 9 qp 10 vctl 11 kill 11 run 12 cma 13 runb 14 trip 15 ramp 16 rb0 17 "
+              "settle 18 rc15 19 clb 20 c2b 21 c15b 21 code0 21 code1 21 code2 21 code3 21 c1 21 c2 21 c15 21 vss 22 rb3 24 rb2 26 "
+              "rb1 28 rc1 30 code0b 32 code1b 32 code2b 32 code3b 32 c1b 32 rc2 32"]
     local = ("blockb en3a en3b enb na nb nc n4a n4b n4c n3a n3b ramp src cla clb ctail cma cout trip setdel setb settle "
              "rb0 rb1 rb2 rb3 rc1 rc2 rc15 trigb readyb run runb runm doneb done kill dbp1 dbp2 dbp3 dnp")
-    straps = {"vctl": -1.0, "vss": -1.8, "code0b": 32.4, "code1b": 33.7, "code2b": 35.1, "code3b": 37.2, "c1b": 38.6, "c2b": 39.9,
-              "c15b": 42.0, "code0": 46.2, "code1": 48.3, "code2": 49.7, "code3": 51.0, "c1": 53.1, "c2": 54.5, "c15": 55.9,
+    straps = {"vctl": -1.0, "vss": -1.8, "code0b": 38.6, "code1b": 40.6, "code2b": 42.7, "code3b": 44.8, "c1b": 46.8, "c2b": 48.9,
+              "c15b": 50.9, "code0": 56.5, "code1": 58.6, "code2": 60.6, "code3": 62.7, "c1": 64.8, "c2": 66.8, "c15": 68.9,
               "trig": 184.0, "ready": 184.8, "block": 185.6, "en": 186.4}
-    drawing.finish(routes, local, straps, "ramp")
+    drawing.finish(routes, local, straps, "ramp cla clb ctail rb0 rb1 rb2 rb3 rc1 rc2 rc15")
 
 
 def segment(devices, every=5):
