@@ -440,11 +440,11 @@ def oneshot():
     # the settle delay, the done latch and the output, with the gate capacitor below
     drawing.row(ring=True)
     sources = [found.pop(f"xsrc{n}") for n in range(16)]
-    pair = [found.pop(name) for name in ("xctrickle", "xcpa", "xcin1_0", "xcin1_1", "xctail", "xcin2_0", "xcin2_1", "xcpb", "xcrst", "xtripp")]
+    pair = [found.pop(name) for name in ("xctrickle", "xcin1_0", "xcin1_1", "xctail", "xcin2_0", "xcin2_1")]
     dummies = [found.pop(name) for name in ("xsrcdum_0", "xsrcdum_1", "xsrcdum_2")]
     drawing.group(segment(sources[:8] + pair + sources[8:] + dummies, 2), "p")
-    drawing.rows_of(found, [["n4 xsetn xsetc xset1n xset2n",
-                             "p4 xsetp xset1p xset2p xdbp1 xdbp2 xdbp3 xdbp4 xdbp5 xdnp1 xdnp2 "
+    drawing.rows_of(found, [["n4 xsetn xsetc xset1n xset2n xcma xcmb xtripn",
+                             "p4 xtripp xcrst xcpb xcpa xsetp xset1p xset2p xdbp1 xdbp2 xdbp3 xdbp4 xdbp5 xdnp1 xdnp2 "
                              "xtrginvp xrdyinvp xrunp1 xrunp2 xruninvp xqpp",
                              "n4 xdbn1 xdbn2 xdbn3 xdbn4 xdbn5 xdnn1 xdnn2 xtrginvn xrdyinvn xrunn1 xrunn2 xruninvn xqpn xgsw xgdum"]])
     drawing.capacitors([("pgate", "vctl", 15)], drawing.placed["xsetn"])
@@ -462,22 +462,22 @@ def oneshot():
     dummy = dict(found[units[0]], nets=["vss"] * 4)
     bank = [dict(dummy, name="xunitdummy0")] + [found.pop(name) for name in units[:7]]
     bank += [found.pop(f"xhold{name}") for name in names] + [found.pop(units[7])]
-    bank += [found.pop(name) for name in [f"xsw{name}" for name in names] + ["xcbase", "xrst", "xrstd", "xsrcsw", "xcla", "xclb", "xcma", "xcmb", "xtripn"]]
+    bank += [found.pop(name) for name in [f"xsw{name}" for name in names] + ["xcbase", "xrst", "xrstd", "xsrcsw", "xcla", "xclb"]]
     bank += [found.pop(name) for name in units[8:]] + [dict(dummy, name="xunitdummy1"), found.pop("xcc2"), found.pop("xcc1")]
     drawing.row(flip=True, ring=True)
-    drawing.x = drawing.placed["xcin1_0"] - 67
+    drawing.x = drawing.placed["xcin1_0"] - 59
     drawing.group(segment([found.pop("xcc15")] + bank, 1), "n")
 
     routes = ["vss 0 nbias 0 vctl 1 code0 2 block 2 code0b 3 n4a 3 n4b 3 n4c 3 n3a 3 n3b 3 blockb 3 code1 4 en3a 4 en 4 code1b 5 trig "
               "5 code2 6 enb 6 code2b 7 en3b 7 code3 8 ready 8 code3b 9 c1b 10 c1 11 c2b 12 c2 13 na 14 nc 14 c15 14 c15b 15 nb 16",
-              "pgate 0 pbias 1 cout 2 setdel 2 dbp1 2 dbp2 2 dbp3 2 trigb 2 ctail 3 setb 3 done 3 runm 3 trig 4 threshold 5 doneb 5 "
-              "src 6 readyb 6 block 7 cla 8 dnp 8 ready 8 en 9 qp 10 vctl 11 kill 11 run 12 cma 13 runb 14 trip 15 ramp 16 rb0 17 "
-              "settle 18 rc15 19 clb 20 c2b 21 c15b 21 code0 21 code1 21 code2 21 code3 21 c1 21 c2 21 c15 21 vss 22 rb3 24 rb2 26 "
-              "rb1 28 rc1 30 code0b 32 code1b 32 code2b 32 code3b 32 c1b 32 rc2 32"]
+              "pgate 0 pbias 1 setdel 2 dbp1 2 dbp2 2 dbp3 2 en 2 ctail 3 setb 3 done 3 runm 3 cma 4 trig 4 threshold 5 cout 5 doneb "
+              "5 src 6 trip 6 kill 6 readyb 7 cla 8 ready 8 block 9 clb 10 trigb 10 dnp 11 qp 11 vctl 12 runb 13 rb0 15 ramp 15 vss "
+              "17 settle 18 rc15 19 run 19 rb3 21 rb2 23 rb1 25 rc1 27 rc2 29 code0b 31 code1b 31 code2b 31 code3b 31 c1b 31 c2b 31 "
+              "c15b 31 code0 31 code1 31 code2 31 code3 31 c1 31 c2 31 c15 31"]
     local = ("blockb en3a en3b enb na nb nc n4a n4b n4c n3a n3b ramp src cla clb ctail cma cout trip setdel setb settle "
              "rb0 rb1 rb2 rb3 rc1 rc2 rc15 trigb readyb run runb runm doneb done kill dbp1 dbp2 dbp3 dnp")
-    straps = {"vctl": -1.0, "vss": -1.8, "code0b": 38.6, "code1b": 40.6, "code2b": 42.7, "code3b": 44.8, "c1b": 46.8, "c2b": 48.9,
-              "c15b": 50.9, "code0": 56.5, "code1": 58.6, "code2": 60.6, "code3": 62.7, "c1": 64.8, "c2": 66.8, "c15": 68.9,
+    straps = {"vctl": -1.0, "vss": -1.8, "code0b": 42.7, "code1b": 44.8, "code2b": 46.9, "code3b": 48.9, "c1b": 51.0, "c2b": 53.0,
+              "c15b": 55.1, "code0": 60.5, "code1": 62.6, "code2": 64.6, "code3": 66.7, "c1": 68.7, "c2": 70.8, "c15": 72.9,
               "trig": 184.0, "ready": 184.8, "block": 185.6, "en": 186.4}
     drawing.finish(routes, local, straps, "ramp cla clb ctail rb0 rb1 rb2 rb3 rc1 rc2 rc15")
 
