@@ -471,13 +471,13 @@ def oneshot():
     routes = ["vss 0 nbias 0 vctl 1 code0 2 block 2 code0b 3 n4a 3 n4b 3 n4c 3 n3a 3 n3b 3 blockb 3 code1 4 en3a 4 en 4 code1b 5 trig "
               "5 code2 6 enb 6 code2b 7 en3b 7 code3 8 ready 8 code3b 9 c1b 10 c1 11 c2b 12 c2 13 na 14 nc 14 c15 14 c15b 15 nb 16",
               "pgate 0 pbias 1 setdel 2 dbp1 2 dbp2 2 dbp3 2 en 2 ctail 3 setb 3 done 3 runm 3 cma 4 trig 4 threshold 5 doneb 5 src 6 "
-              "cout 6 readyb 6 ready 7 cla 8 trip 8 kill 8 block 9 clb 10 trigb 10 dnp 11 qp 11 vctl 12 runb 13 rb0 15 ramp 15 vss 17 "
-              "settle 18 rc15 19 run 19 rb3 21 rb2 23 rb1 25 rc1 27 rc2 29 code0b 31 code1b 31 code2b 31 code3b 31 c1b 31 c2b 31 c15b "
-              "31 code0 31 code1 31 code2 31 code3 31 c1 31 c2 31 c15 31"]
+              "cout 6 readyb 6 ready 7 c15 8 clb 8 trip 8 kill 8 block 9 trigb 10 dnp 11 qp 11 vctl 12 cla 14 rb0 16 ramp 16 "
+              "c2b 18 c15b 18 code0 18 code1 18 code2 18 code3 18 c1 18 c2 18 runb 18 vss 19 settle 20 rc15 21 run 21 rb3 23 rb1 25 "
+              "rc1 27 code0b 29 code1b 29 code2b 29 code3b 29 c1b 29 rc2 29 rb2 31"]
     local = ("blockb en3a en3b enb na nb nc n4a n4b n4c n3a n3b ramp src cla clb ctail cma cout trip setdel setb settle "
              "rb0 rb1 rb2 rb3 rc1 rc2 rc15 trigb readyb run runb runm doneb done kill dbp1 dbp2 dbp3 dnp")
-    straps = {"vctl": -1.0, "vss": -1.8, "code0b": 42.7, "code1b": 44.8, "code2b": 46.9, "code3b": 48.9, "c1b": 51.0, "c2b": 53.0,
-              "c15b": 55.1, "code0": 60.5, "code1": 62.6, "code2": 64.6, "code3": 66.7, "c1": 68.7, "c2": 70.8, "c15": 72.9,
+    straps = {"vctl": -1.0, "vss": -1.8, "code0b": 43.3, "code1b": 45.3, "code2b": 47.4, "code3b": 49.5, "c1b": 51.5, "c2b": 53.6,
+              "c15b": 55.6, "code0": 61.1, "code1": 63.2, "code2": 65.2, "code3": 67.3, "c1": 69.4, "c2": 71.4, "c15": 73.5,
               "trig": 184.0, "ready": 184.8, "block": 185.6, "en": 186.4}
     drawing.finish(routes, local, straps, "ramp cla clb ctail cout rb0 rb1 rb2 rb3 rc1 rc2 rc15")
 
