@@ -25,23 +25,28 @@ xlaten lateload qn_late 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 p
 xdampp dampload damp vctl vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdampn dampload damp 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* one-shot: a trigger every 1.2 us from 18 us, the code one step higher each time
-* trig stays high for 1 us, which covers code 15 with 20% to spare, and the code moves
-* 100 ns after trig falls
-vtrig trig_in 0 pulse(0 {vdd} 18u 2n 2n 1u 1.2u)
+* one-shot: a trigger every 1.5 us from 18 us, the code one step higher each time
+* trig stays high for 1.3 us, because the drawn cell's code 15 reaches about 0.9 us at
+* slow_cold before mismatch, and the code moves 100 ns after trig falls
+vtrig trig_in 0 pulse(0 {vdd} 18u 2n 2n 1.3u 1.5u)
 rtrig trig_in trig 1k
-vcode0 code0_in 0 pulse(0 {vdd} 19.1u 2n 2n 1.2u 2.4u)
-vcode1 code1_in 0 pulse(0 {vdd} 20.3u 2n 2n 2.4u 4.8u)
-vcode2 code2_in 0 pulse(0 {vdd} 22.7u 2n 2n 4.8u 9.6u)
-vcode3 code3_in 0 pulse(0 {vdd} 27.5u 2n 2n 9.6u 19.2u)
+vcode0 code0_in 0 pulse(0 {vdd} 19.4u 2n 2n 1.5u 3u)
+vcode1 code1_in 0 pulse(0 {vdd} 20.9u 2n 2n 3u 6u)
+vcode2 code2_in 0 pulse(0 {vdd} 23.9u 2n 2n 6u 12u)
+vcode3 code3_in 0 pulse(0 {vdd} 29.9u 2n 2n 12u 24u)
 rcode0 code0_in code0 1k
 rcode1 code1_in code1 1k
 rcode2 code2_in code2 1k
 rcode3 code3_in code3 1k
 xshot trig ready 0 code0 code1 code2 code3 nbias pbias threshold qp vctl 0 oneshot
 
-* next stages: pmos switch with its gate load, sampler qp input
-xswp qp vst_ctl vst_ctl vst_ctl switch_gate_up vctl 0 switch_p
+* next stages: switch_p input inverter and level shifter, sampler qp input
+xswi0n onb qp 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xswi0p onb qp vctl vctl sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswl1n lsa qp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xswl2n lsb onb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xswl1p lsa lsb vst_ctl vst_ctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xswl2p lsb lsa vst_ctl vst_ctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsampn qpb qp 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsampp qpb qp vctl vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
@@ -88,7 +93,7 @@ cearly early 0 5f
 * the default truncation tolerance is kept, because the yield needs only the order of
 * the widths. trtol 1 moved them by at most 0.31%, and the smallest step by at most
 * 0.54 ns, for 1.7 times the time points
-.tran 1n 37.2u 0 20n
+.tran 1n 42.2u 0 20n
 
 .control
 run
@@ -125,7 +130,7 @@ while k < 16
   let w = -1
   meas tran w trig v(qp) val=$&vdd/2 rise=$&n targ v(qp) val=$&vdd/2 fall=$&n
   * a pulse that lasts until trig falls was cut by the trigger, not ended by its ramp
-  if w > 0 and w < 0.97u
+  if w > 0 and w < 1.27u
     let width[k] = w*1e9
   else
     let valid = 0
