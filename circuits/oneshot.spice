@@ -172,15 +172,15 @@ xholdc15 rc15 c15b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 * gate on vctl and channel on the ramp, which stays below 0.3 V, so every unit is inverted
 xcbase ramp vctl ramp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcc1 rc1 vctl rc1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcc2 rc2 vctl rc2 vss sky130_fd_pr__nfet_01v8 w=3 l=3.13 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcc2 rc2 vctl rc2 vss sky130_fd_pr__nfet_01v8 w=3 l=3.33 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xcc15 rc15 vctl rc15 vss sky130_fd_pr__nfet_01v8 w=5 l=4.58 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xcb0u0 rb0 vctl rb0 vss sky130_fd_pr__nfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xcb1u0 rb1 vctl rb1 vss sky130_fd_pr__nfet_01v8 w=1.56 l=1.56 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
 xcb1u1 rb1 vctl rb1 vss sky130_fd_pr__nfet_01v8 w=1.56 l=1.56 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
-xcb2u0 rb2 vctl rb2 vss sky130_fd_pr__nfet_01v8 w=1.55 l=1.55 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
-xcb2u1 rb2 vctl rb2 vss sky130_fd_pr__nfet_01v8 w=1.55 l=1.55 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
-xcb2u2 rb2 vctl rb2 vss sky130_fd_pr__nfet_01v8 w=1.55 l=1.55 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
-xcb2u3 rb2 vctl rb2 vss sky130_fd_pr__nfet_01v8 w=1.55 l=1.55 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
+xcb2u0 rb2 vctl rb2 vss sky130_fd_pr__nfet_01v8 w=1.58 l=1.58 ad=0.4582 as=0.4582 pd=3.74 ps=3.74
+xcb2u1 rb2 vctl rb2 vss sky130_fd_pr__nfet_01v8 w=1.58 l=1.58 ad=0.4582 as=0.4582 pd=3.74 ps=3.74
+xcb2u2 rb2 vctl rb2 vss sky130_fd_pr__nfet_01v8 w=1.58 l=1.58 ad=0.4582 as=0.4582 pd=3.74 ps=3.74
+xcb2u3 rb2 vctl rb2 vss sky130_fd_pr__nfet_01v8 w=1.58 l=1.58 ad=0.4582 as=0.4582 pd=3.74 ps=3.74
 xcb3u0 rb3 vctl rb3 vss sky130_fd_pr__nfet_01v8 w=1.54 l=1.54 ad=0.4466 as=0.4466 pd=3.66 ps=3.66
 xcb3u1 rb3 vctl rb3 vss sky130_fd_pr__nfet_01v8 w=1.54 l=1.54 ad=0.4466 as=0.4466 pd=3.66 ps=3.66
 xcb3u2 rb3 vctl rb3 vss sky130_fd_pr__nfet_01v8 w=1.54 l=1.54 ad=0.4466 as=0.4466 pd=3.66 ps=3.66

@@ -436,8 +436,9 @@ def oneshot():
     # nbias is a port of the block that the one-shot leaves unconnected
     drawing.pins.append(("nbias", drawing.x, -0.3, "met1", -0.6))
 
-    # the sixteen sources in one well about the comparator pair, then the comparator,
-    # the settle delay, the done latch and the output, with the gate capacitor below
+    # the sixteen sources in one well about the comparator pair and its tail, then the
+    # comparator's output stage, the settle delay, the done latch and the output, with the
+    # source gate capacitor under the channel
     drawing.row(ring=True)
     sources = [found.pop(f"xsrc{n}") for n in range(16)]
     pair = [found.pop(name) for name in ("xctrickle", "xcin1_0", "xcin1_1", "xctail", "xcin2_0", "xcin2_1")]
@@ -452,7 +453,8 @@ def oneshot():
 
     # timing bank mirrored under the sources, the binary units interleaved about the unit of
     # bit 0 between the holds and the switches, a dummy unit at each end and the decoded
-    # capacitors beyond
+    # capacitors beyond. the switches, ramp resets and comparator loads lie under the pair,
+    # which keeps the ramp and the pair's drains short
     half = [3, 2, 3, 1, 3, 2, 3]
     order = half + [0] + half[::-1]
     units = [f"xcb{bit}u{order[:n].count(bit)}" for n, bit in enumerate(order)]
@@ -476,8 +478,8 @@ def oneshot():
               "rc1 27 code0b 29 code1b 29 code2b 29 code3b 29 c1b 29 rc2 29 rb2 31"]
     local = ("blockb en3a en3b enb na nb nc n4a n4b n4c n3a n3b ramp src cla clb ctail cma cout trip setdel setb settle "
              "rb0 rb1 rb2 rb3 rc1 rc2 rc15 trigb readyb run runb runm doneb done kill dbp1 dbp2 dbp3 dnp")
-    straps = {"vctl": -1.0, "vss": -1.8, "code0b": 43.3, "code1b": 45.3, "code2b": 47.4, "code3b": 49.5, "c1b": 51.5, "c2b": 53.6,
-              "c15b": 55.6, "code0": 61.1, "code1": 63.2, "code2": 65.2, "code3": 67.3, "c1": 69.4, "c2": 71.4, "c15": 73.5,
+    straps = {"vctl": -1.0, "vss": -1.8, "code0b": 43.3, "code1b": 45.4, "code2b": 47.5, "code3b": 49.5, "c1b": 51.6, "c2b": 53.6,
+              "c15b": 55.7, "code0": 61.2, "code1": 63.2, "code2": 65.3, "code3": 67.4, "c1": 69.4, "c2": 71.5, "c15": 73.5,
               "trig": 184.0, "ready": 184.8, "block": 185.6, "en": 186.4}
     drawing.finish(routes, local, straps, "ramp cla clb ctail cout rb0 rb1 rb2 rb3 rc1 rc2 rc15")
 
