@@ -37,7 +37,7 @@ They are placed in common centroid (ABBA BAAB) between two dummies of the same s
 The right half is mirrored, so that of the four drains on either side three face a tail source and one faces the centre tap.
 The attenuator capacitors stay interdigitated with a dummy unit at each end.
 
-A tap ring with li and met1 along it, contacted every 0.6 um, surrounds the sampler's StrongARM row with its attenuator outputs and reset switches, and the one-shot's timing bank with its ramp and detector.
+A tap ring with li and met1 along it, contacted every 0.6 um, surrounds the sampler's StrongARM row with its attenuator outputs and reset switches, and the one-shot's sources, comparator and timing bank with the ramp between them.
 
 Sizes set on the extracted cells
 --------------------------------
@@ -273,92 +273,186 @@ The latch is now built of low-vt devices, and done follows the strobe by 39, 68 
 One-shot
 --------
 
-The one-shot is drawn in two rows and a timing bank of two more.
-The first row holds the enable, ready and code decode logic, and the second the nbias decoupling and the sink's drain overlap, whose 7.5 um fingers of 15 um length each have a tap on both sides to stay within the latch-up distance.
+The one-shot is drawn in a logic row and two ringed rows that share one channel.
+The logic row holds the code decode above the bank's switches and the enable gates above the done latch, and the codes, enable, trig, ready and block reach the channel below on met3 straps.
 
-The bank is a row of pMOS switches in one n-well over a shared channel, and a mirrored row of nMOS devices under it.
-Every unit is a slice of its nMOS switch, its hold and its capacitor unit, with its pMOS switch straight above the nMOS one, stepped under the ramp, which runs on one met2 track with the tracks on either side left empty.
-The script takes the units, switches and holds from the netlist by name (xcb<bit>u<n>, xtgb<bit>n and p, xholdb<bit>, copies of m in order), and the binary units are placed in the order 3 3 2 3 2 1 3 0 3 1 2 3 2 3 3, so that every bit's centroid is the bank's centre, between a dummy unit at each end.
-The capacitors of codes 15, 2 and 1 lie beyond the left dummy, and the base capacitor, the ramp kill, the sink switch, the detector, the regenerative pull-down and the output stage beyond the right one, so that the detector output (expired) stays inside the bank.
-The 25 um sink is drawn as two 12.5 um fingers, in the model bin of its schematic device.
-The unit nets and expired are local nets on li, and the codes reach the bank on straps from the decode row.
+The sixteen ramp sources lie in one n-well in the first ringed row, eight on either side of the comparator pair and its tail, because their matching sets the pulse's mismatch.
+The pair is drawn side by side, each 16 um device as two 8 um fingers in its model bin, with the tail between the two devices and the trickle device beside them.
+The 36 um source dummy follows the sources as three 12 um fingers.
+The rest of the row holds the comparator's mirror and output stage, the trip inverter, the settle delay, the done latch, run and qp, and the 15 um gate capacitor of the sources lies under the channel there.
 
-The drawn cell is 8940 um2 in the signoff figure.
-The extracted wiring of the timing nets is given below, from the extracted netlist of the oneshot_table run at tt.
+The timing bank is the second ringed row, mirrored under the sources, so that both rows reach the channel between them from either side.
+Its binary units are interleaved in the order 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 with a dummy unit at each end, so that the centroids of bits 1 to 3 lie on the unit of bit 0.
+That unit sits between the holds and the switches, and a tap lies between neighbouring devices of the bank.
+The switches, the base capacitor, the two ramp resets, the ramp switch and the comparator's two loads lie under the comparator pair, so the ramp is one li track of about 21 um.
+The capacitors of codes 15, 2 and 1 lie beyond the dummies.
+The ramp, the unit nets and the comparator's cla, clb, ctail and cout are drawn on li with both neighbouring tracks left empty, and the other local nets on li beside their devices.
+The supplies, pgate, pbias, threshold, qp and the straps' nets have a met2 track each.
+The tap ring surrounds the sources, the comparator, the bank and the logic of the second row.
+
+Where a drop from the bank lands on its track within 0.4 um of a drop of the same net from the sources, the script joins the two on met1 and draws one via, because two vias side by side break the via and metal spacing rules.
+The drawn cell is 12676 um2 in the signoff figure, and it is clean in DRC and LVS (`signoff run signoff/oneshot.toml --only drc,lvs`).
 
 .. list-table:: Extracted wiring of the one-shot, fF
    :header-rows: 1
 
    * - Net
-     - Channel router
-     - Slices under the ramp
-     - Coupling to ramp, slices
+     - Total
+     - Largest parts
    * - ramp
-     - 42.2
-     - 53.2 (14.2 to vss)
-     - -
-   * - expired
-     - 50.5
-     - 6.5
-     - -
+     - 24.5
+     - 10.0 to vss, 1.9 to cla
+   * - src
+     - 52.6
+     - 28.3 to vctl, 9.9 to pgate
    * - rb0, rb1, rb2, rb3
-     - 3.4, 7.3, 15.8, 30.5
-     - 3.3, 9.1, 19.2, 35.2
-     - 0.4, 0.7, 1.4, 2.7
+     - 7.0, 13.7, 15.2, 28.5
+     - 2.6 from rb1 to rb3
    * - rc1, rc2, rc15
-     - 4.0, 4.3, 5.3
-     - 3.9, 4.2, 5.3
-     - 0.3, 0.3, 0.3
+     - 10.8, 10.7, 12.9
+     - 2.2 from rc1 to rc2
+   * - cla, clb, ctail
+     - 18.4, 17.3, 11.3
+     - 8.0 and 7.6 to vss
+   * - cma, cout
+     - 5.4, 6.0
+     - 0.9 from cout to trip
 
-The ramp carries more wiring than before, because the bank reaches its channel from both sides and every ramp pin drops across half of a 17-track channel, which also holds the select lines of both switch types, the unit nets and the supplies.
-The interleaved unit nets are longer than adjacent ones, so the unit nets carry more as well.
-signoff/oneshot.toml judges the drawn cell alone with DRC, LVS, extraction and the row one_shot_monotonic on the oneshot_table bench, which steps one one-shot through the 16 codes in a single transient.
-In that bench nbias comes from a diode of the bias unit size fed with 19.14 nA, which makes 20 nA at tt, and qp drives kit copies of the switch_p input and of the sampler's qp inverters.
+The figures come from the extracted netlist that `signoff extract signoff/oneshot.toml oneshot` writes.
+The interleaved unit nets run along the bank on tracks of their own, so rb3 reaches eight units and rb0 one, and their wiring is 3.6, 3.8, 6.8 and 7.0 fF per unit for bits 3 to 0.
+src carries the wiring of a row of sixteen 8 um drains, and it adds to the ramp while the sources run.
 
-.. list-table:: One-shot pulse at tt, ns
+Sizes set on the extracted cell
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The timing capacitors were resized at tt on the extracted cell and then set again so that the coverage margins at slow_cold and fast_hot are about equal.
+LVS matches the drawn cell against the schematic with these sizes.
+
+.. list-table:: Timing capacitors, w by l in um
+   :header-rows: 1
+
+   * - Capacitor
+     - Schematic before
+     - Now
+   * - base (xcbase)
+     - 1 by 1
+     - 0.5 by 0.5
+   * - from code 1 (xcc1)
+     - 3 by 4.04
+     - 0.5 by 0.5
+   * - from code 2 (xcc2)
+     - 3 by 5.3
+     - 3 by 3.33
+   * - code 15 only (xcc15)
+     - 5 by 4.45
+     - 5 by 4.58
+   * - units of bits 0, 1, 2, 3
+     - 1.61 square
+     - 1.5, 1.56, 1.58 and 1.54 square
+
+Pulses
+~~~~~~
+
+The extracted columns come from `signoff sim signoff/oneshot.toml oneshot_table --corner tt,slow_cold,fast_hot -j 2` with the sizes above, and the schematic columns from `signoff sim signoff/steady_boost.toml oneshot_table --corner tt` and `--corner slow_cold,fast_hot --schematic -j 2` with the schematic's sizes before resizing.
+The bench runs the one-shot on the bias, pulse_n and switch_p schematics.
+
+.. list-table:: One-shot pulse, ns
    :header-rows: 1
 
    * - Figure
-     - Schematic
-     - Channel router, extracted
-     - Slices under the ramp, extracted
+     - Schematic, tt
+     - Schematic, slow_cold
+     - Schematic, fast_hot
+     - Extracted, tt
+     - Extracted, slow_cold
+     - Extracted, fast_hot
    * - Code 0
-     - 110.7
-     - 220.7
-     - 200.2
+     - 116.2
+     - 155.1
+     - 97.1
+     - 198.5
+     - 265.2
+     - 165.3
    * - Code 1
-     - 220.3
-     - 365.3
-     - 325.5
+     - 226.1
+     - 270.7
+     - 200.8
+     - 234.7
+     - 304.2
+     - 198.4
+   * - Code 2
+     - 361.1
+     - 411.1
+     - 328.3
+     - 340.2
+     - 418.1
+     - 296.7
    * - Code 8
-     - 481.2
-     - 719.5
-     - 646.2
+     - 484.2
+     - 534.4
+     - 437.0
+     - 468.7
+     - 558.7
+     - 412.7
+   * - Code 14
+     - 606.8
+     - 656.7
+     - 546.3
+     - 598.9
+     - 700.5
+     - 531.1
    * - Code 15
-     - 949.4
-     - 1341.2
-     - 1175.6
+     - 786.5
+     - 837.8
+     - 712.4
+     - 787.7
+     - 901.4
+     - 707.6
    * - Steps, codes 2 to 14
-     - 19.9 to 20.2
-     - 27.4 to 31.0
-     - 23.4 to 30.5
+     - 20.4 to 20.7
+     - 20.3 to 20.8
+     - 17.9 to 18.7
+     - 17.5 to 24.3
+     - 19.1 to 26.5
+     - 15.7 to 22.0
+   * - Comparator lag at code 8
+     - 10.1
+     - 34.9
+     - 4.3
+     - 28.6
+     - 76.5
+     - 13.9
+   * - coverage_margin_ns
+     - 65.9
+     - 15.9
+     - 25.3
+     - 77.9
+     - 8.9
+     - 10.1
    * - Monotonic
      - 1
      - 1
      - 1
+     - 1
+     - 1
+     - 1
 
-The schematic column is `signoff sim signoff/steady_boost.toml oneshot_table --corner tt`, and the extracted columns are `signoff sim signoff/oneshot.toml oneshot_table --corner tt` on each drawing.
-Code 8 is still 34% longer than on the schematic, and code 0 81% longer.
-The converter and core_yield therefore still simulate the one-shot schematic, and signoff/steady_boost.toml gives the one-shot no layout key.
-The slow_cold and fast_hot corners and one_shot_recovery have not been run on this drawing.
+The row one_shot_coverage of signoff/oneshot.toml therefore holds at all three corners, with 8.9 ns to spare at slow_cold and 10.1 ns at fast_hot.
 
-Resizing on the drawn cell
-~~~~~~~~~~~~~~~~~~~~~~~~~~
+The extracted comparator lag is about three times the schematic's at every corner.
+The comparator's output node cout carries 6.0 fF of wiring and drawn drains larger than the schematic's, so it slews about 2.5 times slower towards the trip inverter's threshold (17 against 45 mV/ns after the crossing, in copies of the tt deck that saved cout, run on the schematic and on an earlier state of this drawing whose cout carried 7.0 fF).
+The lag adds 76.5 ns at slow_cold against 13.9 ns at fast_hot, so the extracted table spreads by +23% and -13% about tt at code 2, against +14% and -9% for the schematic.
+To hold code 2 at or below 427 ns at slow_cold and code 14 at or above 521 ns at fast_hot, the extracted table at tt starts lower than the 360 ns of the architecture and takes longer steps, 21.5 to 22.0 ns a unit in the fit over codes 2 to 14.
+Code 0 stays near 200 ns at tt against about 110 ns, because the wiring of the ramp and src and the lag add about 80 ns that no capacitor of the bank takes away, and code 1 is set 36 ns above it.
+The steps spread from 17.5 to 24.3 ns at tt although the bits' fitted units agree within 3%, because the unit nets couple to each other by 1.8 to 2.6 fF, and a coupling counts only while one of its two nets is on the ramp.
 
-Two resized versions of the drawn one-shot were built and run, and neither is in the tree.
-Both carried the sizes found on the extracted cell in the schematic as well, as LVS needs, and the schematic with those sizes alone gives much shorter pulses (code 8 at 291 ns at tt), so neither could be adopted without the converter taking the extracted cell.
+Earlier drawings
+~~~~~~~~~~~~~~~~
 
-.. list-table:: Timing capacitors, w by l in um
+The one-shot before the comparator ended its ramp at a detector, switched each unit with a pMOS and nMOS pair and drew its current through a sink.
+It was drawn and resized three times, and none of these drawings is in the tree.
+
+.. list-table:: Timing capacitors of the earlier one-shot, w by l in um
    :header-rows: 1
 
    * - Capacitor
@@ -386,17 +480,16 @@ Both carried the sizes found on the extracted cell in the schematic as well, as 
      - 1.08 by 1.08
      - 1.08 by 1.08
 
-The first resizing kept the channel-router drawing's bank, in which the units were placed in mirrored pairs around one n-well for the two pMOS switches of each pair, with the units of one bit adjacent.
-At tt its codes 2 to 14 ran from 362.7 to 610.9 ns, but the steps that switch bit 2 in were 22.93 and 22.61 ns against 20 ns within 10%, because a bit's net ran one track across its units, about (k - 1) pitches plus one slice long for k units, so a lone unit carried less wiring than a unit of bit 3.
+The first attempt was the channel-router drawing with the schematic's sizes.
+Its ramp carried 42.2 fF of wiring and its detector output 50.5 fF, and at tt codes 2 to 14 stepped by 27.4 to 31.0 ns, with code 8 at 719.5 ns against 481.2 ns on the schematic and code 0 at 220.7 ns against 110.7 ns (oneshot_table with a bench-side bias, extracted and schematic).
+
+The second attempt resized that drawing on its extracted cell, keeping the bank in mirrored pairs around one n-well with the units of one bit adjacent.
+At tt its codes 2 to 14 ran from 362.7 to 610.9 ns, but the steps that switch bit 2 in were 22.93 and 22.61 ns against 20 ns within 10%, because a bit's net ran one track across its units, so a lone unit carried less wiring than a unit of bit 3.
 Its one_shot_recovery figure was 0.529, 0.449 and 0.718% at tt, slow_cold and fast_hot against 0.5% (oneshot and oneshot_recovery benches with the bias and switch_p schematics, extracted).
 
-The second resizing gave every binary unit a net of its own with its own switch pair and hold, on a short track over its own pins, so every unit net carried 3.30 to 3.34 fF.
-It also decoded the ramp kill and the regenerative pull-down in small gates that reach the ramp through one nMOS each, because the series stacks on the ramp left floating nodes that the next ramp shared charge with, and it delayed the precharge until the sink switch had opened, because the early precharge charged sinkd and kicked nbias by 7.6 mV.
-The dummy became 18 um, because on the drawn cell the 20 um dummy overshot at expiry.
-On its extracted cell every one-shot row held.
-Codes 2 to 14 stepped by 19.30 to 20.31 ns at tt and code 0 was 111.2 ns (oneshot_table), the bench with the real bias gave 19.60 to 20.03 ns steps at tt, and one_shot_recovery read 0.272, 0.246 and 0.333%.
-With it the converter missed at two corners, though (Drawn one-shot too long for the converter at slow_cold, in the design failure notes).
-The drawn pulses spread by +24% at slow_cold and -23% at fast_hot about tt from code 2 upwards (bench with the real bias), against about +11% and -15% for the schematic. The wiring is the same at every corner while the bias current moves, so the larger the wiring's share of the ramp capacitance, the less the gate capacitors' oxide compensates the bias current.
-At slow_cold the converter settled on codes 1 and 2 with a residual of 30.3% in an 18-cycle run, and at fast_hot the sampler bit changed once outside the strobe at code 13.
-
-The drawn one-shot can replace its schematic once its pulses stay within the 10% of the architecture at every corner, for example with the bias-current trim that the architecture names as the fallback, or with a larger share of gate capacitance against wiring, such as a bank folded into several rows around a shorter ramp.
+The third attempt gave every binary unit a net of its own with its own switch pair and hold, on a short track over its own pins, so every unit net carried 3.30 to 3.34 fF.
+It also decoded the ramp kill and the regenerative pull-down in small gates, delayed the precharge until the sink switch had opened and shortened the dummy to 18 um.
+Every one-shot row held on its extracted cell, with steps of 19.30 to 20.31 ns and code 0 at 111.2 ns at tt (oneshot_table) and one_shot_recovery at 0.272, 0.246 and 0.333%.
+The converter then settled on codes 1 and 2 at slow_cold with a residual of 30.3% in an 18-cycle run and read one sampler disturbance at fast_hot, because the drawn pulses spread by +24% and -23% about tt from code 2 upwards against about +11% and -15% for the schematic.
+The wiring is the same at every corner while the bias current moves, so the larger its share of the ramp capacitance, the less the gate capacitors' oxide made up for the bias current.
+The present one-shot ends its ramp at a threshold made by the unit current in a resistor, so its pulses follow R·C and not the bias current.
