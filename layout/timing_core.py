@@ -460,6 +460,9 @@ def oneshot():
     units = [f"xcb{bit}u{order[:n].count(bit)}" for n, bit in enumerate(order)]
     if sorted(units) != sorted(name for name in found if re.fullmatch(r"xcb\d+u\d+", name)):
         sys.exit(f"oneshot: the bank order {order} does not hold the units of the netlist")
+    offsets = [sum(n for n, other in enumerate(order) if other == bit) / order.count(bit) - (len(order) - 1) / 2 for bit in set(order)]
+    if max(map(abs, offsets)) > 0.5:
+        sys.exit(f"oneshot: a bit's centroid lies {max(map(abs, offsets)):g} units off the bank's centre")
     names = [f"b{bit}" for bit in range(4)] + ["c1", "c2", "c15"]
     dummy = dict(found[units[0]], nets=["vss"] * 4)
     bank = [dict(dummy, name="xunitdummy0")] + [found.pop(name) for name in units[:7]]
