@@ -10,7 +10,7 @@ Each block's shortest bench is also run at four crossings that the specification
 - ss_passives_low: ss transistors with low resistors and capacitors, at 1.25 V and -20 C. This is the harder case for these passives, because the bias current is at its largest while the mirrors and switches have the least headroom.
 
 The corners are defined in the crossings configuration, which includes the sign-off configuration so that the benches and rows are the same, and ``make crossings`` runs every bench at every crossing into build/crossings.
-The results below come from the following command, which is the make target's command on three cores, with deadtime and sampler extracted from their drawn cells and every other block from its schematic:
+The results below come from the following command, run at revision 842af8c, which is the make target's command on three cores, with deadtime and sampler extracted from their channel-router drawings and every other block from its schematic. That revision precedes the arm latch of pulse_n (06ccc10), the one-shot on R·C and the hand-track drawing, and the crossings have not been rerun since, so the figures describe those earlier circuits:
 
 .. code-block:: sh
 
@@ -152,7 +152,7 @@ Results
 
 Note that deadtime, switch_n, switch_p and the search logic contain no kit resistor or capacitor, so they give the same figures at ss_cold and ss_passives_low.
 
-Every block was rerun at the four crossings on the present circuits: the matched pulse_n, the revised one-shot, the drawn deadtime and sampler (low-vt latch), and the bias start-up bench with the blocks' gate load, which explains the longer start-up than in earlier runs.
+Every block was rerun at the four crossings at 842af8c on the circuits of that revision: the matched pulse_n, the one-shot that ended its ramp at an inverter's trip, the drawn deadtime and sampler (low-vt latch), and the bias start-up bench with the blocks' gate load, which explains the longer start-up than in earlier runs.
 The one-shot figures at ff_passives_high come from the oneshot bench with its trigger held 1.5 us, because code 15 there (1132 ns) outlasted the earlier 1.1 us trigger.
 
 Every block works at every crossing, and every row is met except τN, which misses its window at three crossings.
@@ -173,7 +173,7 @@ The dead-time taps are at their shortest (1.1 to 10.9 ns against 2.0 to 16.0 ns 
 The leakage of the one-shot, the dead-time delay and the search logic adds up to about 1.0 uW (the dead-time delay sized for its drawn cell leaks twice what its first schematic did), against 17 uW from the source, and the pMOS on-resistance is 4.9 ohm against 2.6 ohm at tt.
 ss_passives_low loses more to the source match (τN of 11.3 us gives about 310 ohm, which leaves about 4% in the source), but its leakage is negligible and its late dead-time taps cost only body-diode conduction in ngspice.
 
-The converter run at ff_passives_high (``signoff sim crossings/crossings.toml converter --corner ff_passives_high``, 12 cycles, deadtime and sampler extracted) did not settle.
+The converter run at ff_passives_high (``signoff sim crossings/crossings.toml converter --corner ff_passives_high`` at revision d61fe2f, 12 cycles, deadtime and sampler extracted, before the arm latch of pulse_n and the one-shot on R·C) did not settle.
 Its τN of 16.77 us held the input at 49.0 mV, outside the 54 to 66 mV in which the efficiency is judged, so the window is void.
 The code walked 8, 9, 8, 9, 8, 7, 6, 5, 4, 3, 4, 3, one step a cycle, while the input capacitor discharged towards its new level, and the source still gave 96.6% of its available power.
 The pMOS turned on up to 0.46 ns before sw reached storage, 794 mV below it, and the controller drew 0.62 uW.
