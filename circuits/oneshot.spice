@@ -48,10 +48,11 @@ xsrcsw ramp run src vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 xsrcdum run pgate run vctl sky130_fd_pr__pfet_01v8 w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
 
 * source gate hold
-* pgate follows pbias at rest and holds while trig is high, so the sources' own steps stay
-* off the shared pbias and every pulse starts from the same gate charge
-xgsw pgate trigb pbias vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xgdum pgate trig pgate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* pgate follows pbias at rest and holds only while the ramp runs, so the sources' own steps
+* stay off the shared pbias. held on trig, it drifted to vctl over the 186 us that trig stays
+* high in the converter and pulled the bias into its off state at the next clock edge
+xgsw pgate runb pbias vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgdum pgate run pgate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgcap pgate vctl sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * ramp reset
