@@ -20,9 +20,9 @@ vload load_return 0 {vstore - 0.016}
 .save v(vctl) i(vm_ctl) v(vst_ctl) i(vm_stctl) v(xdut.xswp.gate) v(xdut.qp) v(sw) v(xdut.early)
 .save v(code0) v(code1) v(code2) v(code3)
 
-* 10 whole cycles after the first clock edge at 50 us, enough for the walk from code 8
-* and a window of 6 settled cycles at every corner
-.tran 1n 2.055m 0 1u uic
+* 12 whole cycles after the first clock edge at 50 us, because the walk from code 8 takes
+* six cycles at slow_cold, and a window of 6 settled cycles follows it
+.tran 1n 2.455m 0 1u uic
 
 .control
 run
