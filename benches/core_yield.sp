@@ -25,15 +25,16 @@ xlaten lateload qn_late 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 p
 xdampp dampload damp vctl vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdampn dampload damp 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* one-shot: a trigger every 1.5 us from 18 us, the code one step higher each time
-* trig stays high for 1.3 us, because the drawn cell's code 15 reaches about 0.9 us at
-* slow_cold before mismatch, and the code moves 100 ns after trig falls
-vtrig trig_in 0 pulse(0 {vdd} 18u 2n 2n 1.3u 1.5u)
+* one-shot: a trigger every 2 us from 18 us, the code one step higher each time
+* trig stays high for 1.8 us, because the drawn cell's code 15 reaches about 1 us at
+* slow_cold before mismatch and 1.3 us in some samples, and the code moves 100 ns after
+* trig falls
+vtrig trig_in 0 pulse(0 {vdd} 18u 2n 2n 1.8u 2u)
 rtrig trig_in trig 1k
-vcode0 code0_in 0 pulse(0 {vdd} 19.4u 2n 2n 1.5u 3u)
-vcode1 code1_in 0 pulse(0 {vdd} 20.9u 2n 2n 3u 6u)
-vcode2 code2_in 0 pulse(0 {vdd} 23.9u 2n 2n 6u 12u)
-vcode3 code3_in 0 pulse(0 {vdd} 29.9u 2n 2n 12u 24u)
+vcode0 code0_in 0 pulse(0 {vdd} 19.9u 2n 2n 2u 4u)
+vcode1 code1_in 0 pulse(0 {vdd} 21.9u 2n 2n 4u 8u)
+vcode2 code2_in 0 pulse(0 {vdd} 25.9u 2n 2n 8u 16u)
+vcode3 code3_in 0 pulse(0 {vdd} 33.9u 2n 2n 16u 32u)
 rcode0 code0_in code0 1k
 rcode1 code1_in code1 1k
 rcode2 code2_in code2 1k
@@ -93,7 +94,7 @@ cearly early 0 5f
 * the default truncation tolerance is kept, because the yield needs only the order of
 * the widths. trtol 1 moved them by at most 0.31%, and the smallest step by at most
 * 0.54 ns, for 1.7 times the time points
-.tran 1n 42.2u 0 20n
+.tran 1n 50.2u 0 20n
 
 .control
 run
@@ -130,7 +131,7 @@ while k < 16
   let w = -1
   meas tran w trig v(qp) val=$&vdd/2 rise=$&n targ v(qp) val=$&vdd/2 fall=$&n
   * a pulse that lasts until trig falls was cut by the trigger, not ended by its ramp
-  if w > 0 and w < 1.27u
+  if w > 0 and w < 1.77u
     let width[k] = w*1e9
   else
     let valid = 0
