@@ -133,7 +133,7 @@ The sign-off corners are tt (1.35 V, 25 °C), slow_cold (ss transistors with hig
 Electrical characteristics
 --------------------------
 
-Unless a row says otherwise, every figure comes from the CI run on a clean clone at a9d8713 (``bash .ci/run``, signoff run of signoff/steady_boost.toml). The converter runs 12 cycles from code 8 at a matched 60 mV source and is judged over the last 6, which lie after settling. In every transistor figure the dead-time delay and the sampler are their drawn cells, extracted, and every other block, the one-shot among them, is its schematic with junction areas. Min and max are over the three corners, and typ is tt.
+The figures of this section and of the tables below describe the revision of the CI run at a9d8713, whose one-shot ended its ramp at an inverter's trip and was simulated from its schematic. The present one-shot ends its ramp at a comparator against pulse_n's held threshold and is simulated extracted, and the figures of the present revision's specification rows are in the README's results, from its own CI run. Unless a row says otherwise, every figure below comes from the CI run on a clean clone at a9d8713 (``bash .ci/run``, signoff run of signoff/steady_boost.toml). The converter runs 12 cycles from code 8 at a matched 60 mV source and is judged over the last 6, which lie after settling. In every transistor figure the dead-time delay and the sampler are their drawn cells, extracted, and every other block, the one-shot among them, is its schematic with junction areas. Min and max are over the three corners, and typ is tt.
 
 .. list-table::
    :header-rows: 1
@@ -483,7 +483,7 @@ Caveats
 - sw overshoots storage by up to a diode drop when the pMOS turns on late or off early, and rings below ground after each turn-off until the damper closes, where the nMOS drain diode clamps it. Over the settled window of the converter runs at a9d8713, sw peaked at 2.10, 2.58 and 1.96 V and fell to −0.45, −0.51 and −0.39 V at tt, slow_cold and fast_hot (read from the bench's waveform file). The peaks at tt and slow_cold exceed the 1.95 V rating of the 1.8 V devices. Their reliability under this overshoot has not been assessed, and the charge that the clamp injects into the substrate is not simulated.
 - The sampler noise is an estimate from .noise at fixed operating points, because ngspice has no periodic noise analysis and its devices are silent in transient (doc/sampler_noise.rst).
 - In silicon, the vertical PNP of the pMOS drain sends most of the body-diode current to the substrate, which no ngspice run shows. The model reports this loss apart. It is small at 60 mV (0.02 µW at tt) but makes the net output negative below about 20 mV, where the low-input guard ends most transfers by the body diode.
-- The drawn one-shot is about 50% longer than its schematic, so every converter figure above comes from the one-shot schematic, and the row that asks for the extracted core at every corner is met on the schematic one-shot only.
-- Code 15 of the one-shot (949 ns at tt) lies far above code 14 (601 ns). Between about 80 and 115 mV of input the search dithers between these two codes and turns off with a large reverse or forward current, which costs several points of efficiency on the model curve.
+- The converter figures above come from the earlier one-shot schematic. With the present one-shot drawn and extracted, the converter at fast_hot dithers over three codes and its judged window is void, and the fine range of the one-shot covers the 54 to 66 mV window at slow_cold in only about half the mismatch samples (signoff/pending).
+- The model sweep was made at c6d3f7c, on the earlier one-shot, whose code 15 (949 ns at tt) lay far above code 14 (601 ns). Between about 80 and 115 mV of input the search then dithered between these two codes. The present drawn one-shot gives 857 and 649 ns at tt, and the sweep has not been made on it.
 - τN leaves its window at three crossings of the specification's ranges (doc/crossings.rst), and the converter at the worst of them does not settle within the bench.
 - Cold start is not supported.

@@ -21,28 +21,15 @@ Steady-Boost is a boost converter IP for thermoelectric harvesting on SKY130. It
 
 ## Results
 
-The datasheet (doc/datasheet.rst) is the reference for every figure, with its conditions, its bench and whether it comes from the model, the schematic or an extracted layout. The table below restates the specification's rows. Every figure comes from the CI run on a clean clone at a9d8713 (`bash .ci/run`, see Run times), in which the drawn deadtime and sampler are simulated from their extracted netlists and every other block, the one-shot among them, from its schematic. signoff gave SIGNOFF PASS for every configuration in that run.
+The datasheet (doc/datasheet.rst) gives every figure with its conditions, its bench and its view. Its tables still come from the CI run at a9d8713, whose one-shot was the earlier schematic that ended its ramp at an inverter's trip. The present one-shot ends its ramp at a comparator against pulse_n's held threshold, so its pulse is an R·C, and it is drawn and simulated extracted in every bench, with the dead-time delay and the sampler. The table below gives the specification's rows for the present revision, from the CI run on a clean clone named under Run times (RUNREF). signoff gave SIGNOFF OPEN for signoff/steady_boost.toml, because the rows listed in signoff/pending miss, and SIGNOFF PASS for the drawn cells' configurations.
 
-| Row of the specification | tt | slow_cold | fast_hot | Limit | Bench, view |
-|---|---|---|---|---|---|
-| Efficiency at 60 mV after settling | 92.24% | 91.89% | 88.87% | at least 72% at tt, 62% at every corner (80% stretch at tt) | converter, transistors |
-| Inductor current at pMOS turn-off, worst settled cycle | 5.35% | 7.20% | 3.20% | below 8% of the peak | converter, transistors |
-| Settling from code 8 | cycle 2 | cycle 5 | cycle 5 | within 24 cycles | converter, transistors |
-| Controller power, both rails | 0.214 µW | | | at most 1.2 µW at tt | converter, transistors |
-| Timing-core yield, 40 mismatch samples | | 40 of 40 | | at least 38 of 40 | core_yield, one-shot schematic, sampler extracted |
-| Bias start-up | 22.2 µs | 26.1 µs | 18.0 µs | at most 100 µs | bias_startup, schematic |
-| Model efficiency against transistors | 1.02 | | | at most 3 points at tt | agreement, model and transistors |
-| Net output power at 15 mV | 0.53 µW | | | above 0 (stretch) | model bench, model |
-| Search logic's self-checking bench, failed checks | 0 | | | none | search_bench, RTL and model |
-| Unknown outputs after reset | 0 | | | none | search_bench, Icarus on RTL and netlist |
-| Violations after detailed routing | 0 | | | none | search_flow, OpenROAD |
-| Worst slack, slow and fast corners, 5% derate | +0.377 ns | | | at least 0 | search_flow, OpenROAD |
+RESULTS_TABLE
 
-The converter runs 12 cycles from code 8 with the input capacitor at 60 mV and storage held near 1.8 V, and is judged over the last 6. Its codes read 8 7 6 5 6 5 6 5 6 5 6 5 at tt, 8 7 6 5 4 3 2 3 2 3 2 3 at slow_cold and 8 9 8 9 8 9 10 9 10 9 10 9 at fast_hot. The project's own rows (τN, the one-shot's order and recovery, the sampler's bits, offset and noise, the damper, the power-up benches, the model's input voltage and the mismatch rows) are met in the same run, and their figures are in the datasheet.
+At fast_hot the converter dithers over codes 8 to 10 and never settles into two adjacent codes, so its judged window is void and the rows that need it are not measured there. The fine range of the drawn one-shot holds the 54 to 66 mV window on the nominal part at every corner, with 0.4 ns to spare at slow_cold, so mismatch takes it out in about half the samples there against the 38 of 40 that the project row asks. The one-shot's width also moves by more than 0.5% when a pulse follows another 1.5 µs later. These misses stand in signoff/pending with their figures and the attempts made.
 
-Mismatch runs and their spreads are in doc/mismatch.rst, the block benches and the converter at the crossings of the ranges in doc/crossings.rst, the power-up runs in doc/power_up.rst, the one-shot table in doc/oneshot.rst, the model and its parameters in doc/model.rst and the sampler's noise estimate in doc/sampler_noise.rst. At three crossings τN leaves its window, and the converter at the worst crossing does not settle within the bench; both stay open in signoff/pending. The ready flag of the bias rises about 15 µs before the bias current has settled within 5%, which is open too.
+The one-shot is described in doc/oneshot.rst, its drawing and the earlier drawings in doc/timing_core_layout.rst, mismatch runs in doc/mismatch.rst, the crossings of the ranges in doc/crossings.rst (run on earlier circuits), power-up in doc/power_up.rst, bench run times in doc/bench_time.rst, the model in doc/model.rst and the sampler's noise estimate in doc/sampler_noise.rst. The ready flag of the bias rises about 15 µs before the bias current has settled within 5%, which is open too.
 
-The dead-time delay, the sampler and the one-shot are drawn (doc/layout_deadtime.png, doc/layout_sampler.png, doc/layout_oneshot.png) by layout/timing_core.py, and each passes DRC, LVS and its own row on its extracted netlist in its configuration of kind analog (signoff/deadtime.toml, signoff/sampler.toml, signoff/oneshot.toml). The dead-time and sampler devices are sized on the extracted cells, and every bench simulates those two extracted (doc/timing_core_layout.rst). The script places devices in rows and routes every net on a track or strap given by hand, with checks of those tables and of the model bin of every finger. The drawn one-shot carries the schematic's sizes, and its wiring makes code 8 34% longer and code 0 81% longer at tt, while an earlier drawing resized on the extracted cell spread by +24% and -23% over the corners and left the converter unsettled at slow_cold. The converter and core_yield therefore still simulate the one-shot schematic, which stays open in signoff/pending.
+The dead-time delay, the sampler and the one-shot are drawn (doc/layout_deadtime.png, doc/layout_sampler.png, doc/layout_oneshot.png) by layout/timing_core.py, which places devices in rows and routes every net on a track or strap given by hand, with no router or track search, and checks its tables and the model bin of every finger. Each cell passes DRC, LVS and its own row on its extracted netlist in its configuration of kind analog (signoff/deadtime.toml, signoff/sampler.toml, signoff/oneshot.toml).
 
 ## Set-up and use
 
