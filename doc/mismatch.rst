@@ -46,6 +46,50 @@ In the sampler bench vcm comes from a 0.8 V source through 100 kohm, as in the s
 Results
 -------
 
+The clean-clone CI run at 83bce08 (8 cores, seeds 1 to 30, deadtime, sampler and one-shot extracted) gave the figures below for the present circuits: pulse_n with its threshold hold, the sampler's input pair as four 2 um instances a side in common centroid, and the drawn comparator one-shot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Samples
+     - Mean
+     - Sigma
+     - Range
+     - Limit
+   * - τN (us)
+     - tt
+     - 30
+     - 13.97
+     - 0.60
+     - 12.55 to 15.01
+     - 12.33 to 15.07
+   * - sampler offset (mV)
+     - tt
+     - 30
+     - 2.89
+     - 3.17
+     - -4.5 to 7.9
+     - magnitude under 15, mean ± 3 sigma within ±15 (12.41)
+   * - pMOS gate during power-up (V)
+     - tt and slow_cold
+     - 30 each
+     - 1.800
+     - 0
+     - 1.800
+     - at least 1.7
+   * - one-shot code 8 (ns), core_yield
+     - slow_cold
+     - 40
+     - 587.6
+     - 30.5 (5.2%)
+     -
+     - sigma 3% sought; 22 of 40 samples hold the fine range against 38
+
+The tables that follow come from the earlier run named below them, on the circuits before the arm latch of pulse_n and the one-shot on R·C.
+
+
 .. list-table::
    :header-rows: 1
 
@@ -109,7 +153,7 @@ Results
 The pMOS gate sits at storage through both ramps in every sample, to the precision of the printout.
 The highest ``lsb`` of every sample comes on the 10 us ramp (below 1 uV on the 1 ms ramp), and even at slow_cold it is more than four orders of magnitude below the trip point of the driver that follows.
 
-The figures come from the CI run on a clean clone under ``taskset -c 0,1`` (``bash .ci/run``), whose circuits are those of this revision, and the times a sample from the same run, two at a time, except that of sampler_offset, which is seed 1 of the present sweep alone on one core. The same benches run alone with:
+The figures of the earlier table come from the CI run on a clean clone under ``taskset -c 0,1`` (``bash .ci/run``) at b5bc225, before the arm latch of pulse_n and the one-shot on R·C, and the times a sample from the same run, two at a time, except that of sampler_offset, which is seed 1 of the present sweep alone on one core. The same benches run alone with:
 
 .. code-block:: sh
 

@@ -21,9 +21,25 @@ Steady-Boost is a boost converter IP for thermoelectric harvesting on SKY130. It
 
 ## Results
 
-The datasheet (doc/datasheet.rst) gives every figure with its conditions, its bench and its view. Its tables still come from the CI run at a9d8713, whose one-shot was the earlier schematic that ended its ramp at an inverter's trip. The present one-shot ends its ramp at a comparator against pulse_n's held threshold, so its pulse is an R·C, and it is drawn and simulated extracted in every bench, with the dead-time delay and the sampler. The table below gives the specification's rows for the present revision, from the CI run on a clean clone named under Run times (RUNREF). signoff gave SIGNOFF OPEN for signoff/steady_boost.toml, because the rows listed in signoff/pending miss, and SIGNOFF PASS for the drawn cells' configurations.
+The datasheet (doc/datasheet.rst) gives every figure with its conditions, its bench and its view. Its tables still come from the CI run at a9d8713, whose one-shot was the earlier schematic that ended its ramp at an inverter's trip. The present one-shot ends its ramp at a comparator against pulse_n's held threshold, so its pulse is an R·C, and it is drawn and simulated extracted in every bench, with the dead-time delay and the sampler. The table below gives the specification's rows for the present revision, from the CI run on a clean clone at 83bce08 (see Run times), with the timing core extracted. In that run signoff gave SIGNOFF OPEN for signoff/steady_boost.toml, because every row that missed is listed in signoff/pending, SIGNOFF PASS for signoff/deadtime.toml and signoff/sampler.toml, and SIGNOFF FAIL for signoff/oneshot.toml, whose row signoff judges only with every cell of its bench drawn while the bench runs the one-shot on the bias and pulse_n schematics. That row was then listed in signoff/pending, and signoff/oneshot.toml alone was rerun on a clean clone of the next revision.
 
-RESULTS_TABLE
+| Row of the specification | tt | slow_cold | fast_hot | Limit | Bench, view |
+|---|---|---|---|---|---|
+| Efficiency at 60 mV after settling | 92.03% | 91.46% | not measured, window void | at least 72% at tt, 62% at every corner (80% stretch at tt) | converter, transistors, timing core extracted |
+| Inductor current at pMOS turn-off, worst settled cycle | 3.94% | 5.81% | not measured, window void | below 8% of the peak | converter, as above |
+| Settling from code 8 | cycle 1 | cycle 5 | not settled in 12 cycles (codes 8 to 10) | within 24 cycles | converter, as above |
+| Controller power, both rails | 0.245 µW | | | at most 1.2 µW at tt | converter, as above |
+| Timing-core yield, 40 mismatch samples | | 40 of 40 | | at least 38 of 40 | core_yield, timing core extracted |
+| Fine range holds 427 to 521 ns (project row) | | 22 of 40 | | at least 38 of 40 | core_yield, as above |
+| Bias start-up | | 26.1 µs worst | | at most 100 µs | bias_startup, schematic |
+| Model efficiency against transistors | 1.06 points | | | at most 3 points at tt | agreement, model and transistors |
+| Net output power at 15 mV | 0.43 µW | | | above 0 (stretch) | model bench, model |
+| Search logic's self-checking bench, failed checks | 0 | | | none | search_bench, RTL and model |
+| Unknown outputs after reset | 0 | | | none | search_bench, Icarus |
+| Violations after detailed routing | 0 | | | none | search_flow, OpenROAD |
+| Worst slack, slow and fast corners, 5% derate | +0.377 ns | | | at least 0 | search_flow, OpenROAD |
+
+The converter's codes read 8 7 6 7 6 7 6 7 6 7 6 7 at tt, 8 7 6 5 4 3 2 3 2 3 2 3 at slow_cold and 8 9 10 9 8 9 8 9 10 9 10 9 at fast_hot. Code 8 of the one-shot over the 40 measured samples of core_yield at slow_cold has a mean of 587.6 ns and a standard deviation of 30.5 ns (5.2%).
 
 At fast_hot the converter dithers over codes 8 to 10 and never settles into two adjacent codes, so its judged window is void and the rows that need it are not measured there. The fine range of the drawn one-shot holds the 54 to 66 mV window on the nominal part at every corner, with 0.4 ns to spare at slow_cold, so mismatch takes it out in about half the samples there against the 38 of 40 that the project row asks. The one-shot's width also moves by more than 0.5% when a pulse follows another 1.5 µs later. These misses stand in signoff/pending with their figures and the attempts made.
 
@@ -64,10 +80,14 @@ The drawn one-shot does not yet replace its schematic in the converter, and sign
 
 ## Run times
 
+No run under `taskset -c 0,1` was made at 83bce08. At 245 processor-minutes the whole of CI cannot land within the 120 minutes that CI has on 2 cores, which stays open in signoff/pending (ci_cost). The table's older rows belong to earlier circuits.
+
+
 Each converter run simulates 2.455 ms (12 whole cycles) on one thread with gear integration and the time-step guard. In the present runs each converter corner took about 20 minutes (1090 s of analysis at tt when run alone), against 600 to 623 s of analysis in the CI run at 65571ec on the same converter deck, and the agreement bench adds a fourth converter at tt, stopped after 8 cycles (about 10 minutes, with 4 minutes of block runs before it). The model bench takes about 3 minutes a corner. core_yield starts from the operating point with the control rail up and runs the one-shot and sampler sequences side by side, and the power-up benches stop after the first switching cycle on the full rail (doc/mismatch.rst, doc/power_up.rst).
 
 | CI run on a clean clone (`bash .ci/run`, empty HOME) | Revision | Wall time | Processor time |
 |---|---|---|---|
+| 8 cores, drawn comparator one-shot extracted in every bench, exit 1 (signoff/oneshot.toml failed, see Results) | 83bce08 | 2640 s (44.0 min) | 245.1 min (243.4 user, 1.7 system) |
 | 8 cores, no lock folder beside the clone | 3ff086b | 1862 s (31.0 min) | 202.5 min (200.8 user, 1.7 system) |
 | 8 cores | 9dc410a | 1838 s (30.6 min) | 205.8 min (204.0 user, 1.8 system) |
 | 2 cores, under `taskset -c 0,1` | a9d8713 | 5561 s (92.7 min) | 182.5 min (181.0 user, 1.5 system) |
