@@ -21,7 +21,7 @@ Steady-Boost is a boost converter IP for thermoelectric harvesting on SKY130. It
 
 ## Results
 
-The datasheet (doc/datasheet.rst) gives every figure with its conditions, its bench and its view. Its tables still come from the CI run at a9d8713, whose one-shot was the earlier schematic that ended its ramp at an inverter's trip. The present one-shot ends its ramp at a comparator against pulse_n's held threshold, so its pulse is an R·C, and it is drawn and simulated extracted in every bench, with the dead-time delay and the sampler. The table below gives the specification's rows for the present revision, from the CI run on a clean clone at 83bce08 (see Run times), with the timing core extracted. In that run signoff gave SIGNOFF OPEN for signoff/steady_boost.toml, because every row that missed is listed in signoff/pending, SIGNOFF PASS for signoff/deadtime.toml and signoff/sampler.toml, and SIGNOFF FAIL for signoff/oneshot.toml, whose row signoff judges only with every cell of its bench drawn while the bench runs the one-shot on the bias and pulse_n schematics. That row was then listed in signoff/pending, and signoff/oneshot.toml alone was rerun on a clean clone of the next revision.
+The datasheet (doc/datasheet.rst) gives every figure with its conditions, its bench and its view. Its tables still come from the CI run at a9d8713, whose one-shot was the earlier schematic that ended its ramp at an inverter's trip. The present one-shot ends its ramp at a comparator against pulse_n's held threshold, so its pulse is an R·C, and it is drawn and simulated extracted in every bench, with the dead-time delay and the sampler. The table below gives the specification's rows for the present revision, from the CI run on a clean clone at 83bce08 (see Run times), with the timing core extracted. In that run signoff gave SIGNOFF OPEN for signoff/steady_boost.toml, because every row that missed is listed in signoff/pending, SIGNOFF PASS for signoff/deadtime.toml and signoff/sampler.toml, and SIGNOFF FAIL for signoff/oneshot.toml, whose row signoff judges only with every cell of its bench drawn while the bench runs the one-shot on the bias and pulse_n schematics. That row was then listed in signoff/pending, and `signoff run signoff/oneshot.toml` alone, rerun on a clean clone at 5152fba, gave SIGNOFF OPEN (exit 0). The whole of `.ci/run` has not been rerun since.
 
 | Row of the specification | tt | slow_cold | fast_hot | Limit | Bench, view |
 |---|---|---|---|---|---|
