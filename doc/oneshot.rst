@@ -42,7 +42,7 @@ Ports
 Normal operation
 ----------------
 
-A pulse starts when trig rises with ready high and block low. The ramp sources are sixteen 8 by 4 um pMOS copies of the unit current, each its own instance, with their drains joined on src. Their gates sit on pgate, which follows pbias through a switch while trig is low and holds on a 0.45 pF capacitor while trig is high. The sources' own steps therefore land on pgate and not on the shared pbias, and every pulse starts from the same gate charge. A 36 um dummy on run returns most of the overlap charge of src.
+A pulse starts when trig rises with ready high and block low. The ramp sources are sixteen 8 by 4 um pMOS copies of the unit current, each its own instance, with their drains joined on src. Their gates sit on pgate, which follows pbias through a switch except while the ramp runs, when it holds on a 0.45 pF capacitor. The sources' own steps at the start of a pulse therefore land on pgate and not on the shared pbias. A first version held pgate for as long as trig was high, which in the converter is most of the cycle, and pgate drifted far enough to pull the bias off at the next clock edge (design failure notes). As the ramp ends, the switch closes onto pbias and kicks it by about 19 mV for about 0.5 us, which is why a pulse 1.5 us after another is longer (one_shot_recovery in signoff/pending). A 36 um dummy on run returns most of the overlap charge of src.
 
 When run rises, src (at vctl at rest) is connected to the ramp while the ramp reset still holds it at vss. A long-channel delay, squared by two inverters, releases the reset some tens of ns later, so the charge on src has gone to vss and the ramp starts from 0 V. The comparator is a pMOS pair with current-mirror loads whose tail is switched on by run. A trickle from pbias holds the tail node near its working level between pulses. The comparator output sets a latch that turns run off, which stops the sources and the tail and resets the ramp. The latch is cleared when trig falls. It is also set when trig rises with ready low or block high, so a later rise of ready or fall of block does not start a pulse.
 
@@ -51,7 +51,7 @@ Codes 2 to 14 add one 20 ns unit a step through four binary groups of 1.61 um sq
 Code table
 ----------
 
-The figures come from ``signoff sim signoff/steady_boost.toml oneshot_table --corner C`` on the schematic. The bench runs on the bias block and pulse_n, which holds its threshold after one clock edge, and loads qp with a switch_p instance and the sampler's qp inverter. It triggers every 1.8 us from 18 us, one code higher each time.
+The figures come from ``signoff sim signoff/steady_boost.toml oneshot_table --corner C`` on the schematic, before the one-shot was drawn, resized on its extracted cell and given its present gate hold, and while the bench still loaded qp with a whole switch_p instance. The bench now loads qp with switch_p's input inverter and level shifter and the sampler's qp inverter, and the figures of the drawn cell are in the timing core layout note and the README. The bench runs on the bias block and pulse_n, which holds its threshold after one clock edge. It triggers every 1.8 us from 18 us, one code higher each time.
 
 .. list-table::
    :header-rows: 1
