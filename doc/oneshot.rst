@@ -46,7 +46,7 @@ A pulse starts when trig rises with ready high and block low. The ramp sources a
 
 When run rises, src (at vctl at rest) is connected to the ramp while the ramp reset still holds it at vss. A long-channel delay, squared by two inverters, releases the reset some tens of ns later, so the charge on src has gone to vss and the ramp starts from 0 V. The comparator is a pMOS pair with current-mirror loads whose tail is switched on by run. A trickle from pbias holds the tail node near its working level between pulses. The comparator output sets a latch that turns run off, which stops the sources and the tail and resets the ramp. The latch is cleared when trig falls. It is also set when trig rises with ready low or block high, so a later rise of ready or fall of block does not start a pulse.
 
-Codes 2 to 14 add one 20 ns unit a step through four binary groups of 1.61 um square units. Code 0 is the base capacitance and the fixed delays, and codes 1, 2 and 15 switch in capacitors of their own. Every deselected unit is held at vss, where the ramp rests.
+Codes 2 to 14 add one 20 ns unit a step through four binary groups of unit capacitors (1.5 to 1.58 um square after the resizing on the extracted cell, doc/timing_core_layout.rst). Code 0 is the base capacitance and the fixed delays, and codes 1, 2 and 15 switch in capacitors of their own. Every deselected unit is held at vss, where the ramp rests.
 
 Code table
 ----------
