@@ -80,7 +80,7 @@ The drawn one-shot does not yet replace its schematic in the converter, and sign
 
 ## Run times
 
-No run under `taskset -c 0,1` was made at 83bce08. At 245 processor-minutes the whole of CI cannot land within the 120 minutes that CI has on 2 cores, which stays open in signoff/pending (ci_cost). The table's older rows belong to earlier circuits.
+No run under `taskset -c 0,1` was made at 83bce08. Its processor time over 2 cores is 122.6 minutes before any idle time, so the whole of CI cannot land within the 120 minutes that CI has on 2 cores, which stays open in signoff/pending (ci_cost). The table's older rows belong to earlier circuits.
 
 
 Each converter run simulates 2.455 ms (12 whole cycles) on one thread with gear integration and the time-step guard. In the present runs each converter corner took about 20 minutes (1090 s of analysis at tt when run alone), against 600 to 623 s of analysis in the CI run at 65571ec on the same converter deck, and the agreement bench adds a fourth converter at tt, stopped after 8 cycles (about 10 minutes, with 4 minutes of block runs before it). The model bench takes about 3 minutes a corner. core_yield starts from the operating point with the control rail up and runs the one-shot and sampler sequences side by side, and the power-up benches stop after the first switching cycle on the full rail (doc/mismatch.rst, doc/power_up.rst).
