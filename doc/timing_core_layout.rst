@@ -322,6 +322,8 @@ The figures come from the extracted netlist that `signoff extract signoff/onesho
 The interleaved unit nets run along the bank on tracks of their own, so rb3 reaches eight units and rb0 one, and their wiring is 3.6, 3.8, 6.8 and 7.0 fF per unit for bits 3 to 0.
 src carries the wiring of a row of sixteen 8 um drains, and it adds to the ramp while the sources run.
 
+The sizes and the extracted tables of this section were set and run with the sources' gate hold on trig, before it moved to run (design failure notes). With the hold on run the same drawing gave codes 2, 8 and 14 of 346.9, 497.0 and 648.8 ns at tt, 426.6, 594.1 and 765.6 ns at slow_cold and 303.2, 439.1 and 576.2 ns at fast_hot, coverage margins of 80.1, 0.4 and 55.2 ns and comparator lags of 28.7, 77.5 and 13.9 ns (oneshot_table in the clean-clone CI at 83bce08, extracted).
+
 Sizes set on the extracted cell
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
