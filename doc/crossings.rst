@@ -152,7 +152,7 @@ Results
 
 Note that deadtime, switch_n, switch_p and the search logic contain no kit resistor or capacitor, so they give the same figures at ss_cold and ss_passives_low.
 
-Every block was rerun at the four crossings at 842af8c on the circuits of that revision: the matched pulse_n, the one-shot that ended its ramp at an inverter's trip, the drawn deadtime and sampler (low-vt latch), and the bias start-up bench with the blocks' gate load, which explains the longer start-up than in earlier runs.
+Every block was rerun at the four crossings at 842af8c on the circuits of that revision: the matched pulse_n, the one-shot that ended its ramp at an inverter's trip, the drawn deadtime and sampler (low-vt latch), and the bias start-up bench with the blocks' gate load lumped into two transistors, which explains the longer start-up than in earlier runs.
 The one-shot figures at ff_passives_high come from the oneshot bench with its trigger held 1.5 us, because code 15 there (1132 ns) outlasted the earlier 1.1 us trigger.
 
 Every block works at every crossing, and every row is met except τN, which misses its window at three crossings.

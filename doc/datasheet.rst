@@ -60,7 +60,7 @@ Pins
    * - sw
      - inout
      - power
-     - −0.7 to 2.5 V (see Caveats)
+     - −0.7 to 2.5 V from outside. The IP itself drives sw up to about 2.6 V at slow_cold (see Caveats)
      - Switching node, to the external inductor and its 15 pF
    * - vin
      - input
@@ -124,7 +124,7 @@ Operating conditions
    * - Storage capacitor
      - 100 nF
    * - Clock
-     - 5 kHz, 50% duty cycle, edges of a few nanoseconds
+     - 5 kHz, 50% duty cycle, edges of a few nanoseconds. It may run through a vctl ramp of up to 1 ms. With a slower ramp it must stay stopped until vctl is within 1.25 to 1.5 V
    * - Cold start
      - not supported. Storage and vctl must be supplied by the system
 
@@ -266,14 +266,14 @@ The figures of this section and of the tables below describe the revision of the
      -
      - core_yield, one-shot schematic, sampler extracted
    * - Bias current
-     -
+     - lumped gate loads in place of pulse_n and the one-shot
      - 16.4
      - 20.0
      - 25.4
      - nA
      - bias_startup, schematic
    * - Bias start-up, rail at 90% to current within 5%
-     - every node at 0 V
+     - every node at 0 V, lumped gate loads in place of pulse_n and the one-shot
      - 18.0
      - 22.2
      - 26.1
@@ -442,11 +442,13 @@ The self-checking bench (rtl/search_bench.sv, command bench search_bench) closes
 Start-up and power-up
 ---------------------
 
-With every node at 0 V, the bias reaches its current within 5% 18 to 26 µs after the control rail reaches 90% (bias_startup). Until ready rises, pulse_n, the one-shot and the search are held in reset and both switches are off. pulse_n arms only on a rising clock edge that follows ready, so the first nMOS pulse is a whole one. The level shifter of switch_p holds the pMOS off while vctl is low, in every one of 30 mismatch samples at tt and at slow_cold (pMOS gate at 1.8 V through 10 µs and 1 ms ramps, switch_p_powerup, schematic).
+With every node at 0 V, the bias reaches its current within 5% 18 to 26 µs after the control rail reaches 90% (bias_startup). That bench loads nbias and pbias with two lumped gate transistors in place of pulse_n and the one-shot. With those blocks themselves on the bias lines, wired as the top level wires them, the current settles later than these figures, and no bench of the project measures by how much. Until ready rises, pulse_n, the one-shot and the search are held in reset and both switches are off. pulse_n arms only on a rising clock edge that follows ready, so the first nMOS pulse is a whole one. The level shifter of switch_p holds the pMOS off while vctl is low, in every one of 30 mismatch samples at tt and at slow_cold (pMOS gate at 1.8 V through 10 µs and 1 ms ramps, switch_p_powerup, schematic).
 
 With storage charged and the clock running, a vctl ramp of 10 µs or 1 ms loses at most 1.02 mV of storage, and the inductor current stays below 9.88 mA against a limit of 10 mA (power_up and power_up_slow, the table above, doc/power_up.rst). The margin on the slow ramp at tt is small, because the input capacitor charges towards the open-circuit voltage while the converter waits for ready.
 
-ready rises 15 to 17 µs before the bias current has settled within 5% (bias_startup). The power-up benches show no effect of it, but it remains open.
+These power-up figures hold for vctl ramps of up to 1 ms. ready is a timer started by the bias start-up, not a check of the rail or of the current, so on a slower ramp it can rise while vctl is still far below its range, where no bench shows the converter working. With a ramp slower than 1 ms the clock must stay stopped until vctl is within 1.25 to 1.5 V.
+
+ready rises 15 to 17 µs before the bias current has settled within 5% (bias_startup, with the same lumped gate loads). With pulse_n and the one-shot on the bias lines in their place, ready leads the settled current by more, so the first cycles after a clock started soon after ready run on a bias current that has not settled. The power-up benches, which carry the blocks themselves, meet their limits, but the item remains open.
 
 Layout of the timing core
 -------------------------
@@ -480,10 +482,10 @@ The dead-time delay, the sampler and the one-shot are drawn by layout/timing_cor
 Caveats
 -------
 
-- sw overshoots storage by up to a diode drop when the pMOS turns on late or off early, and rings below ground after each turn-off until the damper closes, where the nMOS drain diode clamps it. Over the settled window of the converter runs at a9d8713, sw peaked at 2.10, 2.58 and 1.96 V and fell to −0.45, −0.51 and −0.39 V at tt, slow_cold and fast_hot (read from the bench's waveform file). The peaks at tt and slow_cold exceed the 1.95 V rating of the 1.8 V devices. Their reliability under this overshoot has not been assessed, and the charge that the clamp injects into the substrate is not simulated.
+- sw overshoots storage by up to a diode drop when the pMOS turns on late or off early, and rings below ground after each turn-off until the damper closes, where the nMOS drain diode clamps it. Over the settled window of the converter runs at a9d8713, sw peaked at 2.10, 2.58 and 1.96 V and fell to −0.45, −0.51 and −0.39 V at tt, slow_cold and fast_hot (read from the bench's waveform file). The peaks at tt and slow_cold exceed the 1.95 V rating of the 1.8 V devices. While sw is below ground, the pMOS switch has storage on its source, well and gate, so storage minus sw, about 2.2 to 2.3 V at 1.8 V of storage, stands across its source to drain and its gate to drain at every corner, fast_hot included, which is also above that rating. Their reliability under either stress has not been assessed, and the charge that the clamp injects into the substrate is not simulated.
 - The sampler noise is an estimate from .noise at fixed operating points, because ngspice has no periodic noise analysis and its devices are silent in transient (doc/sampler_noise.rst).
 - In silicon, the vertical PNP of the pMOS drain sends most of the body-diode current to the substrate, which no ngspice run shows. The model reports this loss apart. It is small at 60 mV (0.02 µW at tt) but makes the net output negative below about 20 mV, where the low-input guard ends most transfers by the body diode.
-- The converter figures above come from the earlier one-shot schematic. With the present one-shot drawn and extracted, the converter at fast_hot dithers over three codes and its judged window is void, and the fine range of the one-shot covers the 54 to 66 mV window at slow_cold in only about half the mismatch samples (signoff/pending).
+- The converter figures above come from the earlier one-shot schematic. With the present one-shot drawn and extracted, the converter at fast_hot dithers over three codes and has not settled into two adjacent codes within the bench's 12 cycles, so its judged window is void, and the fine range of the one-shot covers the 54 to 66 mV window at slow_cold in only about half the mismatch samples (signoff/pending).
 - The model sweep was made at c6d3f7c, on the earlier one-shot, whose code 15 (949 ns at tt) lay far above code 14 (601 ns). Between about 80 and 115 mV of input the search then dithered between these two codes. The present drawn one-shot gives 857 and 649 ns at tt, and the sweep has not been made on it.
 - τN leaves its window at three crossings of the specification's ranges (doc/crossings.rst), and the converter at the worst of them does not settle within the bench.
 - Cold start is not supported.

@@ -161,4 +161,8 @@ The last column names the bench or test that covers each case and says when that
      - minor
      - The threshold is taken from pulse_n's, which is valid while qn is high, and held for the one-shot.
      - oneshot_table and core_yield with the real pulse_n; the one-shot's energy a pulse and idle power in the model bench, and control_power on the converter bench
-
+   * - R23
+     - sw rings to −0.39 to −0.51 V after turn-off, so 2.2 to 2.3 V of storage minus sw stands across the pMOS switch at every corner.
+     - minor
+     - None. Stated in the datasheet's caveats.
+     - converter runs at a9d8713, no row

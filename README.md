@@ -31,7 +31,7 @@ The datasheet (doc/datasheet.rst) gives every figure with its conditions, its be
 | Controller power, both rails | 0.245 µW | | | at most 1.2 µW at tt | converter, as above |
 | Timing-core yield, 40 mismatch samples | | 40 of 40 | | at least 38 of 40 | core_yield, timing core extracted |
 | Fine range holds 427 to 521 ns (project row) | | 22 of 40 | | at least 38 of 40 | core_yield, as above |
-| Bias start-up | | 26.1 µs worst | | at most 100 µs | bias_startup, schematic |
+| Bias start-up | | 26.1 µs worst | | at most 100 µs | bias_startup, schematic, lumped gate loads in place of pulse_n and the one-shot |
 | Model efficiency against transistors | 1.06 points | | | at most 3 points at tt | agreement, model and transistors |
 | Net output power at 15 mV | 0.43 µW | | | above 0 (stretch) | model bench, model |
 | Search logic's self-checking bench, failed checks | 0 | | | none | search_bench, RTL and model |
@@ -41,9 +41,9 @@ The datasheet (doc/datasheet.rst) gives every figure with its conditions, its be
 
 The converter's codes read 8 7 6 7 6 7 6 7 6 7 6 7 at tt, 8 7 6 5 4 3 2 3 2 3 2 3 at slow_cold and 8 9 10 9 8 9 8 9 10 9 10 9 at fast_hot. Code 8 of the one-shot over the 40 measured samples of core_yield at slow_cold has a mean of 587.6 ns and a standard deviation of 30.5 ns (5.2%).
 
-At fast_hot the converter dithers over codes 8 to 10 and never settles into two adjacent codes, so its judged window is void and the rows that need it are not measured there. The fine range of the drawn one-shot holds the 54 to 66 mV window on the nominal part at every corner, with 0.4 ns to spare at slow_cold, so mismatch takes it out in about half the samples there against the 38 of 40 that the project row asks. The one-shot's width also moves by more than 0.5% when a pulse follows another 1.5 µs later. These misses stand in signoff/pending with their figures and the attempts made.
+At fast_hot the converter dithers over codes 8 to 10 and had not settled into two adjacent codes within the bench's 12 cycles, so its judged window is void and the rows that need it are not measured there. The fine range of the drawn one-shot holds the 54 to 66 mV window on the nominal part at every corner, with 0.4 ns to spare at slow_cold, so mismatch takes it out in about half the samples there against the 38 of 40 that the project row asks. The one-shot's width also moves by more than 0.5% when a pulse follows another 1.5 µs later. These misses stand in signoff/pending with their figures and the attempts made.
 
-The one-shot is described in doc/oneshot.rst, its drawing and the earlier drawings in doc/timing_core_layout.rst, mismatch runs in doc/mismatch.rst, the crossings of the ranges in doc/crossings.rst (run on earlier circuits), power-up in doc/power_up.rst, bench run times in doc/bench_time.rst, the model in doc/model.rst and the sampler's noise estimate in doc/sampler_noise.rst. The ready flag of the bias rises about 15 µs before the bias current has settled within 5%, which is open too.
+The one-shot is described in doc/oneshot.rst, its drawing and the earlier drawings in doc/timing_core_layout.rst, mismatch runs in doc/mismatch.rst, the crossings of the ranges in doc/crossings.rst (run on earlier circuits), power-up in doc/power_up.rst, bench run times in doc/bench_time.rst, the model in doc/model.rst and the sampler's noise estimate in doc/sampler_noise.rst. The ready flag of the bias rises about 15 µs before the bias current has settled within 5%, which is open too. Both that margin and the bias start-up time in the table come from bias_startup, which loads the bias lines with two lumped gate transistors in place of pulse_n and the one-shot. With those blocks themselves, wired as the top level wires them, the current settles later and ready leads it by more.
 
 The dead-time delay, the sampler and the one-shot are drawn (doc/layout_deadtime.png, doc/layout_sampler.png, doc/layout_oneshot.png) by layout/timing_core.py, which places devices in rows and routes every net on a track or strap given by hand, with no router or track search, and checks its tables and the model bin of every finger. Each cell passes DRC, LVS and its own row on its extracted netlist in its configuration of kind analog (signoff/deadtime.toml, signoff/sampler.toml, signoff/oneshot.toml).
 
@@ -75,8 +75,6 @@ The project needs these tools on the machine: ngspice, Icarus Verilog, Yosys wit
 | crossings/ | the configuration of the crossings of the ranges, kept out of CI |
 | tests/ | unit tests, with synthetic waveforms in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | datasheet, design review table, model, one-shot timing, mismatch, crossings, power-up, sampler noise, converter run and bench run time notes, the model sweep and layout pictures, design failure notes in doc/failures/ |
-
-The drawn one-shot does not yet replace its schematic in the converter, and signoff/pending lists that with the other open items.
 
 ## Run times
 
