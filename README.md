@@ -21,7 +21,7 @@ Steady-Boost is a boost converter IP for thermoelectric harvesting on SKY130. It
 
 ## Results
 
-The datasheet (doc/datasheet.rst) gives every figure with its conditions, its bench and its view. Its tables still come from the CI run at a9d8713, whose one-shot was the earlier schematic that ended its ramp at an inverter's trip. The present one-shot ends its ramp at a comparator against pulse_n's held threshold, so its pulse is an R·C, and it is drawn and simulated extracted in every bench, with the dead-time delay and the sampler. The table below gives the specification's rows for the present revision, from the CI run on a clean clone at 83bce08 (see Run times), with the timing core extracted. In that run signoff gave SIGNOFF OPEN for signoff/steady_boost.toml, because every row that missed is listed in signoff/pending, SIGNOFF PASS for signoff/deadtime.toml and signoff/sampler.toml, and SIGNOFF FAIL for signoff/oneshot.toml, whose row signoff judges only with every cell of its bench drawn while the bench runs the one-shot on the bias and pulse_n schematics. That row was then listed in signoff/pending, and `signoff run signoff/oneshot.toml` alone, rerun on a clean clone at 5152fba, gave SIGNOFF OPEN (exit 0). The whole of `.ci/run` has not been rerun since.
+The datasheet (doc/datasheet.rst) gives every figure with its conditions, its bench and its view. Its tables still come from the CI run at a9d8713, whose one-shot was the earlier schematic that ended its ramp at an inverter's trip. The present one-shot ends its ramp at a comparator against pulse_n's held threshold, so its pulse is an R·C, and it is drawn and simulated extracted in every bench, with the dead-time delay and the sampler. The table below gives the specification's rows for the present revision, from the CI run on a clean clone at dcafb5b (see Run times), with the timing core extracted. Every figure in it is the same as in the CI run at 83bce08, on the same circuits and benches. In that run signoff gave SIGNOFF OPEN for signoff/steady_boost.toml and signoff/oneshot.toml, because every row that missed is listed in signoff/pending, and SIGNOFF PASS for signoff/deadtime.toml and signoff/sampler.toml, and `.ci/run` exited 0. The one-shot's own row is open because signoff judges it only with every cell of its bench drawn, while the bench runs the one-shot on the bias and pulse_n schematics.
 
 | Row of the specification | tt | slow_cold | fast_hot | Limit | Bench, view |
 |---|---|---|---|---|---|
@@ -78,14 +78,14 @@ The project needs these tools on the machine: ngspice, Icarus Verilog, Yosys wit
 
 ## Run times
 
-No run under `taskset -c 0,1` was made at 83bce08. Its processor time over 2 cores is 122.6 minutes before any idle time, so the whole of CI cannot land within the 120 minutes that CI has on 2 cores, which stays open in signoff/pending (ci_cost). The table's older rows belong to earlier circuits.
+The CI run at dcafb5b used 102.3 processor-minutes, within the run-time budget of 150, and 912 s of wall time on 8 cores. No run under `taskset -c 0,1` was made at this revision. Its processor time over 2 cores is 51.2 minutes before any idle time, within the 120 minutes that CI has on 2 cores. The run at 83bce08 gave the same figures but used 245.1 processor-minutes on an earlier machine, where one converter corner took 1090 s of analysis against 354 s here, so the processor time moves with the machine by a factor of about 2.4 and a slower machine can exceed the budget. The table's older rows belong to earlier circuits.
 
-
-Each converter run simulates 2.455 ms (12 whole cycles) on one thread with gear integration and the time-step guard. In the present runs each converter corner took about 20 minutes (1090 s of analysis at tt when run alone), against 600 to 623 s of analysis in the CI run at 65571ec on the same converter deck, and the agreement bench adds a fourth converter at tt, stopped after 8 cycles (about 10 minutes, with 4 minutes of block runs before it). The model bench takes about 3 minutes a corner. core_yield starts from the operating point with the control rail up and runs the one-shot and sampler sequences side by side, and the power-up benches stop after the first switching cycle on the full rail (doc/mismatch.rst, doc/power_up.rst).
+Each converter run simulates 2.455 ms (12 whole cycles) on one thread with gear integration and the time-step guard. In the CI run at dcafb5b the converter's analysis took 354, 354 and 325 s at tt, slow_cold and fast_hot, against about 20 minutes a corner at 83bce08 and 600 to 623 s of analysis in the CI run at 65571ec on the same converter deck. Each core_yield sample took about 51 s and each oneshot_recovery corner about 4 minutes in the same run, with eight runs side by side. The agreement bench adds a fourth converter at tt, stopped after 8 cycles (5.6 minutes in all, 2 of them in its block runs), and the model bench took about 2 minutes a corner. core_yield starts from the operating point with the control rail up and runs the one-shot and sampler sequences side by side, and the power-up benches stop after the first switching cycle on the full rail (doc/mismatch.rst, doc/power_up.rst).
 
 | CI run on a clean clone (`bash .ci/run`, empty HOME) | Revision | Wall time | Processor time |
 |---|---|---|---|
-| 8 cores, drawn comparator one-shot extracted in every bench, exit 1 (signoff/oneshot.toml failed, see Results) | 83bce08 | 2640 s (44.0 min) | 245.1 min (243.4 user, 1.7 system) |
+| 8 cores, same circuits and benches as 83bce08, exit 0 | dcafb5b | 912 s (15.2 min) | 102.3 min (101.1 user, 1.2 system) |
+| 8 cores of an earlier machine, drawn comparator one-shot extracted in every bench, exit 1 (signoff/oneshot.toml failed, whose row was listed afterwards) | 83bce08 | 2640 s (44.0 min) | 245.1 min (243.4 user, 1.7 system) |
 | 8 cores, no lock folder beside the clone | 3ff086b | 1862 s (31.0 min) | 202.5 min (200.8 user, 1.7 system) |
 | 8 cores | 9dc410a | 1838 s (30.6 min) | 205.8 min (204.0 user, 1.8 system) |
 | 2 cores, under `taskset -c 0,1` | a9d8713 | 5561 s (92.7 min) | 182.5 min (181.0 user, 1.5 system) |
@@ -93,6 +93,6 @@ Each converter run simulates 2.455 ms (12 whole cycles) on one thread with gear 
 | 8 cores, before the model and the search logic's benches | 65571ec | 950 s (15.8 min) | 89.0 min (88.2 user, 0.8 system) |
 | 2 cores, before the model and the search logic's benches | b5bc225 | 3125 s (52.1 min) | 102.2 min (101.4 user, 0.8 system) |
 
-Every run gave SIGNOFF PASS for all four configurations. 9dc410a differs from a9d8713 only in documents and comments, and 3ff086b from 9dc410a only in the nodes that two model decks save, and both gave the same figures. On 8 cores, with eight simulations side by side, the same work took more processor time than on 2. The 2-core run lands within the 120 minutes that CI has, but the processor time is above the 150 minutes of the run-time budget, which stays open in signoff/pending. The runs at 1622a18, a9d8713 and 9dc410a had the shared lock folder beside the clone, so their lock check compared it.
+Every run before 83bce08 gave SIGNOFF PASS for all four configurations. 9dc410a differs from a9d8713 only in documents and comments, and 3ff086b from 9dc410a only in the nodes that two model decks save, and both gave the same figures. On 8 cores, with eight simulations side by side, the same work took more processor time than on 2. The 2-core run at a9d8713 landed within the 120 minutes that CI has, with a processor time above the 150 minutes of the run-time budget. The runs at 1622a18, a9d8713, 9dc410a and dcafb5b had the shared lock folder beside the clone, so their lock check compared it.
 
-After the run at 3ff086b the pulse_n, switch_p, sampler and deadtime_taps benches were given longer time steps where nothing switches, and the power-up benches a damped start. doc/bench_time.rst compares their figures and processor times with the earlier decks, bench by bench. The whole of CI has not been run again since.
+After the run at 3ff086b the pulse_n, switch_p, sampler and deadtime_taps benches were given longer time steps where nothing switches, and the power-up benches a damped start. doc/bench_time.rst compares their figures and processor times with the earlier decks, bench by bench. The runs at 83bce08 and dcafb5b carry those decks.
