@@ -78,7 +78,7 @@ The project needs these tools on the machine: ngspice, Icarus Verilog, Yosys wit
 
 ## Run times
 
-The CI run at dcafb5b used 102.3 processor-minutes, within the run-time budget of 150, and 912 s of wall time on 8 cores. The run at 19a4f0f, which differs only in this file and in signoff/pending, gave the same figures in 90.3 processor-minutes. No run under `taskset -c 0,1` was made at either revision. Its processor time over 2 cores is 51.2 minutes before any idle time, within the 120 minutes that CI has on 2 cores. The run at 83bce08 gave the same figures but used 245.1 processor-minutes on an earlier machine, where one converter corner took 1090 s of analysis against 354 s here, so the processor time moves with the machine by a factor of about 2.4 and a slower machine can exceed the budget. The table's older rows belong to earlier circuits.
+The CI run at dcafb5b used 102.3 processor-minutes, within the run-time budget of 150, and 912 s of wall time on 8 cores. The run at 19a4f0f, which differs only in this file and in signoff/pending, gave the same figures in 90.3 processor-minutes. No run under `taskset -c 0,1` was made at either revision. The larger of the two processor times over 2 cores is 51.2 minutes before any idle time, within the 120 minutes that CI has on 2 cores. The run at 83bce08 gave the same figures but used 245.1 processor-minutes on an earlier machine, where one converter corner took 1090 s of analysis against 354 s here, so the processor time moves with the machine by a factor of about 2.4 and a slower machine can exceed the budget. The table's older rows belong to earlier circuits.
 
 Each converter run simulates 2.455 ms (12 whole cycles) on one thread with gear integration and the time-step guard. In the CI run at dcafb5b the converter's analysis took 354, 354 and 325 s at tt, slow_cold and fast_hot, against about 20 minutes a corner at 83bce08 and 600 to 623 s of analysis in the CI run at 65571ec on the same converter deck. Each core_yield sample took about 51 s and each oneshot_recovery corner about 4 minutes in the same run, with eight runs side by side. The agreement bench adds a fourth converter at tt, stopped after 8 cycles (5.6 minutes in all, 2 of them in its block runs), and the model bench took about 2 minutes a corner. core_yield starts from the operating point with the control rail up and runs the one-shot and sampler sequences side by side, and the power-up benches stop after the first switching cycle on the full rail (doc/mismatch.rst, doc/power_up.rst).
 
